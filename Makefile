@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# Makefile: build, benches and signoff of paprika-lc
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIG  := signoff/paprika.toml
+OSDI    := build/osdi/vcodiv.osdi
+
+.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup signoff check clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: osdi tables
+
+osdi: $(OSDI)
+
+$(OSDI): model/vcodiv.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+tables: build/tables/delays.csv
+
+build/tables/delays.csv: design/tables.py design/lookup.py
+	$(PYTHON) design/tables.py --out build/tables
+
+setup:
+	bash .ci/setup
+
+# ------------------------------------------------------------------------------
+# Tests of the measurement code
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# One bench at one corner
+# ------------------------------------------------------------------------------
+
+loop: osdi
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+divider:
+	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER)
+
+vco chain pfdcp startup:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Signoff
+# ------------------------------------------------------------------------------
+
+# Every configuration but the locked limits; the verdict is the exit status
+signoff: build
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build
