@@ -27,10 +27,11 @@ VMID_SHARE   = 0.575 / 1.2
 FIT_STEP     = 0.010
 FIT_POINTS   = 3
 SETTLE_ERROR = 1e-9
-SETTLE_STOP  = 4e-6
+SETTLE_STOP  = 3.5e-6
 SETTLE_JUDGE = 1e-6
 KICK_ERROR   = 0.2e-9
 KICK_CYCLES  = 10
+OPEN_STOP    = 8e-9
 REF_DELAY    = 2e-9
 
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
@@ -113,12 +114,12 @@ xlf   vctrl 0 loopfilter
 nvco  vctrl fb 0 vcodiv_fit
 cw_fb fb 0 6f
 
-.ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f}
+.ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f} v(up)=0 v(dn)=0
 .option method=trap
 
 .control
 pre_osdi {OSDI}
-tran 5p {SETTLE_STOP:.6e} 0 20p
+tran 5p {SETTLE_STOP:.6e} 0 100p
 wrdata settle.txt v(ref_clk) v(fb) v(vctrl)
 .endc
 """
@@ -138,6 +139,21 @@ wrdata settle.txt v(ref_clk) v(fb) v(vctrl)
 # Transistor run
 # ------------------------------------------------------------------------------
 
+def divider_states(vdd):
+    """Initial conditions of every divider state, one legal state of each."""
+    high, low = vdd, 0.0
+    states = {
+        "xtop.xcml.l1p": vdd, "xtop.xcml.l1n": vdd - 0.4,
+        "xtop.xcml.l2p": vdd, "xtop.xcml.l2n": vdd - 0.4,
+        "xtop.xtspc.qb": high,
+    }
+    for divider in ("xfbdiv", "xcount"):
+        states.update({f"xtop.{divider}.{node}": level for node, level in
+                       (("q1", low), ("s1", high), ("b1", high),
+                        ("q2", low), ("s2", high), ("b2", high))})
+    return "\n".join(f".ic v({node})={level:.3f}" for node, level in states.items())
+
+
 def transistor_deck(corner, band, vlock, ref_line, stop):
     vdd = corner.vdd
     return f"""
@@ -153,8 +169,9 @@ cl_outp clk_out_p 0 50f
 cl_outn clk_out_n 0 50f
 cl_count fb_count 0 10f
 
-.ic v(xtop.vctrl)={vlock:.6f} v(xtop.xlf.nz)={vlock:.6f}
-+ v(xtop.tankp)={0.5 * vdd + 0.2:.3f} v(xtop.tankn)={0.5 * vdd - 0.2:.3f}
+.ic v(xtop.vctrl)={vlock:.6f} v(xtop.xlf.nz)={vlock:.6f} v(xtop.up)=0 v(xtop.dn)=0
++ v(xtop.tankp)={0.6 * vdd + 0.1:.3f} v(xtop.tankn)={0.6 * vdd - 0.1:.3f}
+{divider_states(vdd)}
 .option method=trap
 
 .control
@@ -165,18 +182,20 @@ wrdata trun.txt v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(fb) v(xtop.vctrl) i(vsu
 
 
 def transistor_run(corner, band, vlock):
-    """Ten reference cycles on transistors, started in lock with a known phase error."""
+    """Ten reference cycles on transistors, started in lock with a known phase error.
+    A chain that gives too few feedback edges is a result (not locked), not an error."""
     vdd = corner.vdd
     names = ["tankp", "tankn", "ref", "fb", "vctrl", "isup"]
+    result = {"counts": np.array([], dtype=int), "correction": 0.0, "first_error": 0.0}
 
     # Open loop: reference tied to feedback, to find the feedback edges
-    first = spice.run(corner, "open", transistor_deck(corner, band, vlock, "vtie ref_clk fb 0", 16e-9)
-                      .replace("trun.txt", "open.txt"), extra_includes=[TOP], minutes=30)
-    del first
+    deck = transistor_deck(corner, band, vlock, "vtie ref_clk fb 0", OPEN_STOP)
+    spice.run(corner, "open", deck.replace("trun.txt", "open.txt"), extra_includes=[TOP], minutes=30)
     wave = spice.read_wrdata(corner.folder / "open.txt", names)
     fb = crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-    if fb.size < 1 or fb[0] < KICK_ERROR + 0.5e-9:
-        raise MeasureError(f"first feedback edge at {fb[:1]} s, too early or missing")
+    result["open_edges"] = fb.size
+    if fb.size < 2 or fb[0] < KICK_ERROR + 0.5e-9:
+        return result
 
     # Closed loop: reference placed KICK_ERROR ahead of the first feedback edge
     stop = fb[0] + KICK_CYCLES * PERIOD + 0.5e-9
@@ -188,14 +207,16 @@ def transistor_run(corner, band, vlock):
     osc = crossings(time, wave["tankp"] - wave["tankn"], 0.0, "rise")
     fb = crossings(time, wave["fb"], vdd / 2, "rise")
     ref = crossings(time, wave["ref"], vdd / 2, "rise")
-    if fb.size < 4:
-        raise MeasureError(f"only {fb.size} feedback edges in the transistor run")
-    counts = cycles_between(osc, fb[1:])
-    step = first_correction(time, wave["vctrl"], ref[0])
+    if ref.size < 5:
+        raise MeasureError(f"only {ref.size} reference edges in the transistor run")
     whole = (time >= ref[-5]) & (time <= ref[-1])
     current = -np.trapezoid(wave["isup"][whole], time[whole]) / (time[whole][-1] - time[whole][0])
-    return {"counts": counts, "correction": step, "power": current * vdd,
-            "edges": fb.size, "first_error": fb[0] - ref[0]}
+    result["power"] = current * vdd
+    result["correction"] = first_correction(time, wave["vctrl"], ref[0])
+    if fb.size >= 3:
+        result["counts"] = cycles_between(osc, fb[1:])
+        result["first_error"] = fb[0] - ref[0]
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -209,30 +230,35 @@ def main():
     band, seen = choose_band(corner, vmid)
     vlock = lock_point(corner, band, vmid, seen[band])
     model = fit(corner, band, vlock)
-    spice.report("loop.band", band)
-    spice.report("loop.vlock_v", vlock)
-    spice.report("loop.kvco_mhz_per_v", model["k1"] / 1e6)
-    spice.report("loop.fit_residual_pct", 100 * model["residual"])
+    spice.report("band", band)
+    spice.report("vlock_v", vlock)
+    spice.report("kvco_mhz_per_v", model["k1"] / 1e6)
+    spice.report("fit_residual_pct", 100 * model["residual"])
 
     settled = settling_run(corner, model)
-    spice.report("loop.settle_first_error_ps", settled["first_error"] * 1e12)
-    spice.report("loop.settle_mean_ps", settled["mean"] * 1e12)
-    spice.report("loop.settle_deviation_ps", settled["deviation"] * 1e12)
-    spice.report("loop.settle_drift_ps", settled["drift"] * 1e12)
-    spice.report("loop.settle_vctrl_v", settled["vctrl"])
+    spice.report("settle_first_error_ps", settled["first_error"] * 1e12)
+    spice.report("settle_mean_ps", settled["mean"] * 1e12)
+    spice.report("settle_deviation_ps", settled["deviation"] * 1e12)
+    spice.report("settle_drift_ps", settled["drift"] * 1e12)
+    spice.report("settle_vctrl_v", settled["vctrl"])
 
     kicked = transistor_run(corner, band, settled["vctrl"])
-    spice.report("loop.cycles_min", kicked["counts"].min())
-    spice.report("loop.cycles_max", kicked["counts"].max())
-    spice.report("loop.kick_error_ps", kicked["first_error"] * 1e12)
-    spice.report("loop.correction_mv", kicked["correction"] * 1e3)
-    spice.report("loop.power_mw", kicked["power"] * 1e3)
+    counts = kicked["counts"]
+    spice.report("open_edges", kicked["open_edges"])
+    spice.report("intervals", counts.size)
+    if counts.size:
+        spice.report("cycles_min", counts.min())
+        spice.report("cycles_max", counts.max())
+        spice.report("kick_error_ps", kicked["first_error"] * 1e12)
+        spice.report("correction_mv", kicked["correction"] * 1e3)
+    if "power" in kicked:
+        spice.report("power_mw", kicked["power"] * 1e3)
 
     inside = WINDOW[0] <= settled["vctrl"] <= WINDOW[1]
-    counted = bool(np.all(kicked["counts"] == RATIO))
+    counted = counts.size >= KICK_CYCLES - 3 and bool(np.all(counts == RATIO))
     opposed = np.sign(kicked["correction"]) == np.sign(kicked["first_error"]) != 0
     locked = is_settled(settled) and inside and counted and opposed
-    spice.report("loop.locked", int(locked))
+    spice.report("locked", int(locked))
 
 
 if __name__ == "__main__":

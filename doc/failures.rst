@@ -1,5 +1,61 @@
 Design failures
 ===============
 
-Each failure met while designing is kept here with its cause and its fix.
+Each failure met while designing is kept here with its cause and its fix, in the order in which it was met.
 
+1. Loop and model
+-----------------
+
+**Behavioural oscillator ignored its start phase.** The settling run's first feedback edge came 2 ns after the reference edge instead of the preset 1 ns. OpenVAF does not apply the initial condition of ``idt``, so the phase started at zero. The start phase is now added outside the integral in model/vcodiv.va.
+
+**The first settling run ran away.** With the feedback clock high at the operating point, the PFD's down flip-flop came up set, the first reference edge only reset it, and every later feedback edge was compared with the following reference edge. The loop saw a 3 ns lead instead of a 1 ns lag and drove vctrl from 0.62 V to 0.39 V. The PFD is a tri-state detector and behaved correctly. The loop bench now presets up and dn low by ``.ic``, as a chip leaves reset.
+
+2. Divider chain
+----------------
+
+**CML latches never tipped in simulation.** A symmetric deck holds the CML latches balanced for ever. The benches set ``.ic`` on the first latch's outputs.
+
+**The first CML latch lost its state.** With 4 µm pairs and 300 µA tails, gm·R was about 1.1 and the latch did not toggle even at 1 GHz at tt. The pairs became 10 µm with 400 µA tails.
+
+**cmldiv2 collapsed at ss with a small input.** At 0.12 V peak per side and 3.25 GHz, slow sine edges left the clock pair partly steered and the latches settled to balance. The hold pair was made 18 µm against a 10 µm track pair, with a 24 µm clock pair, 216 fF coupling and a clock common mode of 0.72·vdd.
+
+**The CML-to-CMOS converter failed at ss, -40 °C and 1.14 V.** A self-biased AC-coupled inverter sat near its threshold with a gain of about 1, clk2 swung only from 0.46 V to 1.18 V and the TSPC stage failed. The converter is now an NMOS pair with a PMOS mirror load (150 µA tail) ahead of two inverters.
+
+3. Tables
+---------
+
+**FO4 delays read as missing.** A ``.meas`` line prints ``name = value targ= … trig= …``, which the project's reader does not take as a figure. The delays are measured inside ``.control`` and printed alone.
+
+**PMOS operating-point names not found.** The kit's PMOS instance is ``Nsg13_lv_pmos``, so its quantities are read with the ``@n.`` prefix like the NMOS.
+
+4. Oscillator
+-------------
+
+**Varactor Q near 2.** One wide rfmode=1 device had a Q of about 2 at 8 GHz, because the RF model adds a fixed 40 Ω gate resistance to every instance. The varactor is now eight repeated devices a side, with a small-signal Q of 11 to 30.
+
+**Gain step below the window.** With the varactor gates tied straight to the tank (common mode near 0.7 V), the gain fell from 391 to 276 MHz/V across the window. The gates are now capacitor-coupled and biased at 0.875·vdd.
+
+**Tail in triode.** Pairs of 12 µm and 24 µm left 45 to 70 mV across the tail and only about 1 mA. Pairs of 48 µm and 96 µm put the tail node near 0.21 V at 1.9 mA.
+
+**Kick offset on the coupling capacitors.** A ±0.15 V ``.ic`` kick left an offset on the varactor coupling that decayed over about 22 ns, so frequencies read 30 to 70 MHz low. The kick is now ±0.05 V about 0.6·vdd, with 10 kΩ gate feeds (about 11 ns).
+
+**Follower level shift.** An NMOS follower tried in place of the coupling capacitors dropped 0.47 to 0.52 V where about 0.3 V was needed, and compressed at 0.35 V. It was not kept.
+
+**No start with uic.** With ``uic`` the bias and tail gate started at 0 V and nothing oscillated within 12 ns. The benches start from the operating point with ``.ic``.
+
+**Figures not taken.** The bench printed names with a ``vco.`` prefix, which signoff adds itself. Benches print bare names.
+
+5. Miller divider
+-----------------
+
+**Too little loop gain in the first cut.** The loop gain was about 0.5 and the start-up kick died at every frequency, because headroom caps the quad's gm·R_L and a DC-coupled, resistor-loaded follower only reached about 0.65. The mixer now runs 1.6 mA with a cross-coupled negative-conductance pair, and the follower is AC-coupled with its gate held near vdd and fed from current sources, with 0.7 pF to 1.5 pF coupling.
+
+**Open-loop gain near 1, yet the loop decayed at 8.7 GHz.** The 3fIN/2 product came back through the follower and quad and mixed onto fIN/2 in opposition, because the mixer's pole near 5 GHz only halves it. An rppd of 1.5 kΩ in series with each follower gate adds a second pole.
+
+**Follower current sources without headroom at ss.** With the follower at the mixer common mode, its output sat near 0.2 V. The AC coupling above fixed it.
+
+**No division at ss (first cut).** The loop gain was 0.64 at 7.5 GHz, and 1.5 times the mixer current did not help, as the quad's gm/C limits at 125 °C. A wider follower, a stronger negative-conductance pair (0.8 mA), 370 Ω loads and a 1.5 kΩ gate resistor brought ss to 4.38 GHz to 7.50 GHz. The ss top still misses divider_high (8.4 GHz) and the oscillator's top at ss (8.98 GHz).
+
+**Negative-conductance tail at 84 mV at ss.** 16 µm devices and 370 Ω loads raised it to 111 mV.
+
+**Bench sign and names.** The first bench printed prefixed names and a negative power. Both were fixed.

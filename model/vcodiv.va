@@ -31,8 +31,9 @@ module vcodiv(vctrl, out, vss);
         dv = V(vctrl, vss) - v0;
         fosc = f0 + k1 * dv + k2 * dv * dv + k3 * dv * dv * dv;
 
-        // Output cycles; the edge is a smooth function of phase, as no event functions are used
-        cycles = idt(fosc / ratio, phase);
+        // Output cycles; the edge is a smooth function of phase, as no event functions are used.
+        // The start phase is added outside idt, whose initial condition OpenVAF does not apply.
+        cycles = phase + idt(fosc / ratio, 0);
         I(out, vss) <+ (V(out, vss) - 0.5 * vhigh * (1 + tanh(sharp * sin(`M_TWO_PI * cycles)))) / rout;
     end
 endmodule

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# vco.py: oscillator bands, gain, swing and power at one corner
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from paprika import oscillator, spice          # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+
+BANDS   = range(8)
+WINDOW  = (0.35, 0.80)
+VMID    = 0.575
+SPAN    = 0.2
+TARGET  = 8.0e9
+POINTS  = [WINDOW[0], VMID - SPAN, VMID, VMID + SPAN, WINDOW[1]]
+GAIN    = [1, 2, 3]
+
+# Forty runs a corner, so each is shorter than a single frequency point:
+# the tank is steady within 1 ns of the kick, and 20 cycles are measured.
+SETTLE_NS  = 1.5
+MEASURE_NS = 2.5
+
+
+def main():
+    corner = spice.Corner()
+    start = SETTLE_NS * 1e-9
+    freqs = {}
+    swings = []
+    buffer_swings = []
+    supply = {}
+    has_buffer = "outbuf" in oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
+
+    # Runs
+    for band in BANDS:
+        row = []
+        for index, vctrl in enumerate(POINTS):
+            waves = oscillator.run(corner, band, vctrl, f"b{band}_{index}", stop_ns=SETTLE_NS + MEASURE_NS)
+            row.append(oscillator.settled_frequency(waves, start))
+            swings.append(oscillator.amplitude(waves, start))
+            settled = waves["time"] >= start
+            if has_buffer:
+                output = (waves["bufp"] - waves["bufn"])[settled]
+                buffer_swings.append(output.max() - output.min())
+            if vctrl == VMID:
+                supply[band] = float(np.mean(np.abs(waves["i(vosc)"][settled])))
+        freqs[band] = np.array(row)
+
+    # Band figures
+    ranges = [(freqs[band][0], freqs[band][-1]) for band in BANDS]
+    spreads = [oscillator.gain_spread([POINTS[k] for k in GAIN], freqs[band][GAIN]) for band in BANDS]
+    nearest = min(BANDS, key=lambda band: abs(freqs[band][2] - TARGET))
+    window_gain = (freqs[nearest][GAIN[-1]] - freqs[nearest][GAIN[0]]) / (POINTS[GAIN[-1]] - POINTS[GAIN[0]])
+
+    spice.report("f_low_ghz", ranges[0][0] / 1e9)
+    spice.report("f_high_ghz", ranges[-1][1] / 1e9)
+    spice.report("overlap_min", oscillator.band_overlap(ranges))
+    spice.report("gain_spread_pct", max(spreads))
+    spice.report("kvco_mhz_per_v", window_gain / 1e6)
+    spice.report("kvco_band", nearest)
+    spice.report("amplitude_v", min(swings))
+    spice.report("power_mw", 1e3 * corner.vdd * supply[nearest])
+    if buffer_swings:
+        spice.report("outbuf_swing_vppd", min(buffer_swings))
+    for band in BANDS:
+        spice.report(f"band{band}_low_ghz", ranges[band][0] / 1e9)
+        spice.report(f"band{band}_high_ghz", ranges[band][1] / 1e9)
+        spice.report(f"band{band}_spread_pct", spreads[band])
+
+
+if __name__ == "__main__":
+    main()
