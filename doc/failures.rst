@@ -59,3 +59,18 @@ Each failure met while designing is kept here with its cause and its fix, in the
 **Negative-conductance tail at 84 mV at ss.** 16 µm devices and 370 Ω loads raised it to 111 mV.
 
 **Bench sign and names.** The first bench printed prefixed names and a negative power. Both were fixed.
+
+6. Bias and output buffer
+-------------------------
+
+**Constant-gm core at 3 µA.** With ``ng`` set, ``w`` is the total width, so the mirror device at w=2u ng=4 matched its partner and the 4:1 ratio was lost. It is now w=8u ng=4.
+
+**iref_cp 6% low at ss.** The error amplifier's loads (w=2u l=4u) needed 0.78 V, which put the input pair in triode with a 32 mV offset. Loads of w=8u l=2u bring the offset within 9 mV.
+
+**Core started 12 ns late.** The start-up node was held low while off and then charged through a weak pull-up. It is now held high while off, behind an enable switch.
+
+**vmid gated by en.** Gating vmid would make the 64 pF filter recharge through 18.5 kΩ (1.2 µs) at every enable, so vctrl would be wrong for the first band trial. The vmid divider stays on while en is low and draws 14 µA to 19 µA.
+
+**Output buffer first cut.** The first stage's tail had 108 mV at ss and the tails sagged to 4.1 mA. The input bias became 0.75·vdd with 280 Ω first-stage loads and wider pairs.
+
+**Start-up bench without noise.** The oscillator and the Miller divider only started from rounding error, as ngspice devices are silent. The bench injects seeded PWL noise (2.1 µA rms across the tank and the mixer loads) for the first 60 ns after enable.
