@@ -74,3 +74,8 @@ Each failure met while designing is kept here with its cause and its fix, in the
 **Output buffer first cut.** The first stage's tail had 108 mV at ss and the tails sagged to 4.1 mA. The input bias became 0.75·vdd with 280 Ω first-stage loads and wider pairs.
 
 **Start-up bench without noise.** The oscillator and the Miller divider only started from rounding error, as ngspice devices are silent. The bench injects seeded PWL noise (2.1 µA rms across the tank and the mixer loads) for the first 60 ns after enable.
+
+7. Oscillator drift
+-------------------
+
+**The control window does not hold a calibrated band over temperature and supply.** The drift bench (schematic, all three corners) needs 0.20 V to 1.07 V of control voltage to hold 8.0 GHz in the calibrated band from -40 °C to 125 °C and 1.14 V to 1.26 V, against the 0.35 V to 0.80 V window. The oscillator falls about 95 ppm/°C at a fixed control voltage. Heating one group of devices at a time (tt, band 2) gave -76 MHz from the bias and tail (the constant-gm tail current rises from 1.69 mA to 2.10 mA and the swing grows), -41 MHz from the cross-coupled pairs and -34 MHz from the varactor, of -125 MHz in all. The varactor's gate bias of 0.875·vdd does not track vmid (0.479·vdd), so the supply moves the needed control voltage by 1.5 V/V to 2.3 V/V. This is not fixed. A fix needs a varactor bias that tracks vmid and a tail current that does not rise with temperature, or a relock as temperature moves, and so a change of the plan with its own review.

@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# test_drift.py: band search, secant and drift extremes
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from paprika.drift import (COUNT_HZ, DriftError, OutOfReach, count, extremes, nearest_band, per_degree, predict,
+                           secant, vmid, worst_signed)
+
+
+def bands(low, step):
+    return {band: low + band * step for band in range(8)}
+
+
+def recorder(table):
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        return table[band]
+
+    return measure, asked
+
+
+# ------------------------------------------------------------------------------
+# Counts and vmid
+# ------------------------------------------------------------------------------
+
+def test_count_at_target_and_one_step_away():
+    assert count(8.0e9) == 256
+    assert count(8.0e9 + COUNT_HZ) == 257
+    assert count(8.0e9 - 0.6 * COUNT_HZ) == 255
+    assert count(8.0e9 - 0.4 * COUNT_HZ) == 256
+
+
+def test_vmid_follows_the_supply():
+    assert vmid(1.2) == pytest.approx(0.575)
+    assert vmid(1.14) == pytest.approx(0.54625)
+    assert vmid(1.26) == pytest.approx(0.60375)
+
+
+@pytest.mark.parametrize("bad", [None, "8e9", math.nan, -1.0, 0.0, True])
+def test_count_of_garbled_frequency_fails(bad):
+    with pytest.raises(DriftError):
+        count(bad)
+
+
+# ------------------------------------------------------------------------------
+# Band search
+# ------------------------------------------------------------------------------
+
+def test_search_picks_the_nearest_band_from_either_side():
+    table = bands(7.6e9, 130e6)                          # band 3 at 7.99 GHz, band 4 at 8.12 GHz
+    for start in range(8):
+        measure, _ = recorder(table)
+        assert nearest_band(measure, start)[0] == 3
+    table = bands(7.64e9, 130e6)                         # band 3 at 8.03 GHz, band 2 at 7.90 GHz
+    assert nearest_band(recorder(table)[0], 0)[0] == 3
+    assert nearest_band(recorder(table)[0], 7)[0] == 3
+
+
+def test_search_takes_the_lower_band_on_a_tie_of_counts():
+    table = {band: 7.5e9 + band * 125e6 for band in range(8)}
+    table[3] = 8.0e9 - 2 * COUNT_HZ
+    table[4] = 8.0e9 + 2 * COUNT_HZ
+    assert nearest_band(recorder(table)[0], 4)[0] == 3
+    assert nearest_band(recorder(table)[0], 0)[0] == 3
+
+
+def test_search_at_the_ends_of_the_bank():
+    assert nearest_band(recorder(bands(8.5e9, 100e6))[0], 4)[0] == 0
+    assert nearest_band(recorder(bands(6.5e9, 100e6))[0], 4)[0] == 7
+
+
+def test_search_jump_saves_runs_and_keeps_the_answer():
+    table = bands(7.45e9, 130e6)                         # band 4 at 7.97 GHz, band 5 at 8.10 GHz
+    measure, asked = recorder(table)
+    band, measured = nearest_band(measure, 0, step_hz=130e6)
+    assert band == 4
+    assert asked[0] == 0 and len(asked) <= 3
+    assert set(measured) == set(asked)
+
+
+def test_search_with_frequency_falling_with_band_fails():
+    table = {band: 8.6e9 - band * 130e6 for band in range(8)}
+    with pytest.raises(DriftError):
+        nearest_band(recorder(table)[0], 4)
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "8e9"])
+def test_search_with_a_garbled_frequency_fails(bad):
+    table = bands(7.6e9, 130e6)
+    table[3] = bad
+    with pytest.raises(DriftError):
+        nearest_band(recorder(table)[0], 4)
+
+
+def test_search_with_a_bad_start_fails():
+    with pytest.raises(DriftError):
+        nearest_band(recorder(bands(7.6e9, 130e6))[0], 8)
+
+
+# ------------------------------------------------------------------------------
+# Secant
+# ------------------------------------------------------------------------------
+
+def test_secant_on_a_line_lands_in_one_step():
+    line = lambda volts: 7.7e9 + 670e6 * volts
+    volts, hertz, slope = secant(line, 0.575, 500e6)
+    assert volts == pytest.approx(0.3e9 / 670e6, abs=3e-3)
+    assert abs(hertz - 8.0e9) <= 2e6
+    assert slope == pytest.approx(670e6, rel=1e-6)
+
+
+def test_secant_on_a_curve_meets_the_tolerance():
+    curve = lambda volts: 7.6e9 + 1.2e9 * volts - 400e6 * volts ** 2
+    volts, hertz, _ = secant(curve, 0.2, 670e6)
+    assert abs(hertz - 8.0e9) <= 2e6
+    assert curve(volts) == hertz
+    assert volts == pytest.approx((3 - math.sqrt(5)) / 2, abs=2.5e-3)
+
+
+def test_secant_goes_outside_the_window_but_not_the_search_range():
+    line = lambda volts: 7.2e9 + 800e6 * volts            # 8.0 GHz at exactly 1.0 V
+    assert secant(line, 0.575, 670e6)[0] == pytest.approx(1.0, abs=3e-3)
+    far = lambda volts: 6.0e9 + 800e6 * volts             # 8.0 GHz at 2.5 V
+    with pytest.raises(OutOfReach) as caught:
+        secant(far, 0.575, 670e6)
+    assert caught.value.bound == 1.1
+    assert caught.value.frequency == pytest.approx(far(1.1))
+
+
+def test_secant_stops_at_the_floor_of_a_saturating_varactor():
+    saturating = lambda volts: 8.007e9 + 600e6 * max(volts - 0.4, 0.0)
+    with pytest.raises(OutOfReach) as caught:
+        secant(saturating, 0.575, 670e6)
+    assert caught.value.bound == 0.1
+    assert caught.value.frequency == pytest.approx(8.007e9)
+
+
+def test_secant_on_a_flat_oscillator_fails():
+    with pytest.raises(DriftError):
+        secant(lambda volts: 7.9e9, 0.575, 670e6)
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "8e9"])
+def test_secant_with_a_garbled_frequency_fails(bad):
+    with pytest.raises(DriftError):
+        secant(lambda volts: bad, 0.575, 670e6)
+
+
+def test_predict_moves_a_neighbour_by_the_nearest_shift_in_both_orders():
+    near = {(3, -40, 1.2): 0.50, (2, -40, 1.2): 0.69, (2, -40, 1.14): 0.60}
+    far = {(2, 125, 1.2): 0.92, (3, 125, 1.2): 0.68}
+    assert predict({**near, **far}, (3, -40, 1.14)) == pytest.approx(0.41)
+    assert predict({**far, **near}, (3, -40, 1.14)) == pytest.approx(0.41)
+    assert predict({**far, (2, -40, 1.14): 0.60, (2, -40, 1.2): 0.69}, (3, -40, 1.2)) == pytest.approx(0.45)
+
+
+def test_predict_without_a_fitting_pair_is_none():
+    assert predict({(2, -40, 1.2): 0.69}, (2, -40, 1.14)) is None
+    assert predict({}, (2, -40, 1.14)) is None
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def test_extremes_in_both_orders():
+    cases = {"cold 1.14": 0.41, "hot 1.26": 0.72, "hot 1.14": 0.33}
+    assert extremes(cases) == (("hot 1.14", 0.33), ("hot 1.26", 0.72))
+    backwards = dict(reversed(list(cases.items())))
+    assert extremes(backwards) == (("hot 1.14", 0.33), ("hot 1.26", 0.72))
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert worst_signed({"cold": -0.31, "hot": 0.12}) == ("cold", -0.31)
+    assert worst_signed({"hot": 0.12, "cold": -0.31}) == ("cold", -0.31)
+    assert worst_signed({"cold": -0.12, "hot": 0.31}) == ("hot", 0.31)
+    assert worst_signed({"hot": 0.31, "cold": -0.12}) == ("hot", 0.31)
+
+
+@pytest.mark.parametrize("bad", [{}, None, {"a": math.nan}, {"a": "0.5"}, {"a": None}, [0.4, 0.5]])
+def test_garbled_cases_fail(bad):
+    with pytest.raises(DriftError):
+        extremes(bad)
+    with pytest.raises(DriftError):
+        worst_signed(bad)
+
+
+def test_per_degree_sign_and_size():
+    assert per_degree(8.05e9, 7.885e9, -40, 125) == pytest.approx(-1e6)
+    assert per_degree(7.885e9, 8.05e9, -40, 125) == pytest.approx(1e6)
+    with pytest.raises(DriftError):
+        per_degree(8.0e9, 7.9e9, 125, -40)
+    with pytest.raises(DriftError):
+        per_degree(math.nan, 7.9e9, -40, 125)
