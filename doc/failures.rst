@@ -79,3 +79,22 @@ Each failure met while designing is kept here with its cause and its fix, in the
 -------------------
 
 **The control window does not hold a calibrated band over temperature and supply.** The drift bench (schematic, all three corners) needs 0.20 V to 1.07 V of control voltage to hold 8.0 GHz in the calibrated band from -40 °C to 125 °C and 1.14 V to 1.26 V, against the 0.35 V to 0.80 V window. The oscillator falls about 95 ppm/°C at a fixed control voltage. Heating one group of devices at a time (tt, band 2) gave -76 MHz from the bias and tail (the constant-gm tail current rises from 1.69 mA to 2.10 mA and the swing grows), -41 MHz from the cross-coupled pairs and -34 MHz from the varactor, of -125 MHz in all. The varactor's gate bias of 0.875·vdd does not track vmid (0.479·vdd), so the supply moves the needed control voltage by 1.5 V/V to 2.3 V/V. This is not fixed. A fix needs a varactor bias that tracks vmid and a tail current that does not rise with temperature, or a relock as temperature moves, and so a change of the plan with its own review.
+
+8. PFD and charge pump
+----------------------
+
+**PFD reset loop too slow.** The reset took 312 ps at tt before any delay was added, because minimum-size gates drove a heavy fan-out. "Both set" now comes from a NOR of the inverted slave nodes, in two stacks of swapped order so that up and dn stay alike, with a 6 µm reset PMOS. A small rppd and cap_cmim delay sets the rest of the overlap and spreads less over the corners than gates would.
+
+**Replica servo oscillated.** The replica node swung from 0.3 V to 0.88 V with a 0.6 pF dominant-pole capacitor on the up source's gate. A 1.5 pF Miller capacitor from that gate to the replica node settles it in two cycles.
+
+**30 ps to 35 ps of static phase error at tt.** up and upb (and dn and dnb) crossed at mid-rail, so both switches of a pair were off for a moment and the source nodes jumped by 70 mV to 90 mV. The output inverters are now asymmetric, so that up and upb cross low and dn and dnb cross high.
+
+**Net charge misread.** A 50 ps maximum step misread the net charge by up to 15 ps of phase. The bench uses a 20 ps step, which agrees with a 5 ps step within about 0.5 ps.
+
+**Error at the low end of the window.** The ota's finite gain held the dummy node 11 mV to 13 mV above vctrl at 0.35 V, giving -16.6 ps at ss. A 5% stronger output NMOS centres the error in the window.
+
+**Mismatch samples started with a flip-flop set.** 57 fC went into the first cycle and the ota took several cycles to recover. The bench clears both flip-flops by ``.ic`` and allows one more settling cycle.
+
+**Random phase error near 10 ps (1σ).** About half came from minimum-size PFD devices, so every PFD width is three times larger. About 8 ps (1σ) remains from a source in the pump that was not identified. An ideal buffer in place of the ota gave the same spread, and the static current mismatch explains at most 1 ps.
+
+**ota GBW of 28 MHz at ss.** Wider PMOS loads, 25 µA tails and a 0.34 pF output capacitor bring it to at least 54 MHz at every corner.
