@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import oscillator, spice                       # noqa: E402
 from paprika.divider import (band_edge, divides, first_dividing, least_drain_source,  # noqa: E402
-                             output_figures, window)
+                             output_figures, swing_trend, window)
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -86,8 +86,9 @@ def run(corner, fin, amplitude, tag):
     start = SETTLE_NS * 1e-9
     measured = window(waves, start, waves["time"][-1])
     fout, swing, fclk2 = output_figures(measured, corner.vdd / 2)
-    return {"fin": fin, "fout": fout, "swing": swing, "clk2": fclk2,
-            "divides": divides(fin, fout, swing, fclk2),
+    trend = swing_trend(measured)
+    return {"fin": fin, "fout": fout, "swing": swing, "clk2": fclk2, "trend": trend,
+            "divides": divides(fin, fout, swing, fclk2, trend),
             "headroom": least_drain_source(measured, TAILS),
             "power": measured["i(vmil)"].mean() * corner.vdd}
 

@@ -114,7 +114,8 @@ xlf   vctrl 0 loopfilter
 nvco  vctrl fb 0 vcodiv_fit
 cw_fb fb 0 6f
 
-.ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f} v(up)=0 v(dn)=0
+.ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f}
+{pfd_reset('', vdd)}
 .option method=trap
 
 .control
@@ -138,6 +139,13 @@ wrdata settle.txt v(ref_clk) v(fb) v(vctrl)
 # ------------------------------------------------------------------------------
 # Transistor run
 # ------------------------------------------------------------------------------
+
+def pfd_reset(prefix, vdd):
+    """The PFD in its reset state, as it leaves reset on a chip. Without it the
+    operating point can leave a flip-flop set, and the first comparison is lost."""
+    nodes = {"up": 0.0, "dn": 0.0, "xpfd.uq": 0.0, "xpfd.dq": 0.0, "xpfd.uqn": vdd, "xpfd.dqn": vdd}
+    return ".ic " + " ".join(f"v({prefix}{node})={level:.3f}" for node, level in nodes.items())
+
 
 def divider_states(vdd):
     """Initial conditions of every divider state, one legal state of each."""
@@ -169,13 +177,14 @@ cl_outp clk_out_p 0 50f
 cl_outn clk_out_n 0 50f
 cl_count fb_count 0 10f
 
-.ic v(xtop.vctrl)={vlock:.6f} v(xtop.xlf.nz)={vlock:.6f} v(xtop.up)=0 v(xtop.dn)=0
+.ic v(xtop.vctrl)={vlock:.6f} v(xtop.xlf.nz)={vlock:.6f}
+{pfd_reset('xtop.', vdd)}
 + v(xtop.tankp)={0.6 * vdd + 0.1:.3f} v(xtop.tankn)={0.6 * vdd - 0.1:.3f}
 {divider_states(vdd)}
 .option method=trap
 
 .control
-tran 2p {stop:.6e} 0 2.5p
+tran 2p {stop:.6e} 0 4p
 wrdata trun.txt v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(fb) v(xtop.vctrl) i(vsup)
 .endc
 """
@@ -191,10 +200,10 @@ def transistor_run(corner, band, vlock):
     # Open loop: reference tied to feedback, to find the feedback edges
     deck = transistor_deck(corner, band, vlock, "vtie ref_clk fb 0", OPEN_STOP)
     spice.run(corner, "open", deck.replace("trun.txt", "open.txt"), extra_includes=[TOP], minutes=30)
-    wave = spice.read_wrdata(corner.folder / "open.txt", names)
-    fb = crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    opened = spice.read_wrdata(corner.folder / "open.txt", names)
+    fb = crossings(opened["time"], opened["fb"], vdd / 2, "rise")
     result["open_edges"] = fb.size
-    if fb.size < 2 or fb[0] < KICK_ERROR + 0.5e-9:
+    if fb.size < 2 or fb[0] < KICK_ERROR + 0.5e-9 or fb[0] + 3e-9 > OPEN_STOP:
         return result
 
     # Closed loop: reference placed KICK_ERROR ahead of the first feedback edge
@@ -212,7 +221,11 @@ def transistor_run(corner, band, vlock):
     whole = (time >= ref[-5]) & (time <= ref[-1])
     current = -np.trapezoid(wave["isup"][whole], time[whole]) / (time[whole][-1] - time[whole][0])
     result["power"] = current * vdd
-    result["correction"] = first_correction(time, wave["vctrl"], ref[0])
+
+    # The oscillator's start moves vctrl through the varactors in both runs alike,
+    # so the pump's own step is the closed run's step less the open run's.
+    result["correction"] = (first_correction(time, wave["vctrl"], ref[0])
+                            - first_correction(opened["time"], opened["vctrl"], ref[0]))
     if fb.size >= 3:
         result["counts"] = cycles_between(osc, fb[1:])
         result["first_error"] = fb[0] - ref[0]

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from design.lookup import COLUMNS, DELAY_COLUMNS, TableError, read_delays, read_table  # noqa: E402
-from paprika.spice import ERROR, SimulationError, values  # noqa: E402
+from paprika.spice import SimulationError, batch, values  # noqa: E402
 
 MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
 OSDI   = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
@@ -57,21 +56,7 @@ def header(name, corner):
 
 
 def run_ngspice(folder, name, deck):
-    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=MINUTES * 60)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice ran over {MINUTES} min") from error
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
-    found = ERROR.search(text)
-    if found:
-        raise SimulationError(f"{name}: {found.group(0).strip()} (see {log})")
-    return text
+    return batch(folder, name, "\n".join(deck) + "\n.end\n", MINUTES)
 
 
 # ------------------------------------------------------------------------------

@@ -32,3 +32,34 @@ R7   The model agreement figure could not fail and shared  20% agreement    Larg
 R8   CML stacks on a constant-gm tail had about 20 mV      divider_high     At least 100 mV across every tail device at    divider and chain benches print the tail headroom
      spare at ss.                                          at risk          ss, with I·R_L at its ss value.                (rows divider_headroom, chain_headroom).
 ==== ===================================================== ================ ============================================= ===========================================================
+
+2. Second review
+----------------
+
+The second review worked five cases by reading the plan and the specification. Each was then run where a part exists. The table below gives each case, what was run and what stands.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix or state                                  Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+S1   The first band trial could start before the bias and  spoils the band  Fixed in part. The start-up bench enables      startup bench (row startup_time, at most 100 ns against the
+     oscillator are up, and no run started the             choice, sets     bias, oscillator and dividers from off with    sequencer's 128 ns wait) gives 61 ns at tt, 73 ns at ss
+     transistors from off.                                 cal_fail         seeded noise and times the divided clock to    and 49 ns at ff (schematic). Still open: at tt the period
+                                                                            within 1% of its final period. The sequencer   still creeps by 1.1% between 57 ns and 160 ns, more than
+                                                                            must wait past the worst measured start-up;    the 0.4% of one count, so a run of microseconds with a
+                                                                            that rule stands with the logic, which is      tolerance of a tenth of a count is needed (pending item
+                                                                            not built yet.                                 startup_settling). Crossings not run yet.
+S2   The window leaves about 45 mV for drift after the     lock lost over   Still open. The case holds and is worse than   drift bench (rows drift_low and drift_high): 0.20 V to
+     band is chosen, so a calibrated band can leave it as  temperature      read: the oscillator falls about 95 ppm/°C     1.07 V are needed against 0.35 V to 0.80 V, missed at
+     the chip warms.                                                        and its varactor bias follows vdd. A fix       every corner (schematic). Listed in signoff/pending.
+                                                                            changes the plan and needs its own review.
+S3   Band 0 is never counted, so a chip whose right band   cal_fail on a    Not built yet. Rule for the logic: when all    The logic and its bench are not built yet; the rule and the
+     is 0 is judged on a cleared store.                    good chip        three trials read high, count band 0 in a      case are on the pending list under logic.
+                                                                            fourth trial (4.2 µs) before choosing.
+S4   The model agreement figure misses a factor of two in  a wrong model    Not built yet. Rule for the model: the first   The model comparison is not built yet; the rule stands in
+     C1, since the peak error after a step is the step     passes the       term is the undershoot after the step about    the pending row of model_agreement.
+     itself.                                               20% row          the pre-step mean, not the peak.
+S5   The divider range rows can pass on the schematic      divider_high     Not built yet. A configuration of kind         The layout is not built yet; its rule stands in the pending
+     while the extracted divider misses.                   on the wrong     analog for the Miller divider holds DRC, LVS   item layout. Until then divider_low and divider_high are
+                                                           netlist          and both range rows on the extracted           judged on the schematic, and every figure says so.
+                                                                            netlist, which then goes into the loop.
+==== ===================================================== ================ ============================================= ===========================================================

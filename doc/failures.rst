@@ -10,6 +10,8 @@ Each failure met while designing is kept here with its cause and its fix, in the
 
 **The first settling run ran away.** With the feedback clock high at the operating point, the PFD's down flip-flop came up set, the first reference edge only reset it, and every later feedback edge was compared with the following reference edge. The loop saw a 3 ns lead instead of a 1 ns lag and drove vctrl from 0.62 V to 0.39 V. The PFD is a tri-state detector and behaved correctly. The loop bench now presets up and dn low by ``.ic``, as a chip leaves reset.
 
+**The first correction read the wrong sign at ss and ff.** With the feedback lagging by 190 ps, vctrl fell by 3 mV to 6.5 mV across the first comparison. The operating point had left the PFD's down flip-flop set behind outputs held low by ``.ic``, so dn rose at once and stayed high for 3 ns. The loop bench now presets the flip-flops' slave nodes as well as up and dn. The start of the oscillator also moves vctrl through the varactors by about 2 mV in the first nanoseconds, so the pump's step is taken as the closed run's step less the open run's over the same interval.
+
 2. Divider chain
 ----------------
 
@@ -54,7 +56,19 @@ Each failure met while designing is kept here with its cause and its fix, in the
 
 **Follower current sources without headroom at ss.** With the follower at the mixer common mode, its output sat near 0.2 V. The AC coupling above fixed it.
 
-**No division at ss (first cut).** The loop gain was 0.64 at 7.5 GHz, and 1.5 times the mixer current did not help, as the quad's gm/C limits at 125 °C. A wider follower, a stronger negative-conductance pair (0.8 mA), 370 Ω loads and a 1.5 kΩ gate resistor brought ss to 4.38 GHz to 7.50 GHz. The ss top still misses divider_high (8.4 GHz) and the oscillator's top at ss (8.98 GHz).
+**No division at ss (first attempt).** The loop gain was 0.64 at 7.5 GHz, and 1.5 times the mixer current did not help, as the quad's gm/C limits at 125 °C. A wider follower, a stronger negative-conductance pair (0.8 mA), 370 Ω loads and a 1.5 kΩ gate resistor brought the bench's ss figure to 7.50 GHz.
+
+**A decaying kick was counted as division.** That 7.50 GHz was a kick response falling from 127 mV to 40 mV over 10 ns, still above the 50 mV threshold in the measuring window. The real ss top of the first attempt was about 7.2 GHz. The bench now also requires the later half of the window to swing at least 0.95 times the earlier half.
+
+**Small-signal loop model misled the second attempt.** Holding the RF pair on one side ignores how it switches at fIN, and the model ranked changes in the opposite order to the transient. Changes were judged by the transient growth rate of the fIN/2 signal at the mixer output after the kick instead.
+
+**Mixer tail in triode at ss.** It had 0.17 V across it against about 0.41 V of overdrive (1.41 mA at ss against 1.52 mA at tt). A wider tail (96 µm) and about 240 Ω loads helped.
+
+**A resistor-coupled cross pair cost headroom.** Its tail followed the mixer common mode down to 57 mV at ss at 2.4 mA. The cross pair's gates are now capacitor-coupled (0.86 pF) and biased from a tap of the replica divider.
+
+**The follower gate resistor has an optimum.** Removing it, or raising it from 0.8 kΩ to 6 kΩ, cut the ss range sharply, because the 3fIN/2 return path makes the loop sensitive to phase. It is 0.8 kΩ.
+
+**Capacitance at the mixer output.** A 24 µm cross pair in place of 16 µm collapsed the ss range, so the pair is kept at 13 µm. The second attempt, with 5.4 pF into the quad, divides at ss up to 9.03 GHz, 0.06 GHz above the oscillator's top there, so the ss margin is thin. It draws 7.8 mW at tt against the 3.6 mW plan, and with no input it runs as a slow free oscillation near 0.35 GHz at tt and ff, which locks to fIN/2 whenever the tank drives it.
 
 **Negative-conductance tail at 84 mV at ss.** 16 µm devices and 370 Ω loads raised it to 111 mV.
 

@@ -12,6 +12,7 @@ from paprika.measure import MeasureError, crossings
 
 FREQUENCY_TOLERANCE = 0.002
 LEAST_SWING         = 0.05     # V peak differential, below it the output is a decaying residue
+LEAST_TREND         = 0.95     # late half's swing over the early half's; a decaying kick reads lower
 
 
 def _finite(*values):
@@ -20,10 +21,12 @@ def _finite(*values):
             raise MeasureError(f"figure {value!r} is not a finite number")
 
 
-def divides(fin, fout, swing, fclk2=None, least_swing=LEAST_SWING, tolerance=FREQUENCY_TOLERANCE):
+def divides(fin, fout, swing, fclk2=None, trend=None, least_swing=LEAST_SWING,
+            tolerance=FREQUENCY_TOLERANCE, least_trend=LEAST_TREND):
     """True when the output runs at FIN/2 and swings at least LEAST_SWING (V peak
-    differential) and, where FCLK2 is given, the CML divider after it runs at FIN/4."""
-    _finite(fin, fout, swing, *(() if fclk2 is None else (fclk2,)))
+    differential), where FCLK2 is given the CML divider after it runs at FIN/4, and
+    where TREND is given the swing holds or grows over the window."""
+    _finite(fin, fout, swing, *(() if fclk2 is None else (fclk2,)), *(() if trend is None else (trend,)))
     if fin <= 0 or fout < 0 or swing < 0 or (fclk2 is not None and fclk2 < 0):
         raise MeasureError(f"negative or zero figure (fin {fin}, fout {fout}, swing {swing}, clk2 {fclk2})")
     if abs(fout - fin / 2) > tolerance * fin / 2:
@@ -31,6 +34,8 @@ def divides(fin, fout, swing, fclk2=None, least_swing=LEAST_SWING, tolerance=FRE
     if swing < least_swing:
         return False
     if fclk2 is not None and abs(fclk2 - fin / 4) > tolerance * fin / 4:
+        return False
+    if trend is not None and trend < least_trend:
         return False
     return True
 
@@ -64,6 +69,18 @@ def output_figures(waves, clk2_level):
     swing = 0.5 * (np.max(differential) - np.min(differential))
     fclk2 = edge_frequency(time, waves["clk2"], clk2_level)
     return fout, swing, fclk2
+
+
+def swing_trend(waves):
+    """Differential swing of the later half of the window over that of the earlier half."""
+    time = waves["time"]
+    middle = 0.5 * (time[0] + time[-1])
+    early = window(waves, time[0], middle)
+    late = window(waves, middle, time[-1])
+    early_swing = np.ptp(early["outp"] - early["outn"])
+    if early_swing <= 0:
+        raise MeasureError("the output does not move in the early half of the window")
+    return float(np.ptp(late["outp"] - late["outn"]) / early_swing)
 
 
 def least_drain_source(waves, devices):

@@ -50,16 +50,15 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
-def run(corner, name, body, extra_includes=(), minutes=30):
-    """Writes NAME.sp in the corner's folder around BODY, runs ngspice and returns its log."""
-    includes = [corner.header, corner.netlist, *extra_includes]
-    deck = [f"{name}", *(f'.include "{path}"' for path in includes), body.strip(), ".end", ""]
-    path = corner.folder / f"{name}.sp"
-    path.write_text("\n".join(deck))
-    log = corner.folder / f"{name}.log"
+def batch(folder, name, text, minutes=30):
+    """Writes NAME.sp in FOLDER, runs ngspice on it and returns its log."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
     with open(log, "w") as stream:
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=stream,
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                   stderr=subprocess.STDOUT, timeout=minutes * 60)
         except subprocess.TimeoutExpired as error:
             raise SimulationError(f"{name}: ngspice ran over {minutes} min") from error
@@ -70,6 +69,13 @@ def run(corner, name, body, extra_includes=(), minutes=30):
     if found:
         raise SimulationError(f"{name}: {found.group(0).strip()} (see {log})")
     return text
+
+
+def run(corner, name, body, extra_includes=(), minutes=30):
+    """Writes NAME.sp in the corner's folder around BODY, runs ngspice and returns its log."""
+    includes = [corner.header, corner.netlist, *extra_includes]
+    deck = [f"{name}", *(f'.include "{path}"' for path in includes), body.strip(), ".end", ""]
+    return batch(corner.folder, name, "\n".join(deck), minutes)
 
 
 def values(text, names=None):

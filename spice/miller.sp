@@ -29,11 +29,12 @@ xmpr    vbrf  nref  vdd   vdd sg13_lv_pmos w=8u    l=0.5u  ng=2
 * vbrf sits one RF gate-source drop above the headroom resistor, so the tail
 * drain follows the constant-gm current times an rppd.
 xmrd    vbrf  vbrf  vh    vss sg13_lv_nmos w=2.1u  l=0.13u ng=1  $ RF pair density at 70 uA
-xrh     vh    vss   vss   rppd w=1u   l=10.5u b=0               $ sets the tail headroom
+xrh     vh    vss   vss   rppd w=1u   l=9u    b=0               $ sets the tail headroom
 
-* Quad gate bias, from vdd to the replica
-xrqa    vdd   vbq   vss   rppd w=0.5u l=14u   b=0
-xrqb    vbq   vbrf  vss   rppd w=0.5u l=24u   b=0
+* Quad and cross-pair gate bias, from vdd to the replica
+xrqa    vdd   vbq     vss rppd w=0.5u l=10u   b=0
+xrqb    vbq   vbcross vss rppd w=0.5u l=16u   b=0
+xrqc    vbcross vbrf  vss rppd w=0.5u l=8u    b=0               $ lifts xtail clear of 100 mV at tt
 
 * Bias decoupling
 xcbrf   vbrf  vss   cap_cmim w=10u l=10u
@@ -50,8 +51,10 @@ xcinn   inn   grfn  cap_cmim w=22u l=22u
 xrinp   grfp  vbrf  vss   rppd w=0.5u l=10u   b=0
 xrinn   grfn  vbrf  vss   rppd w=0.5u l=10u   b=0
 
-* Tail, 1.6 mA
-xmtail  tail  ibias vss   vss sg13_lv_nmos w=64u   l=0.5u  ng=8
+* Tail, 2.4 mA
+* At ss the tail sits in triode, so a wider tail buys the current there
+* that the quad gm needs.
+xmtail  tail  ibias vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
 
 * RF pair
 xmrfp   sp    grfp  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6  $ 33 uA/um, switched by the tank swing
@@ -63,16 +66,22 @@ xmq2    mixp  glon  sp    vss sg13_lv_nmos w=24u   l=0.13u ng=8
 xmq3    mixp  glop  sn    vss sg13_lv_nmos w=24u   l=0.13u ng=8
 xmq4    mixn  glon  sn    vss sg13_lv_nmos w=24u   l=0.13u ng=8
 
-* Loads, 370 Ohm
-xrlp    vdd   mixp  vss   rppd w=2u   l=2.6u  b=0                $ low, for quad and pair headroom at ss
-xrln    vdd   mixn  vss   rppd w=2u   l=2.6u  b=0
+* Loads, 240 Ohm
+xrlp    vdd   mixp  vss   rppd w=2u   l=1.6u  b=0                $ low, for quad and pair headroom at ss
+xrln    vdd   mixn  vss   rppd w=2u   l=1.6u  b=0
 
-* Negative conductance, 0.8 mA
-* Strong enough to latch the mixer at ff when there is no input. The tank
-* swing breaks the latch, and the loop gain at ss needs this much.
-xmxt    xtail ibias vss   vss sg13_lv_nmos w=32u   l=0.5u  ng=4
-xmxp    mixp  mixn  xtail vss sg13_lv_nmos w=16u   l=0.13u ng=4
-xmxn    mixn  mixp  xtail vss sg13_lv_nmos w=16u   l=0.13u ng=4
+* Negative conductance, 2.4 mA
+* The cross-coupled gates are coupled through cap_cmim and biased from
+* vbcross, so xtail keeps its headroom whatever the mixer common mode, and
+* the load can stay low. The pair has no loop gain at dc. With no input it
+* runs as a slow astable, and the tank swing takes it over.
+xmxt    xtail ibias vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
+xmxp    mixp  gcrossp xtail vss sg13_lv_nmos w=13u l=0.13u ng=4  $ small, its capacitance sets the top frequency
+xmxn    mixn  gcrossn xtail vss sg13_lv_nmos w=13u l=0.13u ng=4
+xcxp    mixn  gcrossp cap_cmim w=24u l=24u
+xcxn    mixp  gcrossn cap_cmim w=24u l=24u
+xrxp    gcrossp vbcross vss rppd w=0.5u l=20u b=0
+xrxn    gcrossn vbcross vss rppd w=0.5u l=20u b=0
 
 * ------------------------------------------------------------------------------
 * Follower and feedback
@@ -85,8 +94,8 @@ xcsfp   mixp  gsfp  cap_cmim w=20u l=20u
 xcsfn   mixn  gsfn  cap_cmim w=20u l=20u
 xrsfp   vdd   gsfp  vss   rppd w=0.5u l=20u   b=0
 xrsfn   vdd   gsfn  vss   rppd w=0.5u l=20u   b=0
-xrgp    gsfp  gsfp2 vss   rppd w=0.5u l=2.8u  b=0               $ 1.5 kOhm, pole against 3fin/2
-xrgn    gsfn  gsfn2 vss   rppd w=0.5u l=2.8u  b=0
+xrgp    gsfp  gsfp2 vss   rppd w=0.5u l=1.5u  b=0               $ 0.8 kOhm, pole against 3fin/2
+xrgn    gsfn  gsfn2 vss   rppd w=0.5u l=1.5u  b=0
 
 * Source followers, 0.6 mA each
 xmsfp   vdd   gsfp2 fbp   vss sg13_lv_nmos w=16u   l=0.13u ng=4  $ wide, keeps its source high at ss
@@ -95,8 +104,8 @@ xmsftp  fbp   ibias vss   vss sg13_lv_nmos w=24u   l=0.5u  ng=4
 xmsftn  fbn   ibias vss   vss sg13_lv_nmos w=24u   l=0.5u  ng=4
 
 * Coupling into the quad
-xcfbp   fbp   glop  cap_cmim w=32u l=32u                        $ 1.5 pF against the quad gates
-xcfbn   fbn   glon  cap_cmim w=32u l=32u
+xcfbp   fbp   glop  cap_cmim w=60u l=60u                        $ 5.4 pF, large against the quad gates
+xcfbn   fbn   glon  cap_cmim w=60u l=60u
 xrlop   glop  vbq   vss   rppd w=0.5u l=10u   b=0
 xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 
@@ -105,8 +114,8 @@ xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 * ------------------------------------------------------------------------------
 
 * Coupling from the follower
-xclimp  fbp   glimp cap_cmim w=6u  l=6u                         $ small, to load the follower lightly
-xclimn  fbn   glimn cap_cmim w=6u  l=6u
+xclimp  fbp   glimp cap_cmim w=4u  l=4u                         $ small, to load the follower lightly
+xclimn  fbn   glimn cap_cmim w=4u  l=4u
 xrlimp  glimp vbrf  vss   rppd w=0.5u l=10u   b=0
 xrlimn  glimn vbrf  vss   rppd w=0.5u l=10u   b=0
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from paprika.divider import (band_edge, divides, edge_frequency, first_dividing,
-                             least_drain_source, output_figures, window)
+                             least_drain_source, output_figures, swing_trend, window)
 from paprika.measure import MeasureError
 
 
@@ -142,3 +142,31 @@ def test_band_edge_needs_a_resolution():
 def test_first_dividing_trial():
     assert first_dividing(lambda fin: fin > 7.8, [7.5, 8.0, 7.0]) == 8.0
     assert first_dividing(lambda fin: False, [7.5, 8.0]) is None
+
+
+def output_waves(envelope, fout=4e9, cycles=40, points=50):
+    time = np.linspace(0, cycles / fout, cycles * points + 1)
+    half = 0.5 * envelope(time) * np.sin(2 * np.pi * fout * time)
+    return {"time": time, "outp": 0.9 + half, "outn": 0.9 - half}
+
+
+def test_steady_and_growing_swing_hold():
+    steady = swing_trend(output_waves(lambda t: np.full_like(t, 0.2)))
+    growing = swing_trend(output_waves(lambda t: 0.1 + 1e7 * t))
+    assert steady == pytest.approx(1.0, abs=0.01)
+    assert growing > 1.1
+    assert divides(8e9, 4e9, 0.1, 2e9, steady)
+    assert divides(8e9, 4e9, 0.1, 2e9, growing)
+
+
+def test_decaying_kick_is_not_division():
+    # 1 dB/ns of decay, as a kick that dies at the top of the range
+    decaying = swing_trend(output_waves(lambda t: 0.2 * 10 ** (-t / 20e-9)))
+    assert decaying == pytest.approx(10 ** (-5e-9 / 20e-9), rel=0.02)
+    assert not divides(8e9, 4e9, 0.1, 2e9, decaying)
+
+
+def test_flat_output_has_no_trend():
+    flat = output_waves(lambda t: np.zeros_like(t))
+    with pytest.raises(MeasureError):
+        swing_trend(flat)

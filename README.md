@@ -31,3 +31,26 @@ One bench at one corner while designing:
 | `make vco`, `make chain`, `make pfdcp`, `make startup` | the oscillator, divider chain, PFD and pump, and start-up benches at `CORNER` |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
+
+`signoff` is the project's sign-off and is not part of this repository. It runs every bench of signoff/paprika.toml at the three locked corners (tt; ss at 1.14 V and 125 °C with wcs passives; ff at 1.26 V and -40 °C with bcs passives), with ten fixed-seed mismatch samples at each corner for the static phase error, and holds each figure to the locked limits in signoff/paprika.limits.toml.
+
+## Blocks
+
+Each block below is one flat subcircuit of kit devices. The coil is the only model of the project's own, because the kit has no inductor model.
+
+| Block | Ports | Built |
+|---|---|---|
+| bias | en iref_cp ibias_cml ibias_vco vmid vdd vss | constant-gm core with start-up, 10 µA pump reference from vdd across rppd, vmid divider |
+| pfd | ref fb up upb dn dnb vdd vss | tri-state, transistor flip-flops, reset overlap 0.17 ns to 0.27 ns |
+| chargepump | up upb dn dnb hold vmid iref dummy vctrl vdd vss | 50 µA current steering, up source servoed through a replica, hold to vmid |
+| ota | inp inn out iref vdd vss | unity-gain buffer holding the dummy node at vctrl |
+| loopfilter | vctrl vss | 8.1 kΩ rppd, 60 pF and 4.3 pF cap_cmim |
+| vco | vctrl band0 band1 band2 en ibias tankp tankn vdd vss | NMOS and PMOS cross-coupled, 3-bit bank, capacitor-coupled sg13_lv_nmos varactor |
+| coil | tankp tankn | pi model, 1.0 nH, Q of 11 at 8 GHz |
+| miller | inp inn ibias outp outn vdd vss | Gilbert mixer, one source follower, limiter |
+| cmldiv2 | inp inn ibias clk2 vdd vss | two CML latches and a CML-to-CMOS stage |
+| tspcdiv2 | clk q vdd vss | TSPC divide-by-2 |
+| cmosdiv4 | clk rstb q vdd vss | static CMOS divide-by-4, used for the feedback and the count clock |
+| outbuf | inp inn ibias outp outn vdd vss | two CML stages into 50 fF a side |
+
+The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_lv_nmos (w=2u l=0.5u) at 50 µA, and a tail of N µA is l=0.5u with a width of N/25 µm. The ota's bias is taken from ibias_cml. The pump's unused current is steered into the node dummy, which the ota holds at vctrl, so the pump has that port beyond the plan's list, and the oscillator has an ibias port for its tail.
