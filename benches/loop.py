@@ -32,7 +32,7 @@ SETTLE_JUDGE = 1e-6
 KICK_ERROR   = 0.2e-9
 KICK_CYCLES  = 10
 OPEN_STOP    = 8e-9
-REF_DELAY    = 2e-9
+REF_DELAY    = 0.8e-9
 
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
 TOP = spice.ROOT / "spice" / "paprika.sp"
@@ -93,7 +93,9 @@ def fit(corner, band, vlock):
 # ------------------------------------------------------------------------------
 
 def settling_run(corner, model):
-    """Transistor PFD, pump, ota and filter around the fitted oscillator and dividers."""
+    """Transistor PFD, pump, ota and filter around the fitted oscillator and dividers.
+    The first edges come early enough that both clocks start low, as a clock that
+    starts high leaves the PFD's flip-flop set through its master."""
     vdd = corner.vdd
     first_fb = REF_DELAY + SETTLE_ERROR
     phase = 1 - first_fb * model["f0"] / RATIO

@@ -12,6 +12,8 @@ Each failure met while designing is kept here with its cause and its fix, in the
 
 **The first correction read the wrong sign at ss and ff.** With the feedback lagging by 190 ps, vctrl fell by 3 mV to 6.5 mV across the first comparison. The operating point had left the PFD's down flip-flop set behind outputs held low by ``.ic``, so dn rose at once and stayed high for 3 ns. The loop bench now presets the flip-flops' slave nodes as well as up and dn. The start of the oscillator also moves vctrl through the varactors by about 2 mV in the first nanoseconds, so the pump's step is taken as the closed run's step less the open run's over the same interval.
 
+**A cycle slip at the start of the settling run.** The datasheet plot of the settling run showed the phase error growing from 1 ns to 2 ns and slipping a cycle, with vctrl falling to 0.35 V before the loop settled. The fitted oscillator's clock started high, so the PFD's down flip-flop came up set through its master although its slave was preset low. The reference now starts at 0.8 ns and the feedback at 1.8 ns, so both clocks start low.
+
 2. Divider chain
 ----------------
 
