@@ -21,9 +21,9 @@ R3   A 140 MHz step against a 250 MHz band leaves 23 to    misses           Step
 R4   The planned 2.0 MHz was the open-loop crossover; the  misses           Loop of 50 µA, 8.1 kΩ, 60 pF, 4.3 pF at        The model is not built yet (pending); its bandwidth_mhz
      closed-loop -3 dB bandwidth was 3.1 MHz.              bandwidth        670 MHz/V, -3 dB at 1.95 MHz, PM 61°.          and crossover_mhz and their unit test come with it.
 R5   The transistor run could not see a broken divider,    a broken chain   Count oscillator cycles between feedback       loop bench prints loop.cycles_min and loop.cycles_max; the
-     and three dividers had no bench.                      passes every     edges after the second, .ic on every divider   planted fault tests/faults/tspc_divides_by_three.patch
-                                                           row              state; a chain bench.                          must fail lock_typical; chain bench rows chain_low,
-                                                                                                                           chain_high.
+     and three dividers had no bench.                      passes every     edges after the second, .ic on every divider   planted fault tests/faults/divider_tap_polarity.patch
+                                                           row              state; a chain bench.                          (feedback divide-by-4 dividing by 2) must fail
+                                                                                                                           lock_typical; chain bench rows chain_low, chain_high.
 R6   A Miller divider that stops at 8.4 GHz lets the       blocks lock at   The Miller divider divides up to the           divider bench prints divider.margin_ghz against the
      search walk to the top band at the fast crossings.    a crossing       oscillator's top at the same corner.           oscillator's top band measured in the same run (row
                                                                                                                            divider_margin). The crossing runs are pending.

@@ -28,7 +28,7 @@ One bench at one corner while designing:
 |---|---|
 | `make loop CORNER=tt` | settling run with the fitted behavioural oscillator and dividers, then ten reference cycles on transistors started in lock |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
-| `make vco`, `make chain`, `make pfdcp`, `make startup` | the oscillator, divider chain, PFD and pump, and start-up benches at `CORNER` |
+| `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
 
@@ -54,3 +54,46 @@ Each block below is one flat subcircuit of kit devices. The coil is the only mod
 | outbuf | inp inn ibias outp outn vdd vss | two CML stages into 50 fF a side |
 
 The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_lv_nmos (w=2u l=0.5u) at 50 µA, and a tail of N µA is l=0.5u with a width of N/25 µm. The ota's bias is taken from ibias_cml. The pump's unused current is steered into the node dummy, which the ota holds at vctrl, so the pump has that port beyond the plan's list, and the oscillator has an ibias port for its tail.
+
+## Results
+
+The figures below come from the signoff run of .ci/run on a clean clone of commit 56bb79c, on the schematic with estimated wire loads (nothing is extracted yet). Rows marked pending are on signoff/pending with their reason. The behavioural model, the noise budget, the logic and the flow are not built, so their rows are not measured.
+
+| Row | Limit | tt | ss | ff | Run | State |
+|---|---|---|---|---|---|---|
+| vco_low (GHz) | ≤ 7.8 | 7.478 | 7.496 | 7.425 | vco bench, schematic | met |
+| vco_high (GHz) | ≥ 8.2 | 8.793 | 8.976 | 8.562 | vco bench, schematic | met |
+| vco_overlap (band) | ≥ 0.3333 | 0.507 | 0.455 | 0.564 | vco bench, schematic | met |
+| divider_low (GHz) | ≤ 6.5 | 5.285 | 5.148 | 5.477 | divider bench, schematic | met (not yet on the extracted divider) |
+| divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 9.031 | 11.0 (search bound) | divider bench, schematic | met (not yet on the extracted divider) |
+| spur (dBc) | ≤ -42 | -88.5 | -88.9 | -88.1 | pfdcp bench, schematic | met |
+| phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.5 | 15.4 | pfdcp bench, schematic, mismatch | met |
+| lock_typical | 1 | 1 | | | loop bench, schematic | met |
+| lock | 1 | 1 | 1 | 1 | loop bench, schematic | met |
+| power (mW) | ≤ 35 | 18.7 | | | loop bench, transistor run, schematic | met |
+| bandwidth, phase_margin, lock_time, jitter, model_agreement | | | | | model not built | pending |
+| logic and flow rows | | | | | not built | pending |
+
+The project's own rows, from the same run, are below.
+
+| Row | Limit | tt | ss | ff | State |
+|---|---|---|---|---|---|
+| divider_margin (GHz) | ≥ 0 | 2.207 | 0.056 | 2.438 | met, thin at ss |
+| divider_headroom (mV) | ≥ 100 | 113.2 | 115.4 | 126.5 | met |
+| chain_low, chain_high | 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
+| vco_gain_spread (%) | ≤ 15 | 4.7 | 7.7 | 1.6 | met |
+| outbuf_swing (Vppd) | ≥ 0.5 | 0.947 | 0.892 | 0.933 | met |
+| startup_time (ns) | ≤ 100 | 71.9 | 79.6 | 52.0 | met |
+| drift_low (V) | ≥ 0.35 | 0.431 | 0.334 | 0.216 | pending |
+| drift_high (V) | ≤ 0.80 | 0.789 | 0.908 | 0.748 | pending |
+
+Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic at every corner (9.031 GHz at ss). Jitter is not estimated yet.
+
+The loop bench's settling run (transistor PFD, pump, ota and filter with the oscillator and dividers as the Verilog-A phase integrator fitted in 10 mV steps at the corner) settles from a 1 ns preset error to a mean of -12.9 ps at tt (-27.1 ps at ss, -13.5 ps at ff), with at most 0.74 ps of deviation about that mean over the last 1 µs and the two halves' means within 0.35 ps. The mean is the loop's static offset with this bench's clock edges, and the row phase_offset judges the offset itself. Its transistor run (every block on transistors, ten reference cycles started 190 ps from lock with `.ic` on every divider and PFD state) counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 2.11 mV at tt, 1.66 mV at ss and 2.67 mV at ff, net of the same interval in the open run), opposing the lag. The Miller divider draws 7.8 mW at tt against 3.6 mW in the plan's budget, and the IP draws 18.7 mW in all at tt (16.1 mW at ss, 21.4 mW at ff).
+
+doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt) are written by doc/plots.py from the same run.
+
+## Known limits
+
+The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd, so a band calibrated at one end of the temperature and supply range needs 0.33 V to 0.91 V of control voltage at ss to hold 8.0 GHz (drift bench). Lock would be lost as the chip warms unless the band is searched again. The Miller divider's margin above the oscillator's top at ss is 56 MHz. The static phase error's worst sample at ss is 18.5 ps against 20 ps. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
