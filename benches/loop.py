@@ -38,10 +38,6 @@ OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
 TOP = spice.ROOT / "spice" / "paprika.sp"
 
 
-def band_pins(code):
-    return "\n".join(f"vband{bit} band{bit} 0 {{vdd * {(code >> bit) & 1}}}" for bit in range(3))
-
-
 def reference(delay, vdd):
     """250 MHz CMOS reference with 30 ps edges behind 200 Ohm of rppd."""
     high = PERIOD / 2 - 30e-12
@@ -171,7 +167,7 @@ vsup avdd 0 {{vdd}}
 ven  en   0 {{vdd}}
 vhold hold 0 0
 vrst rstb 0 {{vdd}}
-{band_pins(band)}
+{oscillator.band_pins(band)}
 {ref_line}
 
 xtop avdd 0 ref_clk en hold rstb band0 band1 band2 clk_out_p clk_out_n fb fb_count paprika

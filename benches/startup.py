@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from paprika import spice                                   # noqa: E402
+from paprika import oscillator, spice                       # noqa: E402
 from paprika.measure import crossings                       # noqa: E402
 from paprika.startup import rise_time, settle_time          # noqa: E402
 
@@ -31,10 +31,6 @@ NOISE_SPAN = 60e-9
 NOISE_SEED = 1
 
 
-def band_pins(code, vdd):
-    return "\n".join(f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(3))
-
-
 def noise(name, plus, minus, rng):
     """Seeded gaussian PWL current, held at zero after NOISE_SPAN."""
     times = ENABLE + NOISE_STEP * np.arange(int(round(NOISE_SPAN / NOISE_STEP)) + 1)
@@ -52,7 +48,7 @@ def deck(vdd, seed):
 vsup   avdd   0 {{vdd}}
 vensrc ensrc  0 pulse(0 {vdd} {ENABLE:.6e} 30p 30p 1 2)
 xren   ensrc  en 0 rppd w=1u l=0.77u b=0
-{band_pins(BAND, vdd)}
+{oscillator.band_pins(BAND)}
 
 * Bias
 xbias  en iref_cp ibias_cml ibias_vco vmid avdd 0 bias
