@@ -1,0 +1,115 @@
+// ------------------------------------------------------------------------------
+// sequencer.sv: enable, start-up wait, search and tracking
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    // 4 us. The transistor start-up settles to 1% of period in 52 to 80 ns,
+    // but a slower creep of about 1% goes on beyond 160 ns, and a search
+    // trial taken during it would count a drifting oscillator.
+    parameter int STARTUP = 500
+) (
+    input  logic       clock,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic       manual,
+    input  logic       auto_relock,
+    input  logic       search_done,
+    input  logic       search_fail,
+    input  logic       loss,
+    output logic       en,
+    output logic       rstb,
+    output logic       hold,
+    output logic       search_start,
+    output logic       track_start,
+    output logic       cal_fail,
+    output logic [2:0] state
+);
+
+    localparam logic [2:0] OFF     = 3'd0;
+    localparam logic [2:0] WAIT    = 3'd1;
+    localparam logic [2:0] SEARCH  = 3'd2;
+    localparam logic [2:0] TRACK   = 3'd3;
+    localparam logic [2:0] FAILED  = 3'd4;
+
+    localparam int TIMER = $clog2(STARTUP + 1);
+
+    logic [2:0]       next;
+    logic [TIMER-1:0] timer;
+    logic             begin_search;
+    logic             begin_track;
+
+    // Next state
+    always_comb begin
+        next         = state;
+        begin_search = 1'b0;
+        begin_track  = 1'b0;
+
+        case (state)
+            OFF:
+                if (enable)
+                    next = WAIT;
+
+            WAIT:
+                if (timer == 0) begin
+                    next         = manual ? TRACK : SEARCH;
+                    begin_search = !manual;
+                    begin_track  = manual;
+                end
+
+            SEARCH:
+                if (search_done) begin
+                    next        = search_fail ? FAILED : TRACK;
+                    begin_track = !search_fail;
+                end
+
+            TRACK:
+                if (loss && auto_relock) begin
+                    next         = manual ? TRACK : SEARCH;
+                    begin_search = !manual;
+                    begin_track  = manual;
+                end
+
+            default: ;
+        endcase
+
+        if (!enable) begin
+            next         = OFF;
+            begin_search = 1'b0;
+            begin_track  = 1'b0;
+        end
+    end
+
+    // State and outputs
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state        <= OFF;
+            timer        <= '0;
+            en           <= 1'b0;
+            rstb         <= 1'b0;
+            hold         <= 1'b1;
+            search_start <= 1'b0;
+            track_start  <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            state        <= next;
+            en           <= next != OFF;
+            rstb         <= en && next != OFF;
+            hold         <= next != TRACK;
+            search_start <= begin_search;
+            track_start  <= begin_track;
+
+            if (state == OFF && next == WAIT)
+                timer <= TIMER'(STARTUP - 1);
+            else if (timer != 0)
+                timer <= timer - 1'b1;
+
+            if (next == FAILED)
+                cal_fail <= 1'b1;
+            else if (next == OFF || begin_search)
+                cal_fail <= 1'b0;
+        end
+    end
+
+endmodule
