@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/paprika.toml
 OSDI    := build/osdi/vcodiv.osdi
 
-.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup drift signoff check clean
+.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup drift logic rtl-lint signoff check clean
 
 all: build
 
@@ -50,6 +50,16 @@ divider:
 
 vco chain pfdcp startup drift:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module paprika_logic rtl/*.sv
 
 # ------------------------------------------------------------------------------
 # Signoff

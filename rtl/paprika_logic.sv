@@ -22,8 +22,10 @@ module paprika_logic #(
     output logic       lock
 );
 
-    localparam int WIDTH  = 10;
-    localparam int TARGET = 256;
+    localparam int         WIDTH  = 10;
+    localparam int         TARGET = 256;
+    localparam logic [2:0] OFF    = 3'd0;
+    localparam logic [2:0] TRACK  = 3'd3;
 
     logic             reset_n;
     logic             fb_reset_n;
@@ -95,8 +97,8 @@ module paprika_logic #(
     );
 
     assign count_start = search_measure || track_start;
-    assign tracking    = state == 3'd3;
-    assign idle        = state == 3'd0;
+    assign tracking    = state == TRACK;
+    assign idle        = state == OFF;
 
     frequency_counter #(.WIDTH(WIDTH)) counter (
         .clock      (cfg_clk),

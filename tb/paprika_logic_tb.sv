@@ -362,8 +362,8 @@ module paprika_logic_tb;
         expect_that(status[0] && !status[1] && !status[2], "status lock, no loss, no cal_fail");
         expect_that(hold === 1'b0 && lock === 1'b1, "hold low and lock held");
         expect_that(held_in_search, "vctrl held at vmid in every trial");
-        close_case($sformatf("lock in band %0d (nearest %0d), vctrl %.3f V, %0d trials, lock %.2f us after the search start",
-                             band, best, settled, trials, lock_time));
+        close_case($sformatf("band %0d (nearest %0d), vctrl %.3f V, %0d trials, %s", band, best, settled, trials,
+                             seen ? $sformatf("lock %.2f us after the search start", lock_time) : "no lock"));
     endtask
 
     task automatic overlap_case();

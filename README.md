@@ -55,6 +55,29 @@ Each block below is one flat subcircuit of kit devices. The coil is the only mod
 
 The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_lv_nmos (w=2u l=0.5u) at 50 µA, and a tail of N µA is l=0.5u with a width of N/25 µm. The ota's bias is taken from ibias_cml. The pump's unused current is steered into the node dummy, which the ota holds at vctrl, so the pump has that port beyond the plan's list, and the oscillator has an ibias port for its tail.
 
+## Logic
+
+The logic in rtl/ runs on cfg_clk (125 MHz) with paprika_logic as its top. After reset it enables the bias, oscillator and dividers, releases the divider reset one cycle later and waits 500 cycles (4 µs) past the measured start-up. It then holds vctrl at vmid with the pump off and searches the band, counting fb_count over 512 cfg_clk cycles (1024 reference cycles, 256 counts at 8.0 GHz) after 16 cycles of settling in each trial. The pump is enabled on the chosen band, and lock is declared after two windows within the lock tolerance. The feedback count crosses into cfg_clk only as a Gray count through a two-flop synchroniser. Registers become writable on the third cfg_clk edge after rst_n rises, because the reset is released through a synchroniser.
+
+The registers are listed below. Unlisted addresses read 0 and ignore writes.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | enable | 1 | read, write |
+| | | 1 | auto_relock | 1 | read, write |
+| | | 2 | manual band | 0 | read, write |
+| 0x1 | band | 2:0 | band used while manual band is set | 4 | read, write |
+| 0x2 | cp_gain | 1:0 | pump current setting, 1 is 50 µA | 1 | read, write |
+| 0x3 | lock tolerance | 3:0 | lock within ±N counts, loss beyond ±(N+1) | 1 | read, write |
+| 0x4 | status | 0 | lock | 0 | read |
+| | | 1 | loss of lock, sticky | 0 | read, write 1 to clear |
+| | | 2 | cal_fail | 0 | read |
+| | | 5:3 | state (0 off, 1 start-up wait, 2 search, 3 tracking, 4 calibration failed) | 0 | read |
+| 0x5 | last count | 7:0 | count of the last window, search trials included | 0 | read |
+| 0x6 | last count | 1:0 | bits 9:8 of the same count | 0 | read |
+
+`make logic` runs the closed-loop bench and the reset test in Icarus through signoff (benches/logic.py), and `make rtl-lint` runs Verilator's lint on rtl/. The closed-loop bench reads the oscillator's band ends at each corner from tests/cases/vco_bands.txt, written by tests/cases/vco_bands.py from vco bench logs.
+
 ## Results
 
 The figures below come from the signoff run of .ci/run on a clean clone of commit 56bb79c, on the schematic with estimated wire loads (nothing is extracted yet). Rows marked pending are on signoff/pending with their reason. The behavioural model, the noise budget, the logic and the flow are not built, so their rows are not measured.
