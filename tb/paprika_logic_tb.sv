@@ -17,8 +17,8 @@ module paprika_logic_tb;
     localparam real TARGET   = 8.0;          // GHz
     localparam real COUNT    = 0.03125;      // GHz at the oscillator per count
     localparam real RESIDUAL = 0.18;         // V about vmid
-    localparam real TAU      = 600.0;        // ns
-    localparam real SLEW     = 0.78e-3;      // V/ns
+    localparam real TAU      = 600.0;        // ns, settled in about 3 us
+    localparam real SLEW     = 0.78e-3;      // V/ns, 50 uA into 64.3 pF
     localparam real STEP     = 10.0;         // ns
     localparam real KICK     = 1.15;         // V
 
@@ -29,9 +29,9 @@ module paprika_logic_tb;
     localparam int TRACK  = 3;
     localparam int FAILED = 4;
 
-    logic       cfg_clk = 1'b0;
-    logic       rst_n   = 1'b0;
-    logic       fb_count = 1'b0;
+    logic       cfg_clk   = 1'b0;
+    logic       rst_n     = 1'b0;
+    logic       fb_count  = 1'b0;
     logic [3:0] reg_addr  = '0;
     logic [7:0] reg_wdata = '0;
     logic       reg_we    = 1'b0;
@@ -49,13 +49,13 @@ module paprika_logic_tb;
 
     real    low_ghz  [8];
     real    high_ghz [8];
-    real    vctrl       = VMID;
-    real    divider_max = 100.0;
-    bit     forced      = 1'b0;
-    real    forced_v    = VMID;
-    bit     pinned      = 1'b0;
+    real    vctrl        = VMID;
+    real    divider_max  = 100.0;
+    bit     forced       = 1'b0;
+    real    forced_v     = VMID;
+    bit     pinned       = 1'b0;
     real    pinned_phase = 0.0;
-    integer seed        = 20261220;
+    integer seed         = 20261220;
     string  bands_path;
 
     function automatic real oscillator(input int code, input real v);
@@ -77,10 +77,10 @@ module paprika_logic_tb;
     // Pump and filter, first order with the chain running. With no feedback
     // edge the pump drives up at full current, as it does in a runaway.
     always #(STEP) begin
-        if (forced)
-            vctrl = forced_v;
-        else if (hold !== 1'b0 || en !== 1'b1)
+        if (hold !== 1'b0 || en !== 1'b1)
             vctrl = VMID;
+        else if (forced)
+            vctrl = forced_v;
         else if (!chain_running())
             vctrl = vctrl + SLEW * STEP > VDD ? VDD : vctrl + SLEW * STEP;
         else
@@ -340,6 +340,7 @@ module paprika_logic_tb;
         int         other;
         real        settled;
         real        lock_time;
+        string      timing;
         logic [7:0] status;
         open_case(name);
         load_table(corner, 0.0);
@@ -362,8 +363,11 @@ module paprika_logic_tb;
         expect_that(status[0] && !status[1] && !status[2], "status lock, no loss, no cal_fail");
         expect_that(hold === 1'b0 && lock === 1'b1, "hold low and lock held");
         expect_that(held_in_search, "vctrl held at vmid in every trial");
+        timing = "no lock";
+        if (lock_at > search_at && search_at >= 0.0)
+            timing = $sformatf("lock %.2f us after the search start", lock_time);
         close_case($sformatf("band %0d (nearest %0d), vctrl %.3f V, %0d trials, %s", band, best, settled, trials,
-                             seen ? $sformatf("lock %.2f us after the search start", lock_time) : "no lock"));
+                             timing));
     endtask
 
     task automatic overlap_case();
@@ -420,6 +424,23 @@ module paprika_logic_tb;
                              trials > 0 ? trial_count[trials - 1] : -1));
     endtask
 
+    // Band 0 reads 260 and then 261, against the limit of 4 counts
+    task automatic cal_limit_case();
+        bit seen;
+        bit failed;
+        open_case("cal_fail_limit");
+        load_even_table(TARGET + 4.0 * COUNT + 0.375);
+        power_on();
+        wait_lock(LOCK_CYCLES, seen);
+        expect_that(seen && band == 0 && trial_count[3] == 260, "260 locks in band 0");
+
+        load_even_table(TARGET + 5.0 * COUNT + 0.375);
+        power_on();
+        wait_state(FAILED, LOCK_CYCLES, failed);
+        expect_that(failed && band == 0 && trial_count[3] == 261, "261 fails");
+        close_case("band 0 chosen on 260 counts locks, on 261 counts sets cal_fail");
+    endtask
+
     task automatic loss_case(input string name, input bit relock);
         bit         seen;
         bit         never_held;
@@ -437,7 +458,7 @@ module paprika_logic_tb;
         searches_before = searches;
         wait_cycles(600);
 
-        // Loop opened and vctrl pulled low for 2 us
+        // Loop opened, vctrl pulled low until 2 us after the loss
         forced   = 1'b1;
         forced_v = 0.25;
         wait_unlock(2000, seen);
@@ -508,9 +529,9 @@ module paprika_logic_tb;
         forced   = 1'b1;
         forced_v = KICK;
         wait_cycles(20);
-        forced      = 1'b0;
+        forced         = 1'b0;
         held_in_search = 1'b1;
-        low_windows = 0;
+        low_windows    = 0;
         wait_unlock(2000, seen);
         rail = vctrl;
         expect_that(seen, "lock lost");
@@ -581,14 +602,60 @@ module paprika_logic_tb;
         close_case($sformatf("band %0d set by register, no search, lock at vctrl %.3f V", band, vctrl));
     endtask
 
+    // Band 3 tops out at exactly 254 counts, so vctrl rests on the rail and
+    // every window sits two counts low
+    task automatic tolerance_case();
+        bit         quiet;
+        bit         seen;
+        logic [7:0] status;
+        int         first;
+        open_case("lock_tolerance");
+        load_table("tt", 0.0);
+        load_table("tt", TARGET - 2.0 * COUNT - oscillator(3, VDD));
+        power_on();
+        write_register(4'h1, 8'h03);
+        write_register(4'h0, 8'h07);
+        wait_state(TRACK, 1000, seen);
+
+        // The first window still sees vctrl climbing and may flag a loss
+        wait_cycles(3 * 512);
+        write_register(4'h4, 8'h02);
+        wait_cycles(512);
+        quiet = 1'b1;
+        first = windows;
+        for (int i = 0; i < 4 * 512; i++) begin
+            @(posedge cfg_clk);
+            if (lock !== 1'b0)
+                quiet = 1'b0;
+        end
+        for (int i = first; i < windows && i < 64; i++)
+            if (window_count[i] != 254)
+                quiet = 1'b0;
+        read_register(4'h4, status);
+        expect_that(quiet && windows - first >= 3 && !status[1], "254 with tolerance 1: no lock and no loss");
+
+        write_register(4'h3, 8'h02);
+        wait_lock(3 * 512, seen);
+        expect_that(seen, "tolerance 2 locks");
+
+        write_register(4'h3, 8'h01);
+        wait_unlock(3 * 512, seen);
+        read_register(4'h4, status);
+        expect_that(!seen && !status[1], "back to 1 keeps lock, two counts is not loss");
+
+        write_register(4'h3, 8'h00);
+        wait_unlock(2 * 512, seen);
+        read_register(4'h4, status);
+        expect_that(seen && status[1], "tolerance 0 loses lock");
+        close_case("windows of 254 counts against tolerances 1, 2, 1 and 0");
+    endtask
+
     task automatic register_case();
         logic [7:0] data;
-        bit         reads_ok;
         open_case("registers");
         load_table("tt", 0.0);
         power_on();
         wait_cycles(4);
-        reads_ok = 1'b1;
         read_register(4'h0, data);  expect_that(data == 8'h03, "control resets to enable and auto_relock");
         read_register(4'h1, data);  expect_that(data == 8'h04, "band resets to 4");
         read_register(4'h2, data);  expect_that(data == 8'h01, "cp_gain resets to 1");
@@ -679,11 +746,13 @@ module paprika_logic_tb;
         band_zero_case();
         cal_fail_case("cal_fail_low", -1.2);
         cal_fail_case("cal_fail_high", 1.2);
+        cal_limit_case();
         loss_case("loss_relock", 1'b1);
         loss_case("loss_no_relock", 1'b0);
         runaway_case();
         reset_case();
         manual_case();
+        tolerance_case();
         synchroniser_case();
 
         $display("failures = %0d", failures);

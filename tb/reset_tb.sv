@@ -8,8 +8,8 @@ module reset_tb;
 
     localparam int OUTPUTS = 17;
 
-    logic       cfg_clk = 1'b0;
-    logic       rst_n   = 1'b0;
+    logic       cfg_clk  = 1'b0;
+    logic       rst_n    = 1'b0;
     logic       fb_count = 1'b0;
     logic [3:0] reg_addr;
     logic [7:0] reg_wdata;
