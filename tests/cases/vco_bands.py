@@ -4,11 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*(?:vco\.)?band([0-7])_(low|high)_ghz\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 CORNERS = ("tt", "ss", "ff")
+SOURCES = ["spice", "benches/vco.py", "paprika/oscillator.py", "paprika/spice.py", "paprika/measure.py"]
 
 
 def bands(text):
@@ -29,8 +31,10 @@ def main(arguments):
     logs = dict(argument.split("=", 1) for argument in arguments)
     if sorted(logs) != sorted(CORNERS):
         raise SystemExit("usage: vco_bands.py tt=LOG ss=LOG ff=LOG")
-    print("# vco bench, schematic, 'signoff sim signoff/paprika.toml vco --corner C' for tt, ss and ff;"
-          " written by tests/cases/vco_bands.py")
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *SOURCES], capture_output=True,
+                            text=True, check=True).stdout.strip()
+    print(f"# vco bench, schematic at commit {commit}, 'signoff sim signoff/paprika.toml vco --corner C'"
+          " for tt, ss and ff; written by tests/cases/vco_bands.py")
     print("# corner band low_ghz high_ghz (vctrl 0.35 V and 0.80 V)")
     for corner in CORNERS:
         for band, low, high in bands(Path(logs[corner]).read_text()):
