@@ -11,7 +11,7 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
                └─► /2 ─► clk_logic 125M ─► logic (sequencer, registers, band search, lock)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic, the behavioural loop model, the noise budget and the layout of the Miller divider are not built yet, and the band and enable pins are tied to preset levels by the benches.
+The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The behavioural loop model, the noise budget and the layout of the Miller divider are not built yet, and the band and enable pins are tied to preset levels by the transistor benches.
 
 ## Use
 
@@ -76,7 +76,9 @@ The registers are listed below. Unlisted addresses read 0 and ignore writes.
 | 0x5 | last count | 7:0 | count of the last window, search trials included | 0 | read |
 | 0x6 | last count | 1:0 | bits 9:8 of the same count | 0 | read |
 
-`make logic` runs the closed-loop bench and the reset test in Icarus through signoff (benches/logic.py), and `make rtl-lint` runs Verilator's lint on rtl/. The closed-loop bench reads the oscillator's band ends at each corner from tests/cases/vco_bands.txt, written by tests/cases/vco_bands.py from vco bench logs.
+`make logic` runs the closed-loop bench and the reset test in Icarus through signoff (benches/logic.py), and `make rtl-lint` runs Verilator's lint on rtl/. The closed-loop bench reads the oscillator's band ends at each corner from tests/cases/vco_bands.txt, written by tests/cases/vco_bands.py from vco bench logs. Its loop is a first-order model of the pump and filter written in the bench, not the Verilog-A model and not transistors.
+
+The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and benches of commit c3ae99f passed all 18 cases, with no unknown output bit after reset. In its loop model the mid-band case at tt locks 21.07 µs after the band search starts (three trials and two lock windows). Yosys (`read_slang`, `synth -top paprika_logic`) maps the logic to 1269 generic cells, 224 of them flip-flops, with no latch.
 
 ## Results
 
