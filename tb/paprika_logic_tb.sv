@@ -197,17 +197,16 @@ module paprika_logic_tb;
         integer found;
         real    low;
         real    high;
-        string  line;
+        reg     [8*256:1] line;
         string  name;
         fd = $fopen(bands_path, "r");
         if (fd == 0)
             $fatal(1, "error: cannot open band table %s", bands_path);
         found = 0;
+        // Header lines start with '#' and scan short
         while ($fgets(line, fd) > 0) begin
-            if (line.len() == 0 || line.substr(0, 0) == "#")
-                continue;
-            if ($sscanf(line, "%s %d %f %f", name, code, low, high) == 4 && name == corner
-                    && code >= 0 && code < 8) begin
+            if ($sscanf(line, "%s %d %f %f", name, code, low, high) == 4
+                    && name == corner && code >= 0 && code < 8) begin
                 low_ghz[code]  = low + shift;
                 high_ghz[code] = high + shift;
                 found = found + 1;
