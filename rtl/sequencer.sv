@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    // 4 us. The transistor start-up settles to 1% of period in 52 to 80 ns,
-    // but a slower creep of about 1% goes on beyond 160 ns, and a search
-    // trial taken during it would count a drifting oscillator.
+    // 500 cycles, 4 us. Transistor start-up reaches 1% of period in 52 to
+    // 80 ns, but a slower creep of about 1% lasts beyond 160 ns, and a trial
+    // counted during it would read a drifting oscillator.
     parameter int STARTUP = 500
 ) (
     input  logic       clock,
