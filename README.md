@@ -78,7 +78,7 @@ The registers are listed below. Unlisted addresses read 0 and ignore writes.
 
 `make logic` runs the closed-loop bench and the reset test in Icarus through signoff (benches/logic.py), and `make rtl-lint` runs Verilator's lint on rtl/. The closed-loop bench reads the oscillator's band ends at each corner from tests/cases/vco_bands.txt, written by tests/cases/vco_bands.py from vco bench logs. Its loop is a first-order model of the pump and filter written in the bench, not the Verilog-A model and not transistors.
 
-The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and benches of commit c3ae99f passed all 18 cases, with no unknown output bit after reset. In its loop model the mid-band case at tt locks 21.07 µs after the band search starts (three trials and two lock windows). Yosys (`read_slang`, `synth -top paprika_logic`) maps the logic to 1269 generic cells, 224 of them flip-flops, with no latch.
+The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and benches of commit 454e688 passed all 18 cases, with no unknown output bit after reset. In its loop model the mid-band case at tt locks 21.07 µs after the band search starts (three trials and two lock windows). Yosys (`read_slang`, `synth -top paprika_logic`) maps the logic to 1269 generic cells, 224 of them flip-flops, with no latch.
 
 ## Results
 
