@@ -11,7 +11,7 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
                └─► /2 ─► clk_logic 125M ─► logic (sequencer, registers, band search, lock)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic, the behavioural loop model, the noise budget and the layout of the Miller divider are not built yet, and the band and enable pins are tied to preset levels by the benches.
+The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The behavioural loop model, the noise budget and the layout of the Miller divider are not built yet, and the band and enable pins are tied to preset levels by the transistor benches.
 
 ## Use
 
@@ -54,6 +54,31 @@ Each block below is one flat subcircuit of kit devices. The coil is the only mod
 | outbuf | inp inn ibias outp outn vdd vss | two CML stages into 50 fF a side |
 
 The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_lv_nmos (w=2u l=0.5u) at 50 µA, and a tail of N µA is l=0.5u with a width of N/25 µm. The ota's bias is taken from ibias_cml. The pump's unused current is steered into the node dummy, which the ota holds at vctrl, so the pump has that port beyond the plan's list, and the oscillator has an ibias port for its tail.
+
+## Logic
+
+The logic in rtl/ runs on cfg_clk (125 MHz) with paprika_logic as its top. After reset it enables the bias, oscillator and dividers, releases the divider reset one cycle later and waits 500 cycles (4 µs) past the measured start-up. It then holds vctrl at vmid with the pump off and searches the band, counting fb_count over 512 cfg_clk cycles (1024 reference cycles, 256 counts at 8.0 GHz) after 16 cycles of settling in each trial. The pump is enabled on the chosen band, and lock is declared after two windows within the lock tolerance. The feedback count crosses into cfg_clk only as a Gray count through a two-flop synchroniser. Registers become writable on the third cfg_clk edge after rst_n rises, because the reset is released through a synchroniser.
+
+The registers are listed below. Unlisted addresses read 0 and ignore writes.
+
+| Address | Register | Bits | Field | Reset | Access |
+|---|---|---|---|---|---|
+| 0x0 | control | 0 | enable | 1 | read, write |
+| | | 1 | auto_relock | 1 | read, write |
+| | | 2 | manual band | 0 | read, write |
+| 0x1 | band | 2:0 | band used while manual band is set | 4 | read, write |
+| 0x2 | cp_gain | 1:0 | pump current setting, 1 is 50 µA | 1 | read, write |
+| 0x3 | lock tolerance | 3:0 | lock within ±N counts, loss beyond ±(N+1) | 1 | read, write |
+| 0x4 | status | 0 | lock | 0 | read |
+| | | 1 | loss of lock, sticky | 0 | read, write 1 to clear |
+| | | 2 | cal_fail | 0 | read |
+| | | 5:3 | state (0 off, 1 start-up wait, 2 search, 3 tracking, 4 calibration failed) | 0 | read |
+| 0x5 | last count | 7:0 | count of the last window, search trials included | 0 | read |
+| 0x6 | last count | 1:0 | bits 9:8 of the same count | 0 | read |
+
+`make logic` runs the closed-loop bench and the reset test in Icarus through signoff (benches/logic.py), and `make rtl-lint` runs Verilator's lint on rtl/. The closed-loop bench reads the oscillator's band ends at each corner from tests/cases/vco_bands.txt, written by tests/cases/vco_bands.py from vco bench logs. Its loop is a first-order model of the pump and filter written in the bench, not the Verilog-A model and not transistors.
+
+The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and benches of commit 454e688 passed all 18 cases, with no unknown output bit after reset. In its loop model the mid-band case at tt locks 21.07 µs after the band search starts (three trials and two lock windows). Yosys (`read_slang`, `synth -top paprika_logic`) maps the logic to 1269 generic cells, 224 of them flip-flops, with no latch.
 
 ## Results
 
