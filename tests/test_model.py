@@ -1,0 +1,251 @@
+# ------------------------------------------------------------------------------
+# test_model.py: loop model decks, event records and short runs
+# ------------------------------------------------------------------------------
+
+import copy
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from paprika import model, spice
+from paprika.measure import MeasureError
+
+
+def odd_params():
+    """Plan values with every scalar made distinct, so that each can be found in a deck."""
+    params = model.plan_params()
+    params.update(vmid=0.5712, icp_up=51.23e-6, icp_dn=48.77e-6, r=8.321e3, c1=61.7e-12,
+                  c2=4.417e-12, miller_low=6.123e9, miller_high=9.077e9, startup=93.1e-9)
+    params["lock"].update(v0=0.59131, f0=8.00017e9, k1=683.1e6, k2=-41.3e6, k3=7.7e6)
+    params["band"] = 5
+    return params
+
+
+def model_line(deck, name):
+    text = re.search(rf"^\.model {name} .*?(?=^[^+])", deck, re.M | re.S).group(0)
+    return dict(re.findall(r"(\w+)=(\S+)", text))
+
+
+@pytest.fixture
+def one_thread(monkeypatch, tmp_path_factory):
+    """ngspice with one thread, as signoff's own start-up file sets it."""
+    folder = tmp_path_factory.mktemp("init")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+
+
+# ------------------------------------------------------------------------------
+# Parameters and decks
+# ------------------------------------------------------------------------------
+
+def test_every_parameter_reaches_the_step_deck():
+    params = odd_params()
+    deck = model.step_deck(params, [])
+    vco, pump, lf = model_line(deck, "vco"), model_line(deck, "cp"), model_line(deck, "lf")
+    assert float(pump["icp_up"]) == pytest.approx(51.23e-6)
+    assert float(pump["icp_dn"]) == pytest.approx(48.77e-6)
+    assert float(lf["r"]) == pytest.approx(8.321e3)
+    assert float(lf["c1"]) == pytest.approx(61.7e-12)
+    assert float(lf["c2"]) == pytest.approx(4.417e-12)
+    assert float(vco["high"]) == pytest.approx(9.077e9)
+    assert float(vco["free"]) == pytest.approx(6.123e9)
+    assert int(vco["lockband"]) == 5
+    for key, value in params["lock"].items():
+        if key != "residual":
+            assert float(vco[key]) == pytest.approx(value), key
+    assert re.search(r"^vmid\s+vmid 0 0\.571200$", deck, re.M)
+    assert re.search(r"^vband0 band0 0 1\.2000$", deck, re.M)
+    assert re.search(r"^vband1 band1 0 0\.0000$", deck, re.M)
+    assert re.search(r"^vband2 band2 0 1\.2000$", deck, re.M)
+
+
+def test_band_curves_reach_the_oscillator():
+    params = odd_params()
+    params["bands"][6]["f"][1] += 37e6
+    vco = model_line(model.step_deck(params, []), "vco")
+    grid = [float(vco[f"vg{k}"]) for k in range(model.GRID)]
+    assert grid[0] == pytest.approx(0.35) and grid[-1] == pytest.approx(0.80)
+    for band, curve in params["bands"].items():
+        expected = np.interp(grid, curve["v"], curve["f"])
+        found = [float(vco[f"f{band}_{k}"]) for k in range(model.GRID)]
+        assert found == pytest.approx(expected, rel=1e-9), band
+
+
+def test_cold_deck_has_the_logic_and_its_start_up():
+    params = odd_params()
+    deck = model.logic_deck(params, [], "cold", 35e-6, "cold")
+    assert float(model_line(deck, "vco")["startup"]) == pytest.approx(93.1e-9)
+    assert 'sim_args=["logic.vvp"]' in deck
+    # status register address 4 on reg_addr[3:0], most significant bit first
+    assert re.search(r"^alogic \[cfg_d rst_d count_d zero one zero zero", deck, re.M)
+    assert "stop when v(lock)" in deck
+    assert "vpush push 0 0" in deck
+
+
+def test_runaway_deck_pushes_above_the_divider():
+    params = odd_params()
+    deck = model.logic_deck(params, [], "runaway", 65e-6, "runaway", push=1.5e9)
+    assert re.search(r"^\.param kpush=1\.250000e\+09$", deck, re.M)
+    assert "kpush={kpush}" in deck
+    assert "stop when v(relock)" in deck
+
+
+def test_curves_take_the_span_every_band_covers():
+    params = model.plan_params()
+    params["bands"][0] = {"v": [0.30, 0.60, 0.90], "f": [7.0e9, 7.3e9, 7.6e9]}
+    params["bands"][7] = {"v": [0.40, 0.80], "f": [8.4e9, 8.8e9]}
+    grid, table = model.curves(params)
+    assert grid[0] == pytest.approx(0.40) and grid[-1] == pytest.approx(0.80)
+    assert table[0, 0] == pytest.approx(7.1e9)
+    assert table[7, -1] == pytest.approx(8.8e9)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda p: p.pop("icp_dn"),
+    lambda p: p.pop("miller_high"),
+    lambda p: p["lock"].pop("k1"),
+    lambda p: p["bands"].pop(7),
+    lambda p: p.update(c1=0.0),
+    lambda p: p.update(r=np.nan),
+    lambda p: p.update(band=8),
+    lambda p: p["bands"][2].update(v=[0.8, 0.575, 0.35]),
+    lambda p: p["bands"][2].update(f=[7.7e9, np.nan, 8.0e9]),
+    lambda p: p["bands"][2].update(f=[7.7e9, 8.0e9]),
+])
+def test_lost_or_garbled_parameters_fail(damage):
+    params = copy.deepcopy(model.plan_params())
+    damage(params)
+    with pytest.raises(MeasureError):
+        model.checked(params)
+
+
+# ------------------------------------------------------------------------------
+# Event records
+# ------------------------------------------------------------------------------
+
+VCD = """$date today $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! rdata5 $end
+$var wire 1 " rdata4 $end
+$var wire 1 # rdata3 $end
+$var wire 1 $ lock_d $end
+$var wire 1 % band2_d $end
+$var wire 1 & band1_d $end
+$var wire 1 ' band0_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+1%
+0&
+0'
+$end
+#100000000
+1#
+#4000000000
+0#
+1"
+#8000000000
+0%
+1&
+#12000000000
+1'
+#16000000000
+1#
+#25000000000
+1$
+"""
+
+
+def test_vcd_reads_times_and_levels(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD)
+    signals = model.read_vcd(path)
+    times, levels = signals["rdata4"]
+    assert times == pytest.approx([0.0, 4e-6])
+    assert list(levels) == [0, 1]
+
+
+def test_state_band_and_lock_time_from_the_status_register(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD)
+    signals = model.read_vcd(path)
+    state, band = model.sequence(signals)
+    assert list(state[1]) == [0, 1, 2, 3]
+    assert list(band[1]) == [4, 2, 3]
+    result = model.judged(state, band, signals, 0.59)
+    assert result["locked"] and result["band"] == 3 and not result["cal_fail"]
+    # search marked at 4 us, read one cfg_clk cycle late; lock at 25 us
+    assert result["lock_time"] == pytest.approx(25e-6 - 4e-6 + model.CFG_PERIOD)
+
+
+def test_no_lock_reads_not_locked(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD.replace("#25000000000\n1$\n", ""))
+    signals = model.read_vcd(path)
+    result = model.judged(*model.sequence(signals), signals, 0.59)
+    assert not result["locked"] and np.isnan(result["lock_time"])
+
+
+def test_failed_search_reads_cal_fail(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD.replace("#16000000000\n1#\n", "#16000000000\n1!\n0\"\n"))
+    signals = model.read_vcd(path)
+    assert model.judged(*model.sequence(signals), signals, 0.59)["cal_fail"]
+
+
+@pytest.mark.parametrize("text", [
+    VCD.replace("$timescale 1 fs $end", "$timescale 1 parsec $end"),
+    VCD.replace("1#\n#4000", "1#\nrubbish\n#4000"),
+    "$date today $end\n",
+])
+def test_garbled_vcd_fails(tmp_path, text):
+    path = tmp_path / "run.vcd"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model.read_vcd(path)
+
+
+def test_missing_vcd_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        model.read_vcd(tmp_path / "none.vcd")
+
+
+def test_repeated_time_points_are_dropped():
+    wave = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "fb": np.array([0.0, 0.1, 0.2, 0.3])}
+    kept = model.strictly_increasing(wave)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["fb"]) == [0.0, 0.2, 0.3]
+    with pytest.raises(MeasureError):
+        model.strictly_increasing({"time": np.array([0.0, 2.0, 1.0]), "fb": np.zeros(3)})
+
+
+# ------------------------------------------------------------------------------
+# Short runs
+# ------------------------------------------------------------------------------
+
+def test_step_response_settles_with_an_undershoot_of_the_right_sign(tmp_path, one_thread):
+    corner = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    times, errors = model.step_response(corner, model.plan_params(), 200e-12)
+    before = errors[(times > model.STEP_AT - 0.5e-6) & (times < model.STEP_AT)]
+    after = errors[times >= model.STEP_AT]
+    assert np.all(np.abs(before) < 5e-12)
+
+    # The reference now lags, so the feedback leads by the step, then overshoots late
+    assert after[0] == pytest.approx(-200e-12, abs=5e-12)
+    assert 20e-12 < after.max() < 60e-12
+    assert abs(errors[times > times[-1] - 0.5e-6].mean()) < 5e-12
+
+
+def test_cold_start_locks_in_the_plan_band(tmp_path, one_thread):
+    corner = SimpleNamespace(folder=tmp_path, vdd=1.2)
+    result = model.cold_start(corner, model.plan_params())
+    assert result["locked"] and not result["cal_fail"]
+    assert result["band"] == 3
+    assert 15e-6 < result["lock_time"] < 30e-6
+    assert [state for _, state in result["states"]] == [0, 1, 2, 3]
