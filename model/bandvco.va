@@ -37,30 +37,30 @@ module bandvco(vctrl, band0, band1, band2, en, rstb, push, fb, count, tune, vss)
     parameter real f7_0 = 8.3600e+09;  parameter real f7_1 = 8.4203e+09;  parameter real f7_2 = 8.4806e+09;
     parameter real f7_3 = 8.5409e+09;  parameter real f7_4 = 8.6012e+09;  parameter real f7_5 = 8.6615e+09;
 
-    // Fit about the lock point
-    parameter integer lockband = 3 from [0:7];
-    parameter real v0      = 0.5884;
-    parameter real f0      = 8.0e9;
-    parameter real k1      = 670e6;
-    parameter real k2      = 0.0;
-    parameter real k3      = 0.0;
-    parameter real span    = 0.04;
-    parameter real blend   = 0.005;
+    // Fit about the lock point, used within span of v0 in its band
+    parameter integer lockband   = 3 from [0:7];
+    parameter real    v0         = 0.5884;
+    parameter real    f0         = 8.0e9;
+    parameter real    k1         = 670e6;
+    parameter real    k2         = 0.0;
+    parameter real    k3         = 0.0;
+    parameter real    span       = 0.03;
+    parameter real    blend      = 0.005;
 
     // Divider chain and start-up
-    parameter real ratio   = 32;
-    parameter real high    = 9.0e9;
-    parameter real free    = 6.0e9;
-    parameter real phase   = 0.75;
-    parameter real startup = 100e-9;
+    parameter real    ratio      = 32;
+    parameter real    high       = 9.0e9;
+    parameter real    free       = 6.5e9;
+    parameter real    phase      = 0.75;
+    parameter real    startup    = 100e-9;
 
     // Pins and clock edges
-    parameter real kpush   = 1e9;
-    parameter real vhigh   = 1.2;
-    parameter real sharp   = 20;
-    parameter real rout    = 200;
-    parameter real edgestep   = 0;
-    parameter real edgewindow = 20e-12;
+    parameter real    kpush      = 1e9;
+    parameter real    vhigh      = 1.2;
+    parameter real    sharp      = 20;
+    parameter real    rout       = 200;
+    parameter real    edgestep   = 0;
+    parameter real    edgewindow = 20e-12;
 
     real v, b0, b1, b2, fband, dv, near, fosc, beyond, rate, awake, running, cycles, turn;
 
@@ -116,11 +116,13 @@ module bandvco(vctrl, band0, band1, band2, en, rstb, push, fb, count, tune, vss)
         fband = fband + weight(7, b2, b1, b0) * pwl(v, vg0, vg1, vg2, vg3, vg4, vg5,
                                               f7_0, f7_1, f7_2, f7_3, f7_4, f7_5);
 
-        // Lock fit within span of v0, joined smoothly to its band's curve
+        // Lock fit, joined smoothly to its band's curve
         dv = v - v0;
         near = 0.25 * (1 + tanh((dv + span) / blend)) * (1 + tanh((span - dv) / blend));
         fosc = fband + weight(lockband, b2, b1, b0) * near
                * (f0 + k1 * dv + k2 * dv * dv + k3 * dv * dv * dv - fband);
+
+        // The push pin offsets the frequency, for a bench that drives the loop off its curve
         fosc = fosc + kpush * V(push, vss);
 
         // Above its range the Miller divider free-runs, so the chain falls to a slow rate.

@@ -32,12 +32,13 @@ STEP_STOP   = 4.0e-6
 STEP_MAX    = 50e-12
 EDGE_STEP   = 2e-12
 
-# Logic, read through its status register (state in bits 5 to 3)
+# Logic, read through its status register
 CFG_PERIOD   = 2 * PERIOD
 RESET_AT     = 40e-9
 STARTUP_WAIT = 500 * CFG_PERIOD
 STATUS       = 4
 STATE_BITS   = (5, 3)
+LOSS_BIT     = 1
 SEARCH       = 2
 TRACK        = 3
 FAILED       = 4
@@ -480,22 +481,27 @@ def runaway(corner, params):
     deck = logic_deck(params, osdi_paths, "model runaway", stop, "runaway", push)
     log = spice.batch(folder, "model_runaway", deck, minutes=10)
     signals = read_vcd(folder / "runaway.vcd")
-    state, band = sequence(signals)
     figures = spice.values(log, ["vctrl_end", "vctrl_top", "tune_top"])
-    first = judged(state, band, signals, figures["vctrl_end"])
+    result = recovery(signals, figures["vctrl_end"])
+    result.update(push=push, vctrl_top=figures["vctrl_top"], frequency_top=1e9 * figures["tune_top"])
+    return result
 
-    # Loss and relock after the first lock
-    result = {"first_lock": first, "push": push, "vctrl_top": figures["vctrl_top"],
-              "frequency_top": 1e9 * figures["tune_top"], "lost": False, "relocked": False}
+
+def recovery(signals, vctrl_end):
+    """The first lock, then the loss of lock (lock cleared and the loss flag set)
+    and the relock after it, from one run's event records."""
+    state, band = sequence(signals)
+    first = judged(state, band, signals, vctrl_end)
+    result = {"first_lock": first, "lost": False, "relocked": False}
     if not first["locked"]:
         return result
     locked_at = first["search_start"] + first["lock_time"]
-    lock_times, lock_levels = signals["lock_d"]
-    lost_at = first_time(lock_times, lock_levels, 0, locked_at)
-    result["lost"] = lost_at is not None
-    if lost_at is None:
+    lost_at = first_time(*signals["lock_d"], 0, locked_at)
+    flagged = first_time(*signals[f"rdata{LOSS_BIT}"], 1, locked_at)
+    result["lost"] = lost_at is not None and flagged is not None
+    if not result["lost"]:
         return result
-    again = judged(state, band, signals, figures["vctrl_end"], after=lost_at)
+    again = judged(state, band, signals, vctrl_end, after=lost_at)
     result.update(relocked=again["locked"], relock_time=again["lock_time"], lost_at=lost_at,
                   band=again["band"], cal_fail=again["cal_fail"], states=again["states"],
                   bands=again["bands"])

@@ -216,6 +216,44 @@ def test_missing_vcd_fails(tmp_path):
         model.read_vcd(tmp_path / "none.vcd")
 
 
+RUNAWAY = VCD.replace("$var wire 1 ' band0_d $end", "$var wire 1 ' band0_d $end\n$var wire 1 ( rdata1 $end").replace(
+    "0'\n$end", "0'\n0(\n$end") + """#29000000000
+0$
+1(
+#29100000000
+0#
+#42000000000
+1#
+#50000000000
+1$
+"""
+
+
+def runaway_signals(tmp_path, text):
+    path = tmp_path / "runaway.vcd"
+    path.write_text(text)
+    return model.read_vcd(path)
+
+
+def test_runaway_sees_the_loss_and_the_relock(tmp_path):
+    result = model.recovery(runaway_signals(tmp_path, RUNAWAY), 0.59)
+    assert result["first_lock"]["lock_time"] == pytest.approx(21e-6 + model.CFG_PERIOD)
+    assert result["lost"] and result["relocked"]
+    assert result["lost_at"] == pytest.approx(29e-6)
+    # the second search starts at 29.1 us, read one cycle late
+    assert result["relock_time"] == pytest.approx(50e-6 - 29.1e-6 + model.CFG_PERIOD)
+
+
+def test_runaway_without_the_loss_flag_is_not_a_loss(tmp_path):
+    result = model.recovery(runaway_signals(tmp_path, RUNAWAY.replace("0$\n1(\n", "0$\n")), 0.59)
+    assert not result["lost"] and not result["relocked"]
+
+
+def test_runaway_without_a_relock(tmp_path):
+    result = model.recovery(runaway_signals(tmp_path, RUNAWAY.replace("#50000000000\n1$\n", "")), 0.59)
+    assert result["lost"] and not result["relocked"]
+
+
 def test_repeated_time_points_are_dropped():
     wave = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "fb": np.array([0.0, 0.1, 0.2, 0.3])}
     kept = model.strictly_increasing(wave)
