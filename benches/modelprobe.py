@@ -52,6 +52,7 @@ def main():
     corner = spice.Corner()
     params, measured = parameters(corner)
     spice.report("measured", measured)
+    print(f"params {params}", file=sys.stderr)
 
     # Step response
     start = cpu_seconds()

@@ -117,7 +117,14 @@ def curves(params):
         low, high = max(low, volts[0]), min(high, volts[-1])
     if high <= low:
         raise MeasureError("band curves share no control voltage")
-    grid = np.linspace(low, high, GRID)
+
+    # The measured voltages where they fit, so that no corner of a curve is cut
+    grid = np.unique([volts for curve in bands.values() for volts in curve["v"] if low <= volts <= high])
+    if grid.size > GRID:
+        grid = np.linspace(low, high, GRID)
+    while grid.size < GRID:
+        widest = np.argmax(np.diff(grid))
+        grid = np.insert(grid, widest + 1, 0.5 * (grid[widest] + grid[widest + 1]))
     table = np.array([np.interp(grid, bands[band]["v"], bands[band]["f"]) for band in range(BANDS)])
     return grid, table
 

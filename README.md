@@ -29,6 +29,7 @@ One bench at one corner while designing:
 | `make loop CORNER=tt` | settling run with the fitted behavioural oscillator and dividers, then ten reference cycles on transistors started in lock |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
+| `make modelprobe` | the behavioural loop model's step response, cold start with the logic through d_cosim, and runaway, with measured block values where paprika/blocks.py is present and the loop plan's otherwise |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
 
