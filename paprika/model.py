@@ -15,22 +15,22 @@ from paprika.measure import MeasureError, crossings
 # Loop plan
 # ------------------------------------------------------------------------------
 
-FREF        = 250e6
-PERIOD      = 1 / FREF
-RATIO       = 32
-BANDS       = 8
-GRID        = 6
-REF_DELAY   = 1.0e-9
-REF_EDGE    = 30e-12
-REF_R       = 200
-RESET_DELAY = 0.2e-9
-GATE_DELAY  = 10e-12
+FREF         = 250e6
+PERIOD       = 1 / FREF
+RATIO        = 32
+BANDS        = 8
+GRID         = 6
+REF_DELAY    = 1.0e-9
+REF_EDGE     = 30e-12
+REF_R        = 200
+RESET_DELAY  = 0.2e-9        # reset overlap of the transistor PFD
+GATE_DELAY   = 10e-12
 
 # Step response
-STEP_AT     = 1.0e-6
-STEP_STOP   = 4.0e-6
-STEP_MAX    = 50e-12
-EDGE_STEP   = 2e-12
+STEP_AT      = 1.0e-6
+STEP_STOP    = 4.0e-6
+STEP_MAX     = 50e-12
+EDGE_STEP    = 2e-12
 
 # Logic, read through its status register
 CFG_PERIOD   = 2 * PERIOD
@@ -40,7 +40,6 @@ STATUS       = 4
 STATE_BITS   = (5, 3)
 LOSS_BIT     = 1
 SEARCH       = 2
-TRACK        = 3
 FAILED       = 4
 OUTPUTS      = ["rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rdata1", "rdata0",
                 "en_d", "rstb_d", "hold_d", "band2_d", "band1_d", "band0_d", "gain1_d", "gain0_d",
@@ -51,14 +50,15 @@ COLD_SPAN    = 30e-6
 RELOCK_SPAN  = 30e-6
 PUSH_MARGIN  = 0.05
 
-MODELS = spice.ROOT / "model"
-SOURCES = ("bandvco", "pump", "rcfilter", "edgeguard")
-WRAPPER = MODELS / "paprika_logic_cosim.sv"
-RTL = spice.ROOT / "rtl"
+MODELS       = spice.ROOT / "model"
+SOURCES      = ("bandvco", "pump", "rcfilter", "edgeguard")
+WRAPPER      = MODELS / "paprika_logic_cosim.sv"
+RTL          = spice.ROOT / "rtl"
 
-KEYS = ("vdd", "vmid", "bands", "band", "lock", "icp_up", "icp_dn", "r", "c1", "c2",
-        "miller_low", "miller_high", "startup")
-LOCK_KEYS = ("v0", "f0", "k1", "k2", "k3")
+KEYS         = ("vdd", "vmid", "bands", "band", "lock", "icp_up", "icp_dn", "r", "c1", "c2",
+                "miller_low", "miller_high", "startup")
+STEP_KEYS    = ("vdd", "band", "lock", "icp_up", "icp_dn", "r", "c1", "c2")
+LOCK_KEYS    = ("v0", "f0", "k1", "k2", "k3")
 
 
 def plan_params(vdd=1.2):
@@ -76,25 +76,41 @@ def plan_params(vdd=1.2):
     }
 
 
-def checked(params):
-    """PARAMS with every value the model takes, finite and of the right sign."""
-    missing = [key for key in KEYS if key not in params]
-    missing += [f"lock.{key}" for key in LOCK_KEYS if key not in params.get("lock", {})]
+def checked(params, keys=KEYS):
+    """PARAMS, with every one of KEYS there, finite and of the right sign."""
+    missing = [key for key in keys if key not in params]
+    if "lock" in keys:
+        missing += [f"lock.{key}" for key in LOCK_KEYS if key not in params.get("lock", {})]
     if missing:
         raise MeasureError(f"model parameters missing: {', '.join(missing)}")
-    for key in ("vdd", "vmid", "icp_up", "icp_dn", "r", "c1", "c2", "miller_low", "miller_high"):
+    for key in set(keys) & {"vdd", "vmid", "icp_up", "icp_dn", "r", "c1", "c2", "miller_low", "miller_high"}:
         value = float(params[key])
         if not np.isfinite(value) or value <= 0:
             raise MeasureError(f"model parameter {key} is {value}")
-    if not np.isfinite(float(params["startup"])) or float(params["startup"]) < 0:
+    if "startup" in keys and not (np.isfinite(float(params["startup"])) and float(params["startup"]) >= 0):
         raise MeasureError(f"model parameter startup is {params['startup']}")
     if int(params["band"]) not in range(BANDS):
         raise MeasureError(f"band {params['band']} is not 0 to {BANDS - 1}")
     for key in LOCK_KEYS:
         if not np.isfinite(float(params["lock"][key])):
             raise MeasureError(f"lock fit {key} is {params['lock'][key]}")
-    curves(params)
+    if "bands" in keys:
+        curves(params)
     return params
+
+
+def near_lock(params):
+    """PARAMS for a run that stays about the lock point, which the loop bench measures
+    alone. Missing band curves take the fit's tangent, the divider is left unbounded,
+    and vmid, which only hold uses, is taken at the lock point."""
+    checked(params, STEP_KEYS)
+    lock = params["lock"]
+    volts = [float(lock["v0"]) - 0.2, float(lock["v0"]) + 0.2]
+    tangent = {"v": volts, "f": [float(lock["f0"]) + float(lock["k1"]) * (v - float(lock["v0"])) for v in volts]}
+    filled = {"bands": {band: tangent for band in range(BANDS)}, "vmid": float(lock["v0"]),
+              "miller_low": 1e9, "miller_high": 1e12, "startup": 0.0}
+    filled.update(params)
+    return checked(filled)
 
 
 # ------------------------------------------------------------------------------
@@ -222,8 +238,11 @@ def compile_models(folder):
     paths = []
     for name in SOURCES:
         out = folder / f"{name}.osdi"
-        done = subprocess.run(["openvaf", str(MODELS / f"{name}.va"), "-o", str(out)],
-                              capture_output=True, text=True)
+        try:
+            done = subprocess.run(["openvaf", str(MODELS / f"{name}.va"), "-o", str(out)],
+                                  capture_output=True, text=True, timeout=120)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise spice.SimulationError(f"openvaf did not run: {error}") from error
         if done.returncode != 0 or not out.is_file():
             raise spice.SimulationError(f"openvaf failed on {name}.va: {done.stderr.strip()[-400:]}")
         paths.append(out)
@@ -280,8 +299,9 @@ wrdata step.txt v(ref_clk) v(fb)
 def step_response(corner, params, step=200e-12):
     """Phase error (feedback edge less reference edge, s) at every reference edge,
     with the model locked at the lock fit in its band, hold low and the band held.
-    Every reference edge from STEP_AT on comes STEP later. Returns (times, errors)."""
-    checked(params)
+    Every reference edge from STEP_AT on comes STEP later. Returns (times, errors).
+    Needs vdd, band, lock, icp_up, icp_dn, r, c1 and c2 alone."""
+    params = near_lock(params)
     folder = Path(corner.folder)
     osdi_paths = compile_models(folder)
     spice.batch(folder, "model_step", step_deck(params, osdi_paths, step), minutes=5)

@@ -102,6 +102,20 @@ def test_curves_take_the_span_every_band_covers():
     assert table[7, -1] == pytest.approx(8.8e9)
 
 
+def test_step_deck_needs_only_the_loop_stage_values():
+    params = odd_params()
+    subset = {key: params[key] for key in ("vdd", "band", "lock", "icp_up", "icp_dn", "r", "c1", "c2")}
+    deck = model.step_deck(model.near_lock(subset), [])
+    vco = model_line(deck, "vco")
+    assert float(vco["f5_0"]) == pytest.approx(8.00017e9 - 0.2 * 683.1e6, rel=1e-6)
+    assert float(model_line(deck, "cp")["icp_dn"]) == pytest.approx(48.77e-6)
+    # measured values win over the fillers
+    assert float(model_line(model.step_deck(model.near_lock(params), []), "vco")["high"]) \
+        == pytest.approx(9.077e9)
+    with pytest.raises(MeasureError):
+        model.near_lock({key: value for key, value in subset.items() if key != "icp_up"})
+
+
 @pytest.mark.parametrize("damage", [
     lambda p: p.pop("icp_dn"),
     lambda p: p.pop("miller_high"),
