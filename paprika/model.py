@@ -323,8 +323,8 @@ def compile_logic(folder):
         raise spice.SimulationError(f"{RTL}/paprika_logic.sv is missing")
     out = Path(folder) / "logic.vvp"
     try:
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(WRAPPER), *map(str, sources)],
-                              capture_output=True, text=True, timeout=120)
+        done = subprocess.run(["iverilog", "-g2012", "-s", WRAPPER.stem, "-o", str(out), str(WRAPPER),
+                               *map(str, sources)], capture_output=True, text=True, timeout=120)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise spice.SimulationError(f"iverilog did not run: {error}") from error
     if done.returncode != 0 or not out.is_file():

@@ -277,6 +277,20 @@ def test_repeated_time_points_are_dropped():
         model.strictly_increasing({"time": np.array([0.0, 2.0, 1.0]), "fb": np.zeros(3)})
 
 
+def test_missing_logic_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "RTL", tmp_path / "rtl")
+    with pytest.raises(spice.SimulationError):
+        model.compile_logic(tmp_path)
+
+
+def test_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "paprika_logic.sv").write_text("module paprika_logic(input wire a\nendmodule\n")
+    monkeypatch.setattr(model, "RTL", tmp_path / "rtl")
+    with pytest.raises(spice.SimulationError):
+        model.compile_logic(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Short runs
 # ------------------------------------------------------------------------------
