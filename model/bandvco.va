@@ -92,6 +92,7 @@ module bandvco(vctrl, band0, band1, band2, en, rstb, push, fb, count, tune, vss)
     endfunction
 
     analog begin
+        // Control voltage and band bits
         v = V(vctrl, vss);
         b0 = 0.5 * (1 + tanh((V(band0, vss) - 0.5 * vhigh) / 0.02));
         b1 = 0.5 * (1 + tanh((V(band1, vss) - 0.5 * vhigh) / 0.02));
@@ -145,6 +146,7 @@ module bandvco(vctrl, band0, band1, band2, en, rstb, push, fb, count, tune, vss)
         if (edgestep > 0 && min(turn, 1 - turn) < edgewindow * max(running * rate, 1))
             $bound_step(edgestep);
 
+        // Feedback, count and frequency pins
         I(fb, vss) <+ (V(fb, vss) - 0.5 * vhigh * (1 + tanh(sharp * sin(`M_TWO_PI * cycles)))) / rout;
         I(count, vss) <+ (V(count, vss)
                           - 0.5 * vhigh * (1 + tanh(sharp * sin(`M_TWO_PI * (0.25 * cycles + 0.5))))) / rout;

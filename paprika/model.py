@@ -154,6 +154,7 @@ def oscillator_model(params, name="vco", phase=0.75, startup=None, edgestep=0.0)
     fields += [f"f{band}_{k}={table[band, k]:.9e}" for band in range(BANDS) for k in range(GRID)]
     fields += [f"lockband={int(params['band'])}"]
     fields += [f"{key}={float(lock[key]):.9e}" for key in LOCK_KEYS]
+    # The free-running chain is taken at the divider's lowest input, far below the target count
     fields += [f"high={float(params['miller_high']):.6e}", f"free={float(params['miller_low']):.6e}",
                f"ratio={RATIO}", f"phase={phase:.6f}", f"startup={startup:.6e}",
                f"vhigh={float(params['vdd']):.6g}", f"edgestep={edgestep:.3e}"]
