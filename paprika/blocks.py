@@ -1,0 +1,461 @@
+# ------------------------------------------------------------------------------
+# blocks.py: block measurements for the loop model
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import os
+import sys
+
+import numpy as np
+
+from paprika import oscillator, spice
+from paprika.divider import band_edge, first_dividing
+from paprika.measure import MeasureError, crossings
+from paprika.startup import settle_time
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+TARGET         = 8.0e9
+WINDOW         = (0.35, 0.80)
+BANDS          = tuple(range(8))
+PARTS          = ("bands", "lock", "pump", "filter", "miller", "startup")
+
+# Oscillator runs
+# A band point is read over 0.4 ns to 1.0 ns after the kick, which reads about
+# 4 MHz low against a 6 ns run. The fit points run longer, to within 1 MHz.
+BAND_RUN_NS    = 1.0
+BAND_FROM_NS   = 0.4
+FIT_RUN_NS     = 1.5
+FIT_FROM_NS    = 0.75
+FIT_STEP       = 0.010
+FIT_POINTS     = 3
+FIT_PASSES     = 2
+SECANT_STEP    = 0.1
+
+# Loop filter
+AC_SPAN        = (1e4, 1e8)
+AC_PER_DECADE  = 10
+FILTER_ERROR   = 0.05
+
+# Miller divider, a coarse search with a bounded count of runs
+# A low edge under the specification's 6.5 GHz is not searched further, as the
+# oscillator never runs that low.
+MILLER_TRIALS  = (8.0, 7.0)
+MILLER_LOW     = (6.5, 0)         # bound (GHz) and bisection steps
+MILLER_HIGH    = (11.0, 1)
+
+# Start-up, one run stopped once the divided clock has run for a while
+STARTUP_STEP   = 10e-12
+STARTUP_STOP   = 160e-9
+STARTUP_AFTER  = 16e-9
+STARTUP_QUIET  = 20e-9
+STARTUP_DROP   = ("xtspc", "xfbdiv", "xcount", "cpfd", "cw_clk1g", "cw_fb")
+
+
+def bench(name):
+    """A script of benches/ loaded as a private module, for its decks and runs."""
+    path = spice.ROOT / "benches" / f"{name}.py"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location(f"paprika_bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _cpu():
+    times = os.times()
+    return times.children_user + times.children_system + times.user + times.system
+
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+
+def bias_vmid(corner):
+    """The bias block's vmid at the corner, from an operating point."""
+    body = bench("pfdcp").supplies() + """
+* Pump reference input
+xcpref iref iref 0 0 sg13_lv_nmos w=2u l=0.5u
+
+.control
+op
+let vmid_level = v(vmid)
+print vmid_level
+.endc
+"""
+    log = spice.run(corner, "model_vmid", body)
+    return spice.values(log, ["vmid_level"])["vmid_level"]
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def short_runs(corner, band, volts, tag, stop_ns=BAND_RUN_NS, from_ns=BAND_FROM_NS):
+    """Frequency and least differential peak at each control voltage, one
+    transient each in one ngspice run, which spares a start-up for every point."""
+    blocks = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
+    name = f"vco_{tag}"
+    lines = oscillator.deck(band, volts[0], stop_ns=stop_ns, name=name, blocks=blocks).split("\n")
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    write = [index for index, line in enumerate(lines) if line.startswith(f"wrdata {name}.txt")]
+    if len(tran) != 1 or write != [tran[0] + 1]:
+        raise spice.SimulationError("the oscillator deck has changed its control lines")
+    points = []
+    for index, vctrl in enumerate(volts):
+        points += [f"alter vctrl dc={float(vctrl):.6f}", lines[tran[0]],
+                   lines[write[0]].replace(f"{name}.txt", f"{name}_{index}.txt"), "destroy all"]
+    lines[tran[0]:write[0] + 1] = points
+    spice.run(corner, name, "\n".join(lines))
+
+    found = []
+    start = from_ns * 1e-9
+    for index in range(len(volts)):
+        waves = spice.read_wrdata(corner.folder / f"{name}_{index}.txt", oscillator.PROBES)
+        found.append((oscillator.settled_frequency(waves, start), oscillator.amplitude(waves, start)))
+    return found
+
+
+def band_curves(corner, vmid):
+    """Every band at the window's ends and at vmid, with the drive level
+    (half the least differential peak of the range's two ends) for the divider."""
+    curves, peaks = {}, []
+    for band in BANDS:
+        volts = [WINDOW[0], float(vmid), WINDOW[1]]
+        found = short_runs(corner, band, volts, f"band{band}")
+        freqs = [float(frequency) for frequency, _ in found]
+        if np.any(np.diff(freqs) <= 0):
+            raise MeasureError(f"band {band} does not rise with vctrl: {freqs}")
+        curves[band] = {"v": volts, "f": freqs}
+        if band == BANDS[0]:
+            peaks.append(found[0][1])
+        if band == BANDS[-1]:
+            peaks.append(found[-1][1])
+    return curves, 0.5 * min(peaks)
+
+
+def range_ends(corner):
+    """Top frequency and divider drive level, from the range's two ends alone."""
+    (_, low_peak), = short_runs(corner, BANDS[0], [WINDOW[0]], "end_low")
+    (high, high_peak), = short_runs(corner, BANDS[-1], [WINDOW[1]], "end_high")
+    return high, 0.5 * min(low_peak, high_peak)
+
+
+def search_band(corner, vmid):
+    """The band nearest the target at vmid, walked from band 4 as the band search goes."""
+    seen = {}
+    code = 4
+    while 0 <= code <= 7 and code not in seen:
+        seen[code] = short_runs(corner, code, [vmid], f"search{code}")[0][0]
+        code = code + 1 if seen[code] < TARGET else code - 1
+    return min(seen, key=lambda key: abs(seen[key] - TARGET)), seen
+
+
+def nearest_band(curves, vmid):
+    """The band whose frequency at vmid is nearest the target, the lower on a tie."""
+    at_vmid = {band: float(np.interp(vmid, curve["v"], curve["f"])) for band, curve in curves.items()}
+    return min(sorted(at_vmid), key=lambda band: abs(at_vmid[band] - TARGET))
+
+
+def lock_estimate(volts, freqs):
+    """Control voltage of the target by straight lines through the points,
+    extended from the nearest pair where the target lies outside them."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if volts.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise MeasureError("the oscillator frequency does not rise with vctrl")
+    k = int(np.clip(np.searchsorted(freqs, TARGET) - 1, 0, volts.size - 2))
+    slope = (freqs[k + 1] - freqs[k]) / (volts[k + 1] - volts[k])
+    return float(volts[k] + (TARGET - freqs[k]) / slope)
+
+
+def cubic_lock(volts, freqs, centre):
+    """Cubic through the points, solved for the target nearest CENTRE and
+    expanded about that control voltage."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 5 or volts.shape != freqs.shape:
+        raise MeasureError("a cubic lock fit needs five points or more")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise MeasureError("a fit point is not finite")
+    coefficients = np.polyfit(volts - centre, freqs, 3)
+    roots = np.roots(coefficients - np.array([0, 0, 0, TARGET]))
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    span = np.ptp(volts)
+    real = real[(real >= volts.min() - centre - span) & (real <= volts.max() - centre + span)]
+    if real.size == 0:
+        raise MeasureError("the fit does not reach the target near its points")
+    v0 = centre + float(real[np.argmin(np.abs(real))])
+    k3, k2, k1, f0 = np.polyfit(volts - v0, freqs, 3)
+    residual = np.max(np.abs(np.polyval([k3, k2, k1, f0], volts - v0) - freqs) / freqs)
+    return {"v0": v0, "f0": float(f0), "k1": float(k1), "k2": float(k2), "k3": float(k3),
+            "residual": float(residual)}
+
+
+def lock_fit(corner, band, estimate):
+    """Cubic fit in 10 mV steps about the target's control voltage, centred
+    again once where the first estimate was more than a step off."""
+    seen = {}
+    centre = float(estimate)
+    for attempt in range(FIT_PASSES):
+        keys = [round(float(vctrl), 6) for vctrl in centre + FIT_STEP * np.arange(-FIT_POINTS, FIT_POINTS + 1)]
+        fresh = [key for key in keys if key not in seen]
+        if fresh:
+            found = short_runs(corner, band, fresh, f"fit{attempt}", stop_ns=FIT_RUN_NS, from_ns=FIT_FROM_NS)
+            seen.update({key: frequency for key, (frequency, _) in zip(fresh, found)})
+        fit = cubic_lock(keys, [seen[key] for key in keys], centre)
+        if abs(fit["v0"] - centre) <= FIT_STEP:
+            return fit
+        centre = fit["v0"]
+    if abs(fit["v0"] - np.mean(keys)) > FIT_POINTS * FIT_STEP:
+        raise MeasureError(f"the lock point {fit['v0']:.3f} V lies outside the fitted points")
+    return fit
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter
+# ------------------------------------------------------------------------------
+
+def pump_currents(corner, vmid):
+    """Up and down currents of the transistor pump, ota and bias at vmid."""
+    pfdcp_bench = bench("pfdcp")
+    control = np.asarray(pfdcp_bench.CONTROL, dtype=float)
+    if not control[0] <= vmid <= control[-1]:
+        raise MeasureError(f"vmid {vmid:.3f} V lies outside the pump sweep")
+    up, down = pfdcp_bench.run_static(corner)
+    icp_up = float(np.interp(vmid, control, up))
+    icp_dn = float(np.interp(vmid, control, down))
+    if icp_up <= 0 or icp_dn <= 0:
+        raise MeasureError(f"pump currents {icp_up:g} A and {icp_dn:g} A are not both positive")
+    return icp_up, icp_dn
+
+
+def filter_values(frequency, admittance):
+    """R, C1 and C2 of a series R-C1 with C2 across it, from its admittance.
+    With k = 1 + C2/C1, Y(R + 1/(jwC1))/k - jwC2R/k = 1 is linear in R/k,
+    1/(kC1) and C2R/k, and k follows from those three."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != admittance.shape or frequency.size < 3:
+        raise MeasureError("the filter fit needs three frequencies or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))) or np.any(frequency <= 0):
+        raise MeasureError("a filter point is not finite or positive")
+    omega = 2 * np.pi * frequency
+    columns = np.stack([admittance, admittance / (1j * omega), -1j * omega], axis=1)
+    rows = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([np.ones_like(omega), np.zeros_like(omega)])
+    scale = np.linalg.norm(rows, axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("the filter admittance is flat")
+    solution, _, rank, _ = np.linalg.lstsq(rows / scale, target, rcond=None)
+    r_share, c1_share, c2r_share = solution / scale
+    if rank < 3 or r_share <= 0 or c1_share <= 0 or c2r_share <= 0 or c1_share * c2r_share >= r_share:
+        raise MeasureError(f"the filter fit gives a value that is not positive: {solution / scale}")
+    k = 1 / (1 - c1_share * c2r_share / r_share)
+    values = {"r": float(k * r_share), "c1": float(1 / (k * c1_share)), "c2": float(c2r_share / r_share)}
+    s = 1j * omega
+    model = s * values["c2"] + 1 / (values["r"] + 1 / (s * values["c1"]))
+    values["error"] = float(np.max(np.abs(model - admittance) / np.abs(admittance)))
+    return values
+
+
+def filter_run(corner, vmid):
+    """Small-signal run of the loop filter subcircuit at vmid."""
+    body = f"""
+* Filter at vmid
+vac    vctrl 0 dc {vmid:.6f} ac 1
+xlf    vctrl 0 loopfilter
+
+.control
+ac dec {AC_PER_DECADE} {AC_SPAN[0]:g} {AC_SPAN[1]:g}
+let y = -i(vac)
+wrdata model_filter.txt real(y) imag(y)
+.endc
+"""
+    spice.run(corner, "model_filter", body)
+    table = spice.read_wrdata(corner.folder / "model_filter.txt", ["real", "imag"])
+    values = filter_values(table["time"], table["real"] + 1j * table["imag"])
+    if values["error"] > FILTER_ERROR:
+        raise MeasureError(f"the filter departs {100 * values['error']:.1f} % from a series R-C1 "
+                           "with C2 across it")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Miller divider
+# ------------------------------------------------------------------------------
+
+def miller_range(corner, amplitude, top):
+    """Lowest and highest input known to divide. The oscillator's top frequency
+    TOP is tried first, then each edge is bisected a bounded number of times
+    towards its bound."""
+    divider_bench = bench("divider")
+    runs = {}
+
+    def judge(fin_ghz):
+        key = round(fin_ghz, 4)
+        if key not in runs:
+            runs[key] = divider_bench.run(corner, key * 1e9, amplitude, f"miller{len(runs):02d}")["divides"]
+        return runs[key]
+
+    trials = (round(top / 1e9, 4), *MILLER_TRIALS)
+    inside = first_dividing(judge, trials)
+    if inside is None:
+        raise MeasureError(f"the Miller divider divides at no trial of {trials} GHz")
+    # Each edge with the gap to the nearest failing run beyond it, zero where
+    # the bound itself divides and the true edge lies further out
+    edges = []
+    for bound, steps in (MILLER_LOW, MILLER_HIGH):
+        resolution = abs(bound - inside) / 2 ** steps * (1 + 1e-6)
+        edge = band_edge(judge, inside, bound, resolution)
+        beyond = [abs(fin - edge) for fin, divides in runs.items()
+                  if not divides and (fin - edge) * (bound - inside) > 0]
+        edges.append((edge * 1e9, min(beyond, default=0.0) * 1e9))
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def startup_deck(corner):
+    """The start-up bench's circuit up to the CML divider, run until its clock
+    has run STARTUP_AFTER. The TSPC and CMOS dividers follow the 2 GHz clock
+    within a cycle and cost a third of the run, so they are left out."""
+    startup_bench = bench("startup")
+    seed = startup_bench.NOISE_SEED if corner.seed is None else corner.seed
+    text = startup_bench.deck(corner.vdd, seed)
+    lines = text.split("\n")
+    missing = [name for name in STARTUP_DROP if not any(line.startswith(name) for line in lines)]
+    if missing or ".option method=trap" not in lines:
+        raise spice.SimulationError(f"the start-up deck has changed: {missing or 'no method line'}")
+    body = [line for line in lines[:lines.index(".option method=trap")]
+            if not line.startswith(STARTUP_DROP)]
+    body += [
+        "cclk2g clk2g 0 5f                  $ TSPC clock input estimate",
+        "",
+        ".option method=trap",
+        ".save v(en) v(clk2g)",
+        "",
+        "* The divider's output can sit high from the operating point on, so the",
+        "* run waits past the bias rise, then for the clock low and its next rise.",
+        ".control",
+        f"stop when time > {STARTUP_QUIET:.4e}",
+        f"tran {STARTUP_STEP:.3e} {STARTUP_STOP:.6e} 0 {STARTUP_STEP:.3e}",
+        "delete all",
+        f"stop when v(clk2g) < {0.3 * corner.vdd:.4f}",
+        "resume",
+        "delete all",
+        f"stop when v(clk2g) > {0.7 * corner.vdd:.4f}",
+        "resume",
+        "delete all",
+        f"let last = time[length(time) - 1] + {STARTUP_AFTER:.4e}",
+        "stop when time > $&last",
+        "resume",
+        "wrdata model_startup.txt v(en) v(clk2g)",
+        ".endc",
+    ]
+    return "\n".join(body)
+
+
+def startup_time(corner):
+    """Time from enable to a steady 2 GHz clock out of the CML divider."""
+    spice.run(corner, "model_startup", startup_deck(corner), minutes=20)
+    wave = spice.read_wrdata(corner.folder / "model_startup.txt", ["en", "clk2"])
+    enable = crossings(wave["time"], wave["en"], corner.vdd / 2, "rise")
+    if enable.size != 1:
+        raise MeasureError(f"en rises {enable.size} times")
+    edges = crossings(wave["time"], wave["clk2"], corner.vdd / 2, "rise")
+    settle, period, _ = settle_time(edges, float(enable[0]))
+    return settle, period
+
+
+# ------------------------------------------------------------------------------
+# All blocks
+# ------------------------------------------------------------------------------
+
+def measure(corner, parts=PARTS):
+    """Block figures at the corner as a plain dict in SI units (see the model's
+    interface): vdd, vmid, bands, band, lock, icp_up, icp_dn, r, c1, c2,
+    miller_low, miller_high and startup, as PARTS asks."""
+    parts = tuple(parts)
+    unknown = sorted(set(parts) - set(PARTS))
+    if unknown or not parts:
+        raise ValueError(f"unknown or no parts {unknown}; choose from {PARTS}")
+    result = {"vdd": float(corner.vdd)}
+    spent = {}
+
+    def timed(name, started):
+        spent[name] = _cpu() - started
+        print(f"blocks {name}: {spent[name]:.1f} s CPU", file=sys.stderr, flush=True)
+
+    # Bias
+    started = _cpu()
+    vmid = bias_vmid(corner)
+    result["vmid"] = float(vmid)
+    timed("vmid", started)
+
+    # Oscillator bands
+    curves, amplitude, f_top = None, None, None
+    if "bands" in parts:
+        started = _cpu()
+        curves, amplitude = band_curves(corner, vmid)
+        f_top = curves[BANDS[-1]]["f"][-1]
+        result["bands"] = curves
+        timed("bands", started)
+
+    # Lock point and fit
+    if "lock" in parts:
+        started = _cpu()
+        if curves is not None:
+            band = nearest_band(curves, vmid)
+            estimate = lock_estimate(curves[band]["v"], curves[band]["f"])
+        else:
+            band, seen = search_band(corner, vmid)
+            step = SECANT_STEP if seen[band] < TARGET else -SECANT_STEP
+            second = short_runs(corner, band, [vmid + step], "secant")[0][0]
+            estimate = lock_estimate([vmid, vmid + step], [seen[band], second])
+        estimate = float(np.clip(estimate, WINDOW[0] - 0.1, WINDOW[1] + 0.1))
+        result["band"] = int(band)
+        result["lock"] = lock_fit(corner, band, estimate)
+        timed("lock", started)
+
+    # Pump
+    if "pump" in parts:
+        started = _cpu()
+        result["icp_up"], result["icp_dn"] = pump_currents(corner, vmid)
+        timed("pump", started)
+
+    # Filter
+    if "filter" in parts:
+        started = _cpu()
+        values = filter_run(corner, vmid)
+        result.update(r=values["r"], c1=values["c1"], c2=values["c2"])
+        timed("filter", started)
+
+    # Miller divider
+    if "miller" in parts:
+        started = _cpu()
+        if amplitude is None:
+            f_top, amplitude = range_ends(corner)
+        (low, low_gap), (high, high_gap) = miller_range(corner, amplitude, f_top)
+        result.update(miller_low=float(low), miller_high=float(high),
+                      miller_low_gap=float(low_gap), miller_high_gap=float(high_gap),
+                      oscillator_top=float(f_top))
+        timed("miller", started)
+
+    # Start-up
+    if "startup" in parts:
+        started = _cpu()
+        settle, period = startup_time(corner)
+        result["startup"] = float(settle)
+        result["startup_period"] = float(period)
+        timed("startup", started)
+
+    result["cpu"] = {name: float(seconds) for name, seconds in spent.items()}
+    return result

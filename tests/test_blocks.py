@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------------
+# test_blocks.py: lock fit, filter fit, band choice and divider search
+# ------------------------------------------------------------------------------
+
+import types
+
+import numpy as np
+import pytest
+
+from paprika import blocks
+from paprika.blocks import cubic_lock, filter_values, lock_estimate, nearest_band
+from paprika.measure import MeasureError
+
+FREQUENCIES = np.logspace(4, 8, 41)
+
+
+def admittance(r, c1, c2, frequency=FREQUENCIES):
+    s = 2j * np.pi * frequency
+    return s * c2 + 1 / (r + 1 / (s * c1))
+
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+def test_filter_values_of_the_plan():
+    found = filter_values(FREQUENCIES, admittance(8.1e3, 60e-12, 4.3e-12))
+    assert found["r"] == pytest.approx(8.1e3, rel=1e-6)
+    assert found["c1"] == pytest.approx(60e-12, rel=1e-6)
+    assert found["c2"] == pytest.approx(4.3e-12, rel=1e-6)
+    assert found["error"] < 1e-6
+
+
+def test_filter_keeps_the_capacitors_apart():
+    swapped = filter_values(FREQUENCIES, admittance(8.1e3, 4.3e-12, 60e-12))
+    assert swapped["c1"] == pytest.approx(4.3e-12, rel=1e-6)
+    assert swapped["c2"] == pytest.approx(60e-12, rel=1e-6)
+
+
+def test_filter_sees_a_doubled_resistor_and_a_lost_unit():
+    doubled = filter_values(FREQUENCIES, admittance(16.2e3, 60e-12, 4.3e-12))
+    assert doubled["r"] == pytest.approx(16.2e3, rel=1e-6)
+    three = filter_values(FREQUENCIES, admittance(8.1e3, 45e-12, 4.3e-12))
+    assert three["c1"] == pytest.approx(45e-12, rel=1e-6)
+
+
+def test_filter_reports_a_shape_it_cannot_hold():
+    # A plain resistor in series with C1 and a lossy C2
+    s = 2j * np.pi * FREQUENCIES
+    lossy = 1 / (8.1e3 + 1 / (s * 60e-12)) + 1 / (2e3 + 1 / (s * 4.3e-12))
+    assert filter_values(FREQUENCIES, lossy)["error"] > 0.05
+
+
+def test_filter_without_c2_reads_no_c2():
+    s = 2j * np.pi * FREQUENCIES
+    found = filter_values(FREQUENCIES, 1 / (8.1e3 + 1 / (s * 60e-12)) + s * 1e-18)
+    assert found["c2"] == pytest.approx(1e-18, rel=0.01)
+    assert found["r"] == pytest.approx(8.1e3, rel=1e-6)
+
+
+def test_garbled_filter_points_fail():
+    good = admittance(8.1e3, 60e-12, 4.3e-12)
+    broken = good.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        filter_values(FREQUENCIES, broken)
+    with pytest.raises(MeasureError):
+        filter_values(FREQUENCIES[:2], good[:2])
+    with pytest.raises(MeasureError):
+        filter_values(FREQUENCIES, good[:-1])
+    with pytest.raises(MeasureError):
+        filter_values(-FREQUENCIES, good)
+
+
+# ------------------------------------------------------------------------------
+# Lock point and fit
+# ------------------------------------------------------------------------------
+
+def cubic(v, v0=0.562, f0=8.0e9, k1=670e6, k2=-300e6, k3=500e6):
+    dv = np.asarray(v) - v0
+    return f0 + k1 * dv + k2 * dv ** 2 + k3 * dv ** 3
+
+
+def test_cubic_lock_recovers_the_oscillator():
+    volts = 0.57 + 0.01 * np.arange(-3, 4)
+    fit = cubic_lock(volts, cubic(volts), 0.57)
+    assert fit["v0"] == pytest.approx(0.562, abs=1e-9)
+    assert fit["f0"] == pytest.approx(8.0e9, rel=1e-12)
+    assert fit["k1"] == pytest.approx(670e6, rel=1e-6)
+    assert fit["k2"] == pytest.approx(-300e6, rel=1e-4)
+    assert fit["k3"] == pytest.approx(500e6, rel=1e-3)
+    assert fit["residual"] < 1e-12
+
+
+def test_cubic_lock_takes_points_in_any_order():
+    volts = 0.57 + 0.01 * np.array([3, -1, 0, -3, 2, 1, -2])
+    assert cubic_lock(volts, cubic(volts), 0.57)["k1"] == pytest.approx(670e6, rel=1e-6)
+
+
+def test_cubic_lock_of_a_falling_gain_has_its_sign():
+    volts = 0.57 + 0.01 * np.arange(-3, 4)
+    fit = cubic_lock(volts, cubic(volts, k1=-670e6), 0.57)
+    assert fit["k1"] == pytest.approx(-670e6, rel=1e-6)
+
+
+def test_cubic_lock_needs_clean_points():
+    volts = 0.57 + 0.01 * np.arange(-3, 4)
+    freqs = cubic(volts)
+    with pytest.raises(MeasureError):
+        cubic_lock(volts[:4], freqs[:4], 0.57)
+    freqs[2] = np.inf
+    with pytest.raises(MeasureError):
+        cubic_lock(volts, freqs, 0.57)
+    with pytest.raises(MeasureError):
+        cubic_lock(volts, 7.0e9 + 1e6 * (volts - 0.57), 0.57)
+
+
+def test_lock_estimate_between_and_beyond_points():
+    assert lock_estimate([0.35, 0.575, 0.80], [7.8e9, 7.95e9, 8.1e9]) == pytest.approx(
+        0.575 + 0.05e9 / (0.15e9 / 0.225))
+    assert lock_estimate([0.35, 0.575, 0.80], [8.05e9, 8.2e9, 8.35e9]) == pytest.approx(
+        0.35 - 0.05e9 / (0.15e9 / 0.225))
+    assert lock_estimate([0.675, 0.575], [8.034e9, 7.967e9]) == pytest.approx(0.575 + 0.033e9 / 0.67e9)
+
+
+def test_lock_estimate_refuses_a_flat_curve():
+    with pytest.raises(MeasureError):
+        lock_estimate([0.35, 0.575, 0.80], [8.0e9, 8.0e9, 8.1e9])
+    with pytest.raises(MeasureError):
+        lock_estimate([0.575], [8.0e9])
+
+
+# ------------------------------------------------------------------------------
+# Band choice
+# ------------------------------------------------------------------------------
+
+def curves(at_vmid):
+    return {band: {"v": [0.35, 0.575, 0.80], "f": [f - 0.15e9, f, f + 0.15e9]}
+            for band, f in enumerate(at_vmid)}
+
+
+def test_nearest_band_both_ways():
+    assert nearest_band(curves([7.5e9, 7.63e9, 7.76e9, 7.89e9, 8.02e9, 8.15e9, 8.28e9, 8.41e9]), 0.575) == 4
+    assert nearest_band(curves([7.6e9, 7.73e9, 7.86e9, 7.98e9, 8.11e9, 8.24e9, 8.37e9, 8.5e9]), 0.575) == 3
+
+
+def test_nearest_band_keeps_the_lower_on_a_tie():
+    assert nearest_band(curves([7.55e9, 7.68e9, 7.81e9, 7.94e9, 8.06e9, 8.19e9, 8.32e9, 8.45e9]), 0.575) == 3
+
+
+# ------------------------------------------------------------------------------
+# Miller divider search
+# ------------------------------------------------------------------------------
+
+def fake_divider(low, high):
+    calls = []
+
+    def run(corner, fin, amplitude, tag):
+        calls.append(fin)
+        return {"divides": low <= fin <= high}
+
+    return types.SimpleNamespace(run=run), calls
+
+
+def search(monkeypatch, low, high, top):
+    module, calls = fake_divider(low, high)
+    monkeypatch.setattr(blocks, "bench", lambda name: module)
+    return blocks.miller_range(None, 0.4, top), calls
+
+
+def test_miller_range_brackets_the_high_edge(monkeypatch):
+    ((found_low, low_gap), (found_high, high_gap)), calls = search(monkeypatch, 5.3e9, 9.6e9, 8.8e9)
+    assert found_low == pytest.approx(6.5e9) and low_gap == 0.0
+    assert found_high == pytest.approx(8.8e9) and found_high + high_gap == pytest.approx(9.9e9)
+    assert calls[0] == pytest.approx(8.8e9)
+    assert len(calls) <= 4
+
+
+def test_miller_range_reads_a_top_beyond_the_divider(monkeypatch):
+    ((found_low, low_gap), (found_high, high_gap)), _ = search(monkeypatch, 6.9e9, 8.5e9, 8.8e9)
+    assert found_low == pytest.approx(8.0e9) and found_low - low_gap == pytest.approx(6.5e9)
+    assert found_high == pytest.approx(8.0e9) and found_high + high_gap == pytest.approx(8.8e9)
+
+
+def test_miller_range_with_the_search_bound_dividing(monkeypatch):
+    (_, (found_high, high_gap)), calls = search(monkeypatch, 5.3e9, 12e9, 8.8e9)
+    assert found_high == pytest.approx(11e9) and high_gap == 0.0
+    assert len(calls) == 4
+
+
+def test_miller_range_fails_when_nothing_divides(monkeypatch):
+    module, _ = fake_divider(1e9, 2e9)
+    monkeypatch.setattr(blocks, "bench", lambda name: module)
+    with pytest.raises(MeasureError):
+        blocks.miller_range(None, 0.4, 8.8e9)
+
+
+# ------------------------------------------------------------------------------
+# Decks and arguments
+# ------------------------------------------------------------------------------
+
+def test_startup_deck_stops_after_the_divided_clock():
+    corner = types.SimpleNamespace(vdd=1.2, seed=None)
+    text = blocks.startup_deck(corner)
+    for name in blocks.STARTUP_DROP:
+        assert not any(line.startswith(name) for line in text.split("\n"))
+    for name in ("xbias", "xvco", "xmil", "xcml", "xbuf", "inoise", "imixer"):
+        assert any(line.startswith(name) for line in text.split("\n"))
+    assert "stop when v(clk2g) > 0.8400" in text
+    assert text.index("stop when time") < text.index("tran ") < text.index("stop when v(clk2g) <") \
+        < text.index("stop when v(clk2g) >") < text.index("$&last") < text.rindex("resume")
+
+
+def test_missing_bench_fails():
+    with pytest.raises(Exception):
+        blocks.bench("nobench")
+
+
+@pytest.mark.parametrize("parts", [(), ("lock", "filters"), ("pll",)])
+def test_unknown_parts_fail(parts):
+    with pytest.raises(ValueError):
+        blocks.measure(types.SimpleNamespace(vdd=1.2), parts)
