@@ -23,10 +23,10 @@ BANDS          = tuple(range(8))
 PARTS          = ("bands", "lock", "pump", "filter", "miller", "startup")
 
 # Oscillator runs
-# A band point is read over 0.4 ns to 1.0 ns after the kick, which reads about
-# 4 MHz low against a 6 ns run. The fit points run longer, to within 1 MHz.
-BAND_RUN_NS    = 1.0
-BAND_FROM_NS   = 0.4
+# A band point is read over 0.3 ns to 0.8 ns after the kick, which reads about
+# 5 MHz low against a 6 ns run. The fit points run longer, to within 1 MHz.
+BAND_RUN_NS    = 0.8
+BAND_FROM_NS   = 0.3
 FIT_RUN_NS     = 1.5
 FIT_FROM_NS    = 0.75
 FIT_STEP       = 0.010
@@ -44,13 +44,13 @@ FILTER_ERROR   = 0.05
 # oscillator never runs that low.
 MILLER_TRIALS  = (8.0, 7.0)
 MILLER_LOW     = (6.5, 0)         # bound (GHz) and bisection steps
-MILLER_HIGH    = (11.0, 1)
+MILLER_HIGH    = (11.0, 0)
 
-# Start-up, one run stopped once the divided clock has run for a while
-STARTUP_STEP   = 10e-12
+# Start-up, one run stopped once the divided clock has run for a while.
+# Steps of 10 ps fail to converge at ff as the oscillator starts.
+STARTUP_STEP   = 5e-12
 STARTUP_STOP   = 160e-9
-STARTUP_AFTER  = 16e-9
-STARTUP_QUIET  = 20e-9
+STARTUP_AFTER  = 14e-9
 STARTUP_DROP   = ("xtspc", "xfbdiv", "xcount", "cpfd", "cw_clk1g", "cw_fb")
 
 
@@ -97,13 +97,15 @@ print vmid_level
 def short_runs(corner, band, volts, tag, stop_ns=BAND_RUN_NS, from_ns=BAND_FROM_NS):
     """Frequency and least differential peak at each control voltage, one
     transient each in one ngspice run, which spares a start-up for every point."""
-    blocks = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
+    present = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
     name = f"vco_{tag}"
-    lines = oscillator.deck(band, volts[0], stop_ns=stop_ns, name=name, blocks=blocks).split("\n")
+    lines = oscillator.deck(band, volts[0], stop_ns=stop_ns, name=name, blocks=present).split("\n")
     tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     write = [index for index, line in enumerate(lines) if line.startswith(f"wrdata {name}.txt")]
-    if len(tran) != 1 or write != [tran[0] + 1]:
+    method = [index for index, line in enumerate(lines) if line == ".option method=trap"]
+    if len(tran) != 1 or write != [tran[0] + 1] or len(method) != 1:
         raise spice.SimulationError("the oscillator deck has changed its control lines")
+    lines[method[0]] = ".option method=trap klu"
     points = []
     for index, vctrl in enumerate(volts):
         points += [f"alter vctrl dc={float(vctrl):.6f}", lines[tran[0]],
@@ -198,8 +200,9 @@ def cubic_lock(volts, freqs, centre):
 
 
 def lock_fit(corner, band, estimate):
-    """Cubic fit in 10 mV steps about the target's control voltage, centred
-    again once where the first estimate was more than a step off."""
+    """Cubic fit in 10 mV steps about the target's control voltage. Where the
+    first estimate is more than a step off, the grid moves by whole steps and
+    keeps the points it shares."""
     seen = {}
     centre = float(estimate)
     for attempt in range(FIT_PASSES):
@@ -211,7 +214,7 @@ def lock_fit(corner, band, estimate):
         fit = cubic_lock(keys, [seen[key] for key in keys], centre)
         if abs(fit["v0"] - centre) <= FIT_STEP:
             return fit
-        centre = fit["v0"]
+        centre += FIT_STEP * round((fit["v0"] - centre) / FIT_STEP)
     if abs(fit["v0"] - np.mean(keys)) > FIT_POINTS * FIT_STEP:
         raise MeasureError(f"the lock point {fit['v0']:.3f} V lies outside the fitted points")
     return fit
@@ -339,17 +342,14 @@ def startup_deck(corner):
     body += [
         "cclk2g clk2g 0 5f                  $ TSPC clock input estimate",
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         ".save v(en) v(clk2g)",
         "",
         "* The divider's output can sit high from the operating point on, so the",
-        "* run waits past the bias rise, then for the clock low and its next rise.",
+        "* run waits for the clock low and then for its next rise.",
         ".control",
-        f"stop when time > {STARTUP_QUIET:.4e}",
-        f"tran {STARTUP_STEP:.3e} {STARTUP_STOP:.6e} 0 {STARTUP_STEP:.3e}",
-        "delete all",
         f"stop when v(clk2g) < {0.3 * corner.vdd:.4f}",
-        "resume",
+        f"tran {STARTUP_STEP:.3e} {STARTUP_STOP:.6e} 0 {STARTUP_STEP:.3e}",
         "delete all",
         f"stop when v(clk2g) > {0.7 * corner.vdd:.4f}",
         "resume",

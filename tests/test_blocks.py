@@ -130,6 +130,59 @@ def test_lock_estimate_refuses_a_flat_curve():
         lock_estimate([0.575], [8.0e9])
 
 
+def oscillator_runs(monkeypatch, frequency, peaks=None):
+    """Stands in for the oscillator runs with FREQUENCY(band, vctrl)."""
+    calls = []
+
+    def short_runs(corner, band, volts, tag, stop_ns=None, from_ns=None):
+        calls.append((band, list(volts)))
+        return [(frequency(band, v), (peaks or {}).get((band, round(v, 3)), 1.0)) for v in volts]
+
+    monkeypatch.setattr(blocks, "short_runs", short_runs)
+    return calls
+
+
+def test_lock_fit_centres_again_after_a_poor_estimate(monkeypatch):
+    calls = oscillator_runs(monkeypatch, lambda band, v: cubic(v))
+    fit = blocks.lock_fit(None, 3, 0.562 + 0.025)
+    assert fit["v0"] == pytest.approx(0.562, abs=1e-9)
+    assert fit["k1"] == pytest.approx(670e6, rel=1e-6)
+    assert len(calls) == 2
+    assert sum(len(volts) for _, volts in calls) < 2 * (2 * blocks.FIT_POINTS + 1)
+
+
+def test_lock_fit_keeps_a_good_estimate(monkeypatch):
+    calls = oscillator_runs(monkeypatch, lambda band, v: cubic(v))
+    assert blocks.lock_fit(None, 3, 0.566)["v0"] == pytest.approx(0.562, abs=1e-9)
+    assert len(calls) == 1
+
+
+def plan_bands(band, v):
+    return 7.45e9 + 0.13e9 * band + 0.67e9 * (v - 0.35)
+
+
+@pytest.mark.parametrize("low_peak, high_peak", [(0.9, 1.1), (1.1, 0.9)])
+def test_band_curves_take_the_smaller_end_swing(monkeypatch, low_peak, high_peak):
+    oscillator_runs(monkeypatch, plan_bands, {(0, 0.35): low_peak, (7, 0.8): high_peak})
+    curves, amplitude = blocks.band_curves(None, 0.575)
+    assert amplitude == pytest.approx(0.45)
+    assert sorted(curves) == list(range(8))
+    assert curves[7]["f"][-1] == pytest.approx(plan_bands(7, 0.80))
+
+
+def test_band_curves_refuse_a_band_that_falls(monkeypatch):
+    oscillator_runs(monkeypatch, lambda band, v: plan_bands(band, v) - (3e9 * v if band == 5 else 0))
+    with pytest.raises(MeasureError):
+        blocks.band_curves(None, 0.575)
+
+
+def test_search_band_walks_as_the_band_search(monkeypatch):
+    calls = oscillator_runs(monkeypatch, lambda band, v: 7.62e9 + 0.13e9 * band)
+    band, seen = blocks.search_band(None, 0.575)
+    assert band == 3
+    assert [call[0] for call in calls] == [4, 3, 2]
+
+
 # ------------------------------------------------------------------------------
 # Band choice
 # ------------------------------------------------------------------------------
@@ -171,9 +224,9 @@ def search(monkeypatch, low, high, top):
 def test_miller_range_brackets_the_high_edge(monkeypatch):
     ((found_low, low_gap), (found_high, high_gap)), calls = search(monkeypatch, 5.3e9, 9.6e9, 8.8e9)
     assert found_low == pytest.approx(6.5e9) and low_gap == 0.0
-    assert found_high == pytest.approx(8.8e9) and found_high + high_gap == pytest.approx(9.9e9)
+    assert found_high == pytest.approx(8.8e9) and found_high + high_gap == pytest.approx(11e9)
     assert calls[0] == pytest.approx(8.8e9)
-    assert len(calls) <= 4
+    assert len(calls) == 3
 
 
 def test_miller_range_reads_a_top_beyond_the_divider(monkeypatch):
@@ -185,7 +238,7 @@ def test_miller_range_reads_a_top_beyond_the_divider(monkeypatch):
 def test_miller_range_with_the_search_bound_dividing(monkeypatch):
     (_, (found_high, high_gap)), calls = search(monkeypatch, 5.3e9, 12e9, 8.8e9)
     assert found_high == pytest.approx(11e9) and high_gap == 0.0
-    assert len(calls) == 4
+    assert len(calls) == 3
 
 
 def test_miller_range_fails_when_nothing_divides(monkeypatch):
@@ -207,8 +260,8 @@ def test_startup_deck_stops_after_the_divided_clock():
     for name in ("xbias", "xvco", "xmil", "xcml", "xbuf", "inoise", "imixer"):
         assert any(line.startswith(name) for line in text.split("\n"))
     assert "stop when v(clk2g) > 0.8400" in text
-    assert text.index("stop when time") < text.index("tran ") < text.index("stop when v(clk2g) <") \
-        < text.index("stop when v(clk2g) >") < text.index("$&last") < text.rindex("resume")
+    assert text.index("stop when v(clk2g) <") < text.index("tran ") < text.index("stop when v(clk2g) >") \
+        < text.index("$&last") < text.rindex("resume")
 
 
 def test_missing_bench_fails():
