@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import re
 import sys
 
 import numpy as np
@@ -258,7 +259,7 @@ def filter_values(frequency, admittance):
     solution, _, rank, _ = np.linalg.lstsq(rows / scale, target, rcond=None)
     r_share, c1_share, c2r_share = solution / scale
     if rank < 3 or r_share <= 0 or c1_share <= 0 or c2r_share <= 0 or c1_share * c2r_share >= r_share:
-        raise MeasureError(f"the filter fit gives a value that is not positive: {solution / scale}")
+        raise MeasureError(f"the filter fit is degenerate or not positive: {solution / scale}")
     k = 1 / (1 - c1_share * c2r_share / r_share)
     values = {"r": float(k * r_share), "c1": float(1 / (k * c1_share)), "c2": float(c2r_share / r_share)}
     s = 1j * omega
@@ -310,6 +311,7 @@ def miller_range(corner, amplitude, top):
     inside = first_dividing(judge, trials)
     if inside is None:
         raise MeasureError(f"the Miller divider divides at no trial of {trials} GHz")
+
     # Each edge with the gap to the nearest failing run beyond it, zero where
     # the bound itself divides and the true edge lies further out
     edges = []
@@ -326,6 +328,24 @@ def miller_range(corner, amplitude, top):
 # Start-up
 # ------------------------------------------------------------------------------
 
+def smooth_sources(text):
+    """Every PWL current source of TEXT as a behavioural source of the same
+    waveform. A PWL source sets a breakpoint at each of its points, and the
+    noise sources' 25 ps points double the steps of the start-up run."""
+    pattern = re.compile(r"^(i\w*)\s+(\S+)\s+(\S+)\s+pwl\(([^)]*)\)", re.M | re.I)
+
+    def behavioural(found):
+        numbers = found.group(4).replace("\n+", " ").split()
+        if len(numbers) < 4 or len(numbers) % 2:
+            raise spice.SimulationError(f"source {found.group(1)} has a garbled PWL list")
+        numbers += ["1", numbers[-1]]        # held to 1 s, as the PWL source holds it
+        rows = [", ".join(numbers[k:k + 12]) for k in range(0, len(numbers), 12)]
+        return (f"b{found.group(1)} {found.group(2)} {found.group(3)} i=pwl(time,\n+ "
+                + ",\n+ ".join(rows) + ")")
+
+    return pattern.sub(behavioural, text)
+
+
 def startup_deck(corner):
     """The start-up bench's circuit up to the CML divider, run until its clock
     has run STARTUP_AFTER. The TSPC and CMOS dividers follow the 2 GHz clock
@@ -339,6 +359,7 @@ def startup_deck(corner):
         raise spice.SimulationError(f"the start-up deck has changed: {missing or 'no method line'}")
     body = [line for line in lines[:lines.index(".option method=trap")]
             if not line.startswith(STARTUP_DROP)]
+    body = smooth_sources("\n".join(body)).split("\n")
     body += [
         "cclk2g clk2g 0 5f                  $ TSPC clock input estimate",
         "",
@@ -380,9 +401,11 @@ def startup_time(corner):
 # ------------------------------------------------------------------------------
 
 def measure(corner, parts=PARTS):
-    """Block figures at the corner as a plain dict in SI units (see the model's
-    interface): vdd, vmid, bands, band, lock, icp_up, icp_dn, r, c1, c2,
-    miller_low, miller_high and startup, as PARTS asks."""
+    """Block figures at the corner as a plain dict in SI units: vdd and vmid
+    always, then as PARTS asks bands, band and lock, icp_up and icp_dn, r, c1
+    and c2, miller_low and miller_high (with the gap to the nearest failing
+    run beyond each, and the oscillator's top), and startup. The CPU seconds
+    of each part go under cpu."""
     parts = tuple(parts)
     unknown = sorted(set(parts) - set(PARTS))
     if unknown or not parts:

@@ -257,11 +257,56 @@ def test_startup_deck_stops_after_the_divided_clock():
     text = blocks.startup_deck(corner)
     for name in blocks.STARTUP_DROP:
         assert not any(line.startswith(name) for line in text.split("\n"))
-    for name in ("xbias", "xvco", "xmil", "xcml", "xbuf", "inoise", "imixer"):
+    for name in ("xbias", "xvco", "xmil", "xcml", "xbuf", "binoise", "bimixer"):
         assert any(line.startswith(name) for line in text.split("\n"))
+    assert "pwl(0 0" not in text and text.count("i=pwl(time,") == 2
     assert "stop when v(clk2g) > 0.8400" in text
     assert text.index("stop when v(clk2g) <") < text.index("tran ") < text.index("stop when v(clk2g) >") \
         < text.index("$&last") < text.rindex("resume")
+
+
+def test_short_runs_put_every_point_in_one_deck(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends\n.subckt miller a b\n.ends\n")
+    corner = types.SimpleNamespace(vdd=1.2, netlist=netlist, folder=tmp_path)
+    decks = []
+    monkeypatch.setattr(blocks.spice, "run", lambda corner, name, body, **options: decks.append(body))
+
+    # Tank waves at 8.0, 8.1 and 8.2 GHz, one file for each point
+    def read_wrdata(path, names):
+        index = int(path.stem.rsplit("_", 1)[1])
+        time = np.linspace(0, 0.8e-9, 3201)
+        swing = 0.5 * np.sin(2 * np.pi * (8.0e9 + 0.1e9 * index) * time)
+        return {"time": time, "tankp": 0.7 + swing, "tankn": 0.7 - swing,
+                "bufp": time * 0, "bufn": time * 0, "i(vosc)": time * 0}
+
+    monkeypatch.setattr(blocks.spice, "read_wrdata", read_wrdata)
+    found = blocks.short_runs(corner, 5, [0.35, 0.575, 0.8], "check")
+    assert [f for f, _ in found] == pytest.approx([8.0e9, 8.1e9, 8.2e9], rel=1e-4)
+    assert [peak for _, peak in found] == pytest.approx([1.0] * 3, rel=1e-3)
+    assert len(decks) == 1
+    text = decks[0]
+    assert text.count("tran ") == 3 and text.count("destroy all") == 3
+    assert text.index("alter vctrl dc=0.350000") < text.index("alter vctrl dc=0.575000") \
+        < text.index("alter vctrl dc=0.800000")
+    assert "wrdata vco_check_2.txt" in text and ".option method=trap klu" in text
+    assert "vband0 band0 0 {vdd * 1}" in text and "vband2 band2 0 {vdd * 1}" in text
+
+
+def test_pwl_current_sources_become_behavioural():
+    text = ("vclk clk 0 pwl(0 0 1n 1.2)\n"
+            "inoise tankp tankn pwl(0 0\n+ 2.0e-09 7e-07 2.025e-09 -1e-06\n+ 2.05e-09 0)\n"
+            "xvco vmid tankp tankn vco")
+    smooth = blocks.smooth_sources(text).split("\n")
+    assert smooth[0] == "vclk clk 0 pwl(0 0 1n 1.2)"
+    assert smooth[1] == "binoise tankp tankn i=pwl(time,"
+    assert smooth[2] == "+ 0, 0, 2.0e-09, 7e-07, 2.025e-09, -1e-06, 2.05e-09, 0, 1, 0)"
+    assert smooth[3] == "xvco vmid tankp tankn vco"
+
+
+def test_garbled_pwl_source_fails():
+    with pytest.raises(Exception):
+        blocks.smooth_sources("inoise a b pwl(0 0\n+ 1n)")
 
 
 def test_missing_bench_fails():
