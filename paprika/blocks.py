@@ -24,8 +24,9 @@ BANDS          = tuple(range(8))
 PARTS          = ("bands", "lock", "pump", "filter", "miller", "startup")
 
 # Oscillator runs
-# A band point is read over 0.3 ns to 0.8 ns after the kick, which reads about
-# 5 MHz low against a 6 ns run. The fit points run longer, to within 1 MHz.
+# A band point is read over 0.3 ns to 0.8 ns after the kick, which reads 3 MHz
+# to 5 MHz low against a 6 ns run. The fit points run longer and read about
+# 2 MHz low, the same at every point, so the gain is kept to 1 %.
 BAND_RUN_NS    = 0.8
 BAND_FROM_NS   = 0.3
 FIT_RUN_NS     = 1.5
@@ -331,7 +332,7 @@ def miller_range(corner, amplitude, top):
 def smooth_sources(text):
     """Every PWL current source of TEXT as a behavioural source of the same
     waveform. A PWL source sets a breakpoint at each of its points, and the
-    noise sources' 25 ps points double the steps of the start-up run."""
+    noise sources' 25 ps points add about 60 % to the steps of the start-up run."""
     pattern = re.compile(r"^(i\w*)\s+(\S+)\s+(\S+)\s+pwl\(([^)]*)\)", re.M | re.I)
 
     def behavioural(found):
