@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py: settling run and transistor run of the closed loop
+# loop.py: loop model and closed-loop benches
 # ------------------------------------------------------------------------------
 
+import resource
 import sys
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -11,28 +14,43 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import oscillator, spice                                  # noqa: E402
-from paprika.loop import first_correction, is_settled, phase_errors, settling  # noqa: E402
+from paprika.loop import (cubic_gain, cubic_voltage, first_correction, is_settled,  # noqa: E402
+                          model_error, phase_errors, secant_gain, settling, step_figures)
 from paprika.measure import MeasureError, crossings, cycles_between    # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop plan
 # ------------------------------------------------------------------------------
 
-FREF         = 250e6
-PERIOD       = 1 / FREF
-RATIO        = 32
-TARGET       = RATIO * FREF
-WINDOW       = (0.35, 0.80)
-VMID_SHARE   = 0.575 / 1.2
-FIT_STEP     = 0.010
-FIT_POINTS   = 3
-SETTLE_ERROR = 1e-9
-SETTLE_STOP  = 3.5e-6
-SETTLE_JUDGE = 1e-6
-KICK_ERROR   = 0.2e-9
-KICK_CYCLES  = 10
-OPEN_STOP    = 8e-9
-REF_DELAY    = 0.8e-9
+FREF          = 250e6
+PERIOD        = 1 / FREF
+RATIO         = 32
+TARGET        = RATIO * FREF
+WINDOW        = (0.35, 0.80)
+GAIN_SPAN     = 0.010
+KICK_ERROR    = 0.2e-9
+KICK_CYCLES   = 10
+OPEN_STOP     = 8e-9
+
+# Settling run
+# The step comes once the judged microsecond has passed, and the run ends once
+# the undershoot has peaked.
+SETTLE_ERROR  = 1e-9
+SETTLE_JUDGE  = 1e-6
+STEP_AT       = 3.0e-6
+STEP          = 200e-12
+SETTLE_STOP   = 4.0e-6
+AFTER_JUDGE   = 0.25e-6
+REF_DELAY     = 0.5e-9
+EDGE          = 30e-12
+
+# The fitted oscillator emits the 1 GHz clock into the transistor cmosdiv4. A soft
+# clock edge is resolved by the time steps that the divider's own switching sets,
+# where a sharp one is stepped over and reads as tens of ps of jitter.
+PRESCALE      = 8
+CLOCK_PERIOD  = PERIOD * PRESCALE / RATIO
+SHARP         = 1.5
+DIVIDER_DELAY = 0.4e-9        # clock to fb at tt, places the first feedback edge
 
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
 TOP = spice.ROOT / "spice" / "paprika.sp"
@@ -46,91 +64,105 @@ def reference(delay, vdd):
 
 
 # ------------------------------------------------------------------------------
-# Oscillator fit
+# Oscillator gain
 # ------------------------------------------------------------------------------
 
-def choose_band(corner, vmid):
-    """The band whose frequency at vmid is nearest the target, as the band search picks it."""
-    seen = {}
-    code = 4
-    while 0 <= code <= 7 and code not in seen:
-        seen[code] = oscillator.frequency(corner, code, vmid, f"band{code}")
-        code = code + 1 if seen[code] < TARGET else code - 1
-    return min(seen, key=lambda key: abs(seen[key] - TARGET)), seen
+def transistor_gain(corner, band, vctrl):
+    """Slope of the transistor oscillator over VCTRL +-10 mV, with runs as long as the fit's."""
+    from paprika import blocks
 
-
-def lock_point(corner, band, vmid, f_vmid):
-    """Control voltage of the target frequency, by secant steps on the transistor oscillator."""
-    points = [(vmid, f_vmid)]
-    v = vmid + 0.05 if f_vmid < TARGET else vmid - 0.05
-    for step in range(4):
-        v = float(np.clip(v, WINDOW[0] - 0.1, WINDOW[1] + 0.1))
-        points.append((v, oscillator.frequency(corner, band, v, f"lock{step}")))
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        if abs(f2 - TARGET) < 2e6:
-            return v2
-        if f2 == f1:
-            raise MeasureError("oscillator frequency does not move with vctrl")
-        v = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
-    return v
-
-
-def fit(corner, band, vlock):
-    volts = vlock + FIT_STEP * np.arange(-FIT_POINTS, FIT_POINTS + 1)
-    freqs = oscillator.sweep(corner, band, volts, "fit")
-    coefficients = np.polyfit(volts - vlock, freqs, 3)
-    residual = np.max(np.abs(np.polyval(coefficients, volts - vlock) - freqs) / freqs)
-    k3, k2, k1, f0 = coefficients
-    return {"v0": vlock, "f0": f0, "k1": k1, "k2": k2, "k3": k3, "residual": residual}
+    volts = [vctrl - GAIN_SPAN, vctrl + GAIN_SPAN]
+    found = blocks.short_runs(corner, band, volts, "gain", stop_ns=blocks.FIT_RUN_NS,
+                              from_ns=blocks.FIT_FROM_NS)
+    return secant_gain(volts, [frequency for frequency, _ in found], vctrl, GAIN_SPAN)
 
 
 # ------------------------------------------------------------------------------
 # Settling run
 # ------------------------------------------------------------------------------
 
-def settling_run(corner, model):
-    """Transistor PFD, pump, ota and filter around the fitted oscillator and dividers.
-    The first edges come early enough that both clocks start low, as a clock that
-    starts high leaves the PFD's flip-flop set through its master."""
+def reference_edges(first, stop, step_at, step):
+    """The reference as a PWL to STOP, with every edge from STEP_AT on late by STEP,
+    behind 200 Ohm of rppd."""
+    points = [(0.0, 0.0)]
+    edge = first
+    while edge < stop:
+        rise = edge + (step if edge >= step_at else 0.0)
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
+        edge += PERIOD
+    rows = [" ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points[k:k + 4])
+            for k in range(0, len(points), 4)]
+    return ("vref refsrc 0 pwl(\n+ " + "\n+ ".join(rows) + ")\n"
+            "xrref refsrc ref_clk 0 rppd w=1u l=0.77u b=0")
+
+
+def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP, options=""):
     vdd = corner.vdd
+
+    # The divider's output rises on the second clock edge from its preset state
     first_fb = REF_DELAY + SETTLE_ERROR
-    phase = 1 - first_fb * model["f0"] / RATIO
-    body = f"""
+    first_clock = first_fb - DIVIDER_DELAY - CLOCK_PERIOD
+    phase = (-first_clock * model["f0"] / PRESCALE) % 1.0
+
+    return f"""
 .model vcodiv_fit vcodiv v0={model['v0']:.6e} f0={model['f0']:.6e} k1={model['k1']:.6e}
-+ k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={RATIO} phase={phase:.6f} vhigh={vdd}
++ k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={PRESCALE} phase={phase:.6f} vhigh={vdd} sharp={SHARP}
 
-vsup avdd 0 {{vdd}}
-ven  en   0 {{vdd}}
-vhold hold 0 0
-{reference(REF_DELAY - 15e-12, vdd)}
+vsup   avdd 0 {{vdd}}
+ven    en   0 {{vdd}}
+vhold  hold 0 0
+vrst   rstb 0 {{vdd}}
+{reference_edges(REF_DELAY - EDGE / 2, stop, step_at, step)}
 
-xbias en iref_cp ibias_cml ibias_vco vmid avdd 0 bias
-xpfd  ref_clk fb up upb dn dnb avdd 0 pfd
-xcp   up upb dn dnb hold vmid iref_cp dummy vctrl avdd 0 chargepump
-xota  vctrl dummy dummy ibias_cml avdd 0 ota
-xlf   vctrl 0 loopfilter
-nvco  vctrl fb 0 vcodiv_fit
-cw_fb fb 0 6f
+xbias  en iref_cp ibias_cml ibias_vco vmid avdd 0 bias
+xpfd   ref_clk fb up upb dn dnb avdd 0 pfd
+xcp    up upb dn dnb hold vmid iref_cp dummy vctrl avdd 0 chargepump
+xota   vctrl dummy dummy ibias_cml avdd 0 ota
+xlf    vctrl 0 loopfilter
+nvco   vctrl clk1g 0 vcodiv_fit
+xfbdiv clk1g rstb fb avdd 0 cmosdiv4
+xcount fb rstb fb_count avdd 0 cmosdiv4
+
+cw_clk1g clk1g    0 4f
+cw_fb    fb       0 6f
+cw_vctrl vctrl    0 10f
+cw_up    up       0 3f
+cw_dn    dn       0 3f
+cl_count fb_count 0 10f
 
 .ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f}
 {pfd_reset('', vdd)}
-.option method=trap
+{divider_states(vdd, '', ('xfbdiv', 'xcount'))}
+.option method=trap itl4=40 {options}
 
 .control
 pre_osdi {OSDI}
-tran 5p {SETTLE_STOP:.6e} 0 100p
+tran 5p {stop:.6e} 0 100p
 wrdata settle.txt v(ref_clk) v(fb) v(vctrl)
 .endc
 """
-    spice.run(corner, "settle", body, minutes=30)
+
+
+def settling_run(corner, model):
+    """Transistor PFD, pump, ota, filter and feedback divider around the fitted
+    oscillator, settled from a preset error and then given a reference step.
+    The first edges come early enough that every clock starts low, as a clock that
+    starts high leaves the PFD's flip-flop set through its master."""
+    vdd = corner.vdd
+    spice.run(corner, "settle", settling_deck(corner, model), minutes=60)
     wave = spice.read_wrdata(corner.folder / "settle.txt", ["ref", "fb", "vctrl"])
     ref = crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     fb = crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     times, errors = phase_errors(ref, fb, PERIOD)
-    figures = settling(times, errors, SETTLE_JUDGE)
-    last = wave["time"] >= wave["time"][-1] - SETTLE_JUDGE
-    figures["vctrl"] = float(np.mean(wave["vctrl"][last]))
+
+    before = times < STEP_AT
+    figures = settling(times[before], errors[before], SETTLE_JUDGE)
+    window = (wave["time"] >= STEP_AT - SETTLE_JUDGE) & (wave["time"] < STEP_AT)
+    figures["vctrl"] = float(np.mean(wave["vctrl"][window]))
     figures["first_error"] = float(errors[0])
+    figures["after"] = settling(times[~before], errors[~before], AFTER_JUDGE)
+    figures["step"] = step_figures(times, errors, STEP_AT, STEP, before=SETTLE_JUDGE)
     return figures
 
 
@@ -145,16 +177,19 @@ def pfd_reset(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}{node})={level:.3f}" for node, level in nodes.items())
 
 
-def divider_states(vdd):
+def divider_states(vdd, prefix="xtop.", dividers=("xcml", "xtspc", "xfbdiv", "xcount")):
     """Initial conditions of every divider state, one legal state of each."""
     high, low = vdd, 0.0
-    states = {
-        "xtop.xcml.l1p": vdd, "xtop.xcml.l1n": vdd - 0.4,
-        "xtop.xcml.l2p": vdd, "xtop.xcml.l2n": vdd - 0.4,
-        "xtop.xtspc.qb": high,
-    }
+    states = {}
+    if "xcml" in dividers:
+        states.update({f"{prefix}xcml.l1p": vdd, f"{prefix}xcml.l1n": vdd - 0.4,
+                       f"{prefix}xcml.l2p": vdd, f"{prefix}xcml.l2n": vdd - 0.4})
+    if "xtspc" in dividers:
+        states[f"{prefix}xtspc.qb"] = high
     for divider in ("xfbdiv", "xcount"):
-        states.update({f"xtop.{divider}.{node}": level for node, level in
+        if divider not in dividers:
+            continue
+        states.update({f"{prefix}{divider}.{node}": level for node, level in
                        (("q1", low), ("s1", high), ("b1", high),
                         ("q2", low), ("s2", high), ("b2", high))})
     return "\n".join(f".ic v({node})={level:.3f}" for node, level in states.items())
@@ -234,26 +269,95 @@ def transistor_run(corner, band, vlock):
 # Figures
 # ------------------------------------------------------------------------------
 
-def main():
-    corner = spice.Corner()
-    vmid = VMID_SHARE * corner.vdd
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
-    band, seen = choose_band(corner, vmid)
-    vlock = lock_point(corner, band, vmid, seen[band])
-    model = fit(corner, band, vlock)
-    spice.report("band", band)
-    spice.report("vlock_v", vlock)
-    spice.report("kvco_mhz_per_v", model["k1"] / 1e6)
-    spice.report("fit_residual_pct", 100 * model["residual"])
 
-    settled = settling_run(corner, model)
+@contextmanager
+def timed(part):
+    """Wall and CPU seconds of PART on stderr, ngspice included."""
+    wall, cpu = time.monotonic(), cpu_seconds()
+    yield
+    print(f"time {part}: {time.monotonic() - wall:.1f} s wall, {cpu_seconds() - cpu:.1f} s CPU",
+          file=sys.stderr, flush=True)
+
+
+def report_blocks(params):
+    """The block values that the measurement returned, in the units of the tables."""
+    scales = (("vmid", "vmid_v", 1), ("icp_up", "icp_up_ua", 1e6), ("icp_dn", "icp_dn_ua", 1e6),
+              ("r", "r_kohm", 1e-3), ("c1", "c1_pf", 1e12), ("c2", "c2_pf", 1e12),
+              ("miller_low", "miller_low_ghz", 1e-9), ("miller_high", "miller_high_ghz", 1e-9),
+              ("startup", "startup_ns", 1e9))
+    if "band" in params:
+        spice.report("band", params["band"])
+    if "lock" in params:
+        lock = params["lock"]
+        spice.report("vlock_v", lock["v0"])
+        spice.report("kvco_mhz_per_v", lock["k1"] / 1e6)
+        spice.report("fit_residual_pct", 100 * lock["residual"])
+    for key, name, scale in scales:
+        if key in params:
+            spice.report(name, params[key] * scale)
+
+
+def model_bench(corner):
+    from paprika import blocks, loopeq, model
+
+    with timed("blocks"):
+        params = blocks.measure(corner)
+    report_blocks(params)
+
+    figures = loopeq.figures(params)
+    spice.report("bandwidth_mhz", figures["bandwidth"] / 1e6)
+    spice.report("crossover_mhz", figures["crossover"] / 1e6)
+    spice.report("phase_margin_deg", figures["phase_margin"])
+    spice.report("peaking_db", figures["peaking"])
+
+    with timed("cold start"):
+        cold = model.cold_start(corner, params)
+    spice.report("cold_locked", int(bool(cold["locked"])))
+    spice.report("cal_fail", int(bool(cold["cal_fail"])))
+    spice.report("cold_band", cold["band"])
+    if cold["locked"]:
+        spice.report("lock_time_us", cold["lock_time"] * 1e6)
+
+    with timed("runaway"):
+        runaway = model.runaway(corner, params)
+    spice.report("runaway_lost", int(bool(runaway["lost"])))
+    spice.report("runaway_relocked", int(bool(runaway["relocked"])))
+
+
+def loop_bench(corner):
+    from paprika import blocks, model
+
+    with timed("blocks"):
+        params = blocks.measure(corner, ("lock", "pump", "filter"))
+    report_blocks(params)
+    lock, band = params["lock"], params["band"]
+
+    # Model step
+    with timed("model step"):
+        model_times, model_errors = model.step_response(corner, params, step=STEP)
+    modelled = step_figures(model_times, model_errors, model.STEP_AT, STEP)
+    model_lock = cubic_voltage(lock, TARGET)
+    modelled["gain"] = cubic_gain(lock, model_lock)
+
+    # Settling and step on transistors
+    with timed("settling run"):
+        settled = settling_run(corner, lock)
+    stepped = settled["step"]
     spice.report("settle_first_error_ps", settled["first_error"] * 1e12)
     spice.report("settle_mean_ps", settled["mean"] * 1e12)
     spice.report("settle_deviation_ps", settled["deviation"] * 1e12)
     spice.report("settle_drift_ps", settled["drift"] * 1e12)
     spice.report("settle_vctrl_v", settled["vctrl"])
+    spice.report("settle_after_mean_ps", settled["after"]["mean"] * 1e12)
 
-    kicked = transistor_run(corner, band, settled["vctrl"])
+    # Ten cycles on transistors
+    with timed("transistor run"):
+        kicked = transistor_run(corner, band, settled["vctrl"])
     counts = kicked["counts"]
     spice.report("open_edges", kicked["open_edges"])
     spice.report("intervals", counts.size)
@@ -271,6 +375,34 @@ def main():
     locked = is_settled(settled) and inside and counted and opposed
     spice.report("locked", int(locked))
 
+    # Model against transistors
+    with timed("oscillator gain"):
+        stepped["gain"] = transistor_gain(corner, band, model_lock)
+    terms = model_error(stepped, modelled)
+    spice.report("step_undershoot_ps", stepped["undershoot"] * 1e12)
+    spice.report("step_fall_ns", stepped["fall"] * 1e9)
+    spice.report("model_undershoot_ps", modelled["undershoot"] * 1e12)
+    spice.report("model_fall_ns", modelled["fall"] * 1e9)
+    spice.report("transistor_gain_mhz_per_v", stepped["gain"] / 1e6)
+    spice.report("model_gain_mhz_per_v", modelled["gain"] / 1e6)
+    spice.report("model_error_undershoot_pct", terms["undershoot"])
+    spice.report("model_error_fall_pct", terms["fall"])
+    spice.report("model_error_gain_pct", terms["gain"])
+    spice.report("model_error_pct", terms["worst"])
+
+
+STAGES = {"model": model_bench, "loop": loop_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in STAGES:
+        print(f"usage: {Path(argv[0]).name} {'|'.join(STAGES)}", file=sys.stderr)
+        return 2
+    corner = spice.Corner()
+    with timed(argv[1]):
+        STAGES[argv[1]](corner)
+    return 0
+
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv))
