@@ -44,12 +44,13 @@ AFTER_JUDGE   = 0.25e-6
 REF_DELAY     = 0.5e-9
 EDGE          = 30e-12
 
-# The fitted oscillator emits the 1 GHz clock into the transistor cmosdiv4. A soft
-# clock edge is resolved by the time steps that the divider's own switching sets,
-# where a sharp one is stepped over and reads as tens of ps of jitter.
+# The fitted oscillator emits the 1 GHz clock into the transistor cmosdiv4. The
+# time step is held short about the clock edge that raises fb, the second from the
+# start and every fourth after it, as an edge stepped over reads as tens of ps of
+# jitter at fb.
 PRESCALE      = 8
 CLOCK_PERIOD  = PERIOD * PRESCALE / RATIO
-SHARP         = 1.5
+EDGE_STEP     = 4e-12
 DIVIDER_DELAY = 0.4e-9        # clock to fb at tt, places the first feedback edge
 
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
@@ -81,19 +82,14 @@ def transistor_gain(corner, band, vctrl):
 # Settling run
 # ------------------------------------------------------------------------------
 
-def reference_edges(first, stop, step_at, step):
-    """The reference as a PWL to STOP, with every edge from STEP_AT on late by STEP,
-    behind 200 Ohm of rppd."""
-    points = [(0.0, 0.0)]
-    edge = first
-    while edge < stop:
-        rise = edge + (step if edge >= step_at else 0.0)
-        fall = rise + PERIOD / 2
-        points += [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
-        edge += PERIOD
-    rows = [" ".join(f"{time:.6e} {{vdd*{level:g}}}" for time, level in points[k:k + 4])
-            for k in range(0, len(points), 4)]
-    return ("vref refsrc 0 pwl(\n+ " + "\n+ ".join(rows) + ")\n"
+def reference_step(vdd, delay, step_at, step):
+    """The reference, with every edge from STEP_AT on late by STEP, behind 200 Ohm
+    of rppd. STEP_AT must fall while the reference is low."""
+    high = PERIOD / 2 - EDGE
+    shape = f"{EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e}"
+    return (f"vrefa refa 0 pulse(0 {vdd} {delay:.6e} {shape})\n"
+            f"vrefb refb 0 pulse(0 {vdd} {delay + step:.6e} {shape})\n"
+            f"bref  refsrc 0 v = time < {step_at:.6e} ? v(refa) : v(refb)\n"
             "xrref refsrc ref_clk 0 rppd w=1u l=0.77u b=0")
 
 
@@ -107,13 +103,14 @@ def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP, o
 
     return f"""
 .model vcodiv_fit vcodiv v0={model['v0']:.6e} f0={model['f0']:.6e} k1={model['k1']:.6e}
-+ k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={PRESCALE} phase={phase:.6f} vhigh={vdd} sharp={SHARP}
++ k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={PRESCALE} phase={phase:.6f} vhigh={vdd}
++ edge_step={EDGE_STEP:.3e} edge_every={RATIO // PRESCALE} edge_first=2
 
 vsup   avdd 0 {{vdd}}
 ven    en   0 {{vdd}}
 vhold  hold 0 0
 vrst   rstb 0 {{vdd}}
-{reference_edges(REF_DELAY - EDGE / 2, stop, step_at, step)}
+{reference_step(vdd, REF_DELAY - EDGE / 2, step_at, step)}
 
 xbias  en iref_cp ibias_cml ibias_vco vmid avdd 0 bias
 xpfd   ref_clk fb up upb dn dnb avdd 0 pfd
@@ -134,7 +131,7 @@ cl_count fb_count 0 10f
 .ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f}
 {pfd_reset('', vdd)}
 {divider_states(vdd, '', ('xfbdiv', 'xcount'))}
-.option method=trap itl4=40 {options}
+.option method=trap {options}
 
 .control
 pre_osdi {OSDI}
