@@ -37,9 +37,9 @@ OPEN_STOP     = 8e-9
 # the undershoot has peaked.
 SETTLE_ERROR  = 1e-9
 SETTLE_JUDGE  = 1e-6
-STEP_AT       = 3.0e-6
+STEP_AT       = 2.8e-6
 STEP          = 200e-12
-SETTLE_STOP   = 4.0e-6
+SETTLE_STOP   = 3.6e-6
 AFTER_JUDGE   = 0.25e-6
 REF_DELAY     = 0.5e-9
 EDGE          = 30e-12
@@ -51,7 +51,7 @@ EDGE          = 30e-12
 PRESCALE      = 8
 CLOCK_PERIOD  = PERIOD * PRESCALE / RATIO
 EDGE_STEP     = 4e-12
-DIVIDER_DELAY = 0.4e-9        # clock to fb at tt, places the first feedback edge
+DIVIDER_DELAY = 0.45e-9       # clock to fb at tt, places the first feedback edge
 
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
 TOP = spice.ROOT / "spice" / "paprika.sp"
@@ -131,7 +131,10 @@ cl_count fb_count 0 10f
 .ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f}
 {pfd_reset('', vdd)}
 {divider_states(vdd, '', ('xfbdiv', 'xcount'))}
-.option method=trap {options}
+
+* Stacked divider and PFD nodes float between edges, and ngspice then stopped
+* with a time step too small. A shunt of 1 TOhm on every node settles them.
+.option method=trap rshunt=1e12 {options}
 
 .control
 pre_osdi {OSDI}

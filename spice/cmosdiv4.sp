@@ -77,8 +77,12 @@ xmh2p  b2   ck   s2  vdd sg13_lv_pmos w=0.3u l=0.13u
 
 xmo1n  qn   q2   vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmo1p  qn   q2   vdd vdd sg13_lv_pmos w=1u   l=0.13u
-xmo2n  q    qn   vss vss sg13_lv_nmos w=2u   l=0.13u      $ PFD input and a second divider
-xmo2p  q    qn   vdd vdd sg13_lv_pmos w=4u   l=0.13u
+xmo2n  qa   qn   vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmo2p  qa   qn   vdd vdd sg13_lv_pmos w=3u   l=0.13u
+xmo3n  qb   qa   vss vss sg13_lv_nmos w=4u   l=0.13u
+xmo3p  qb   qa   vdd vdd sg13_lv_pmos w=8u   l=0.13u
+xmo4n  q    qb   vss vss sg13_lv_nmos w=10u  l=0.13u      $ PFD input and a second divider
+xmo4p  q    qb   vdd vdd sg13_lv_pmos w=20u  l=0.13u      $ fb edge as fast as the reference, the PFD reads a slow edge late
 
 * Wire load estimate
 cwck   ck   vss  3f
