@@ -84,7 +84,9 @@ def transistor_gain(corner, band, vctrl):
 
 def reference_step(vdd, delay, step_at, step):
     """The reference, with every edge from STEP_AT on late by STEP, behind 200 Ohm
-    of rppd. STEP_AT must fall while the reference is low."""
+    of rppd. STEP_AT must fall while both sources are low."""
+    if not PERIOD / 2 + EDGE < (step_at - delay) % PERIOD < PERIOD - step:
+        raise ValueError(f"the step at {step_at:g} s falls while the reference is high")
     high = PERIOD / 2 - EDGE
     shape = f"{EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e}"
     return (f"vrefa refa 0 pulse(0 {vdd} {delay:.6e} {shape})\n"
@@ -93,7 +95,7 @@ def reference_step(vdd, delay, step_at, step):
             "xrref refsrc ref_clk 0 rppd w=1u l=0.77u b=0")
 
 
-def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP, options=""):
+def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP):
     vdd = corner.vdd
 
     # The divider's output rises on the second clock edge from its preset state
@@ -134,7 +136,7 @@ cl_count fb_count 0 10f
 
 * Stacked divider and PFD nodes float between edges, and ngspice then stopped
 * with a time step too small. A shunt of 1 TOhm on every node settles them.
-.option method=trap rshunt=1e12 {options}
+.option method=trap rshunt=1e12
 
 .control
 pre_osdi {OSDI}
