@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/paprika.toml
 OSDI    := build/osdi/vcodiv.osdi
 
-.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup drift modelprobe signoff check clean
+.PHONY: all build setup tables osdi test loop model divider vco chain pfdcp startup drift modelprobe signoff check clean
 
 all: build
 
@@ -48,7 +48,7 @@ loop: osdi
 divider:
 	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER)
 
-vco chain pfdcp startup drift modelprobe:
+vco chain pfdcp startup drift modelprobe model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------

@@ -37,16 +37,16 @@ OPEN_STOP     = 8e-9
 # the undershoot has peaked.
 SETTLE_ERROR  = 1e-9
 SETTLE_JUDGE  = 1e-6
-STEP_AT       = 2.8e-6
+STEP_AT       = 3.0e-6
 STEP          = 200e-12
-SETTLE_STOP   = 3.6e-6
+SETTLE_STOP   = 3.8e-6
 AFTER_JUDGE   = 0.25e-6
 REF_DELAY     = 0.5e-9
 EDGE          = 30e-12
 
 # The fitted oscillator emits the 1 GHz clock into the transistor cmosdiv4. The
-# time step is held short about the clock edge that raises fb, the second from the
-# start and every fourth after it, as an edge stepped over reads as tens of ps of
+# time step is held short about the clock edges that move fb, the second from the
+# start and every other after it, as an edge stepped over reads as tens of ps of
 # jitter at fb.
 PRESCALE      = 8
 CLOCK_PERIOD  = PERIOD * PRESCALE / RATIO
@@ -106,7 +106,7 @@ def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP):
     return f"""
 .model vcodiv_fit vcodiv v0={model['v0']:.6e} f0={model['f0']:.6e} k1={model['k1']:.6e}
 + k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={PRESCALE} phase={phase:.6f} vhigh={vdd}
-+ edge_step={EDGE_STEP:.3e} edge_every={RATIO // PRESCALE} edge_first=2
++ edge_step={EDGE_STEP:.3e} edge_every={RATIO // PRESCALE // 2} edge_first=2
 
 vsup   avdd 0 {{vdd}}
 ven    en   0 {{vdd}}

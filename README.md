@@ -26,7 +26,8 @@ One bench at one corner while designing:
 
 | Command | Runs |
 |---|---|
-| `make loop CORNER=tt` | settling run with the fitted behavioural oscillator and dividers, then ten reference cycles on transistors started in lock |
+| `make loop CORNER=tt` | block values for the loop, the model's response to a 200 ps reference step, the settling run (fitted behavioural oscillator emitting the 1 GHz clock into the transistor cmosdiv4) with the same step once settled, ten reference cycles on transistors started in lock, and the model's agreement with the transistors |
+| `make model CORNER=ff` | every block value, the loop equations, the model's cold start with the logic and its runaway case |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
 | `make modelprobe` | the behavioural loop model's step response, cold start with the logic through d_cosim, and runaway, with measured block values where paprika/blocks.py is present and the loop plan's otherwise |
