@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/paprika.toml
 OSDI    := build/osdi/vcodiv.osdi
 
-.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup drift logic rtl-lint signoff check clean
+.PHONY: all build setup tables osdi test loop model divider vco chain pfdcp startup drift logic rtl-lint signoff check clean
 
 all: build
 
@@ -42,8 +42,8 @@ test:
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
-loop: osdi
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+loop model: osdi
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 divider:
 	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER)
