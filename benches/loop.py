@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import oscillator, spice                                  # noqa: E402
 from paprika.loop import (cubic_gain, cubic_voltage, first_correction, is_settled,  # noqa: E402
-                          model_error, phase_errors, secant_gain, settling, step_figures)
+                          model_error, output_stage, phase_errors, secant_gain, settling,
+                          step_figures)
 from paprika.measure import MeasureError, crossings, cycles_between    # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -37,21 +38,22 @@ OPEN_STOP     = 8e-9
 # the undershoot has peaked.
 SETTLE_ERROR  = 1e-9
 SETTLE_JUDGE  = 1e-6
-STEP_AT       = 3.0e-6
+STEP_AT       = 3.5e-6
 STEP          = 200e-12
-SETTLE_STOP   = 3.8e-6
+SETTLE_STOP   = 4.3e-6
 AFTER_JUDGE   = 0.25e-6
 REF_DELAY     = 0.5e-9
 EDGE          = 30e-12
 
-# The fitted oscillator emits the 1 GHz clock into the transistor cmosdiv4. The
-# time step is held short about the clock edges that move fb, the second from the
-# start and every other after it, as an edge stepped over reads as tens of ps of
-# jitter at fb.
-PRESCALE      = 8
-CLOCK_PERIOD  = PERIOD * PRESCALE / RATIO
-EDGE_STEP     = 4e-12
-DIVIDER_DELAY = 0.45e-9       # clock to fb at tt, places the first feedback edge
+# The fitted oscillator emits the 250 MHz clock into a copy of cmosdiv4's own
+# output stage, taken from the corner's netlist, so fb reaches the PFD with the
+# divider's edge. The flip-flops stay out, because clocking them at 1 GHz tripled
+# the run. The stage delay only places the first edge; the run prints the error.
+STAGE         = "cmosdiv4"
+STAGE_INPUT   = "q2"
+STAGE_PREFIX  = "xmo"
+STAGE_DELAY   = 60e-12
+COUNT_INPUT   = "3f"          # clock input of the count divider on fb
 
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
 TOP = spice.ROOT / "spice" / "paprika.sp"
@@ -97,21 +99,19 @@ def reference_step(vdd, delay, step_at, step):
 
 def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP):
     vdd = corner.vdd
-
-    # The divider's output rises on the second clock edge from its preset state
-    first_fb = REF_DELAY + SETTLE_ERROR
-    first_clock = first_fb - DIVIDER_DELAY - CLOCK_PERIOD
-    phase = (-first_clock * model["f0"] / PRESCALE) % 1.0
+    first_edge = REF_DELAY + SETTLE_ERROR - STAGE_DELAY
+    phase = 1 - first_edge * model["f0"] / RATIO
+    stage = output_stage(corner.netlist.read_text(errors="replace"), STAGE, STAGE_INPUT, STAGE_PREFIX)
 
     return f"""
 .model vcodiv_fit vcodiv v0={model['v0']:.6e} f0={model['f0']:.6e} k1={model['k1']:.6e}
-+ k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={PRESCALE} phase={phase:.6f} vhigh={vdd}
-+ edge_step={EDGE_STEP:.3e} edge_every={RATIO // PRESCALE // 2} edge_first=2
++ k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={RATIO} phase={phase:.6f} vhigh={vdd}
+
+{stage}
 
 vsup   avdd 0 {{vdd}}
 ven    en   0 {{vdd}}
 vhold  hold 0 0
-vrst   rstb 0 {{vdd}}
 {reference_step(vdd, REF_DELAY - EDGE / 2, step_at, step)}
 
 xbias  en iref_cp ibias_cml ibias_vco vmid avdd 0 bias
@@ -119,24 +119,18 @@ xpfd   ref_clk fb up upb dn dnb avdd 0 pfd
 xcp    up upb dn dnb hold vmid iref_cp dummy vctrl avdd 0 chargepump
 xota   vctrl dummy dummy ibias_cml avdd 0 ota
 xlf    vctrl 0 loopfilter
-nvco   vctrl clk1g 0 vcodiv_fit
-xfbdiv clk1g rstb fb avdd 0 cmosdiv4
-xcount fb rstb fb_count avdd 0 cmosdiv4
+nvco   vctrl {STAGE_INPUT} 0 vcodiv_fit
+xstage {STAGE_INPUT} fb avdd 0 fbstage
 
-cw_clk1g clk1g    0 4f
 cw_fb    fb       0 6f
+cl_count fb       0 {COUNT_INPUT}
 cw_vctrl vctrl    0 10f
 cw_up    up       0 3f
 cw_dn    dn       0 3f
-cl_count fb_count 0 10f
 
 .ic v(vctrl)={model['v0']:.6f} v(xlf.nz)={model['v0']:.6f}
 {pfd_reset('', vdd)}
-{divider_states(vdd, '', ('xfbdiv', 'xcount'))}
-
-* Stacked divider and PFD nodes float between edges, and ngspice then stopped
-* with a time step too small. A shunt of 1 TOhm on every node settles them.
-.option method=trap rshunt=1e12
+.option method=trap
 
 .control
 pre_osdi {OSDI}
@@ -346,6 +340,29 @@ def loop_bench(corner):
     model_lock = cubic_voltage(lock, TARGET)
     modelled["gain"] = cubic_gain(lock, model_lock)
 
+    # Ten cycles on transistors
+    # A chain that counts wrong or a first step of the wrong sign can't be mended by
+    # settling, so the bench stops there with locked = 0, and a run of the broken
+    # chain costs minutes, not the settling run's quarter of an hour.
+    with timed("transistor run"):
+        kicked = transistor_run(corner, band, lock["v0"])
+    counts = kicked["counts"]
+    spice.report("open_edges", kicked["open_edges"])
+    spice.report("intervals", counts.size)
+    if counts.size:
+        spice.report("cycles_min", counts.min())
+        spice.report("cycles_max", counts.max())
+        spice.report("kick_error_ps", kicked["first_error"] * 1e12)
+        spice.report("correction_mv", kicked["correction"] * 1e3)
+    if "power" in kicked:
+        spice.report("power_mw", kicked["power"] * 1e3)
+    counted = counts.size >= KICK_CYCLES - 3 and bool(np.all(counts == RATIO))
+    opposed = np.sign(kicked["correction"]) == np.sign(kicked["first_error"]) != 0
+    if not (counted and opposed):
+        print("transistor run: wrong count or correction, settling run not started", file=sys.stderr)
+        spice.report("locked", 0)
+        return
+
     # Settling and step on transistors
     with timed("settling run"):
         settled = settling_run(corner, lock)
@@ -357,23 +374,7 @@ def loop_bench(corner):
     spice.report("settle_vctrl_v", settled["vctrl"])
     spice.report("settle_after_mean_ps", settled["after"]["mean"] * 1e12)
 
-    # Ten cycles on transistors
-    with timed("transistor run"):
-        kicked = transistor_run(corner, band, settled["vctrl"])
-    counts = kicked["counts"]
-    spice.report("open_edges", kicked["open_edges"])
-    spice.report("intervals", counts.size)
-    if counts.size:
-        spice.report("cycles_min", counts.min())
-        spice.report("cycles_max", counts.max())
-        spice.report("kick_error_ps", kicked["first_error"] * 1e12)
-        spice.report("correction_mv", kicked["correction"] * 1e3)
-    if "power" in kicked:
-        spice.report("power_mw", kicked["power"] * 1e3)
-
     inside = WINDOW[0] <= settled["vctrl"] <= WINDOW[1]
-    counted = counts.size >= KICK_CYCLES - 3 and bool(np.all(counts == RATIO))
-    opposed = np.sign(kicked["correction"]) == np.sign(kicked["first_error"]) != 0
     locked = is_settled(settled) and inside and counted and opposed
     spice.report("locked", int(locked))
 

@@ -2,6 +2,8 @@
 # loop.py: phase error, settling and correction of the closed loop
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 from paprika.measure import MeasureError
@@ -172,3 +174,21 @@ def secant_gain(volts, freqs, vctrl, span=0.010, tolerance=0.002):
         picked.append(k)
     low, high = picked
     return (freqs[high] - freqs[low]) / (volts[high] - volts[low])
+
+
+def output_stage(netlist_text, cell, source, prefix):
+    """The output stage of CELL as a subcircuit fbstage(SOURCE q vdd vss), copied
+    from a netlist: every device whose name starts with PREFIX, and the
+    capacitors on its nodes."""
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.S | re.M | re.I)
+    if not found:
+        raise MeasureError(f"{cell} is not in the netlist")
+    lines = [line.split() for line in found.group(0).splitlines()]
+    devices = [words for words in lines if words and words[0].lower().startswith(prefix)]
+    nodes = {node for words in devices for node in words[1:4]}
+    if not devices or source not in nodes or "q" not in nodes:
+        raise MeasureError(f"{cell} has no output stage from {source} to q")
+    loads = [words for words in lines if len(words) == 4 and words[0].lower().startswith("c")
+             and words[1] in nodes]
+    body = "\n".join(" ".join(words) for words in devices + loads)
+    return f".subckt fbstage {source} q vdd vss\n{body}\n.ends fbstage"

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from paprika.loop import (cubic_gain, cubic_voltage, first_correction, is_settled, model_error,
-                          phase_errors, secant_gain, settling, step_figures)
+                          output_stage, phase_errors, secant_gain, settling, step_figures)
 from paprika.measure import MeasureError
 
 PERIOD = 4e-9
@@ -230,3 +230,39 @@ def test_secant_gain_from_a_sweep():
         secant_gain(volts, freqs, 0.65)
     with pytest.raises(MeasureError):
         secant_gain(volts, np.full_like(freqs, np.nan), 0.57)
+
+
+# ------------------------------------------------------------------------------
+# Output stage copy
+# ------------------------------------------------------------------------------
+
+DIVIDER = """.subckt other a q vdd vss
+xmo1n q a vss vss sg13_lv_nmos w=9u l=0.13u
+.ends other
+.subckt cmosdiv4 clk rstb q vdd vss
+xmg2n b2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmo1n qn q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmo1p qn q2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmo2n q qn vss vss sg13_lv_nmos w=2u l=0.13u
+xmo2p q qn vdd vdd sg13_lv_pmos w=4u l=0.13u
+cwck ck vss 3f
+cwq q vss 5f
+.ends cmosdiv4
+"""
+
+
+def test_output_stage_takes_the_stage_and_its_loads():
+    stage = output_stage(DIVIDER, "cmosdiv4", "q2", "xmo").splitlines()
+    assert stage[0] == ".subckt fbstage q2 q vdd vss" and stage[-1] == ".ends fbstage"
+    assert [line.split()[0] for line in stage[1:-1]] == ["xmo1n", "xmo1p", "xmo2n", "xmo2p", "cwq"]
+    assert "w=2u" in stage[3] and "w=9u" not in "\n".join(stage)
+
+
+def test_output_stage_refuses_a_missing_cell_or_stage():
+    with pytest.raises(MeasureError):
+        output_stage(DIVIDER, "tspcdiv2", "q2", "xmo")
+    with pytest.raises(MeasureError):
+        output_stage(DIVIDER, "cmosdiv4", "q2", "xmz")
+    with pytest.raises(MeasureError):
+        output_stage(DIVIDER.replace("xmo2n q ", "xmo2n qx ").replace("xmo2p q ", "xmo2p qx "),
+                     "cmosdiv4", "q2", "xmo")
