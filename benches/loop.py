@@ -55,6 +55,12 @@ STAGE_PREFIX  = "xmo"
 STAGE_DELAY   = 60e-12
 COUNT_INPUT   = "3f"          # clock input of the count divider on fb
 
+# A time step that crosses the oscillator's edge in one go moved single fb edges
+# by up to 20 ps, so the step is held at EDGE_STEP within EDGE_SPAN of a period
+# about every rising edge.
+EDGE_STEP     = 5e-12
+EDGE_SPAN     = 0.015
+
 OSDI = spice.ROOT / "build" / "osdi" / "vcodiv.osdi"
 TOP = spice.ROOT / "spice" / "paprika.sp"
 
@@ -106,6 +112,7 @@ def settling_deck(corner, model, stop=SETTLE_STOP, step_at=STEP_AT, step=STEP):
     return f"""
 .model vcodiv_fit vcodiv v0={model['v0']:.6e} f0={model['f0']:.6e} k1={model['k1']:.6e}
 + k2={model['k2']:.6e} k3={model['k3']:.6e} ratio={RATIO} phase={phase:.6f} vhigh={vdd}
++ edge_step={EDGE_STEP:.3e} edge_span={EDGE_SPAN} edge_every=1 edge_first=1
 
 {stage}
 
