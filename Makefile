@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/paprika.toml
 OSDI    := build/osdi/vcodiv.osdi
 
-.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup drift logic rtl-lint signoff check clean
+.PHONY: all build setup tables osdi test loop divider vco chain pfdcp startup drift logic rtl-lint crossings signoff check clean
 
 all: build
 
@@ -60,6 +60,14 @@ logic:
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module paprika_logic rtl/*.sv
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# Every block bench at every crossing, one run at a time, then the summary
+crossings:
+	$(PYTHON) design/crossings.py run
 
 # ------------------------------------------------------------------------------
 # Signoff
