@@ -246,9 +246,10 @@ def summary(benches=BENCHES, crossings=CROSSINGS, out=OUT, config=CONFIG, root=R
             label = f"{name} ({limit['unit']})" if limit["unit"] else name
             rows.append([label, limit_text(limit),
                          *(table.get(crossing, {}).get(name, "not run") for crossing in crossings)])
-        lines += [f"{bench}", ""] + rst_table(["Row", "Limit", *crossings], rows) + [""]
+        lines += [f"{bench} bench", "-" * (len(bench) + 6), ""]
+        lines += rst_table(["Row", "Limit", *crossings], rows) + [""]
 
-    lines += ["runs", ""] + rst_table(["Bench", "Crossing", "Commit", "Exit", "CPU (min)"], runs)
+    lines += ["Runs", "----", ""] + rst_table(["Bench", "Crossing", "Commit", "Exit", "CPU (min)"], runs)
     return lines, misses, faults
 
 
