@@ -30,6 +30,11 @@ HEADER    = ["row", "where", "value", "unit", "netlist"]
 OPTIONS = {"pfdcp": ["--samples", "0"]}
 UNSAMPLED = {"pfdcp": [("phase_error_ps", "phase_offset")]}
 
+# Figures shown without a limit
+FIGURES = {"pfdcp": ["up_current_ua_5750", "overlap_ns"],
+           "divider": ["drive_v"],
+           "vco": ["kvco_mhz_per_v", "amplitude_v"]}
+
 
 class CrossingError(RuntimeError):
     pass
@@ -215,6 +220,13 @@ def bench_cells(bench, crossing, limits, out):
         late = shortfall(value, limits[name]) > 0
         cells[key] = f"{value:g} missed" if late else f"{value:g}"
         missed += late
+
+    for figure in FIGURES.get(bench, []):
+        try:
+            cells[figure] = f"{values(log.read_text(errors='replace'), [figure])[figure]:g}"
+        except (OSError, RuntimeError):
+            cells[figure] = "failed" if record["status"] else "absent"
+            faults += 1
     return record, cells, missed, faults
 
 
@@ -242,9 +254,13 @@ def summary(benches=BENCHES, crossings=CROSSINGS, out=OUT, config=CONFIG, root=R
 
         rows = []
         for name in names:
-            limit = limits[name.split()[0]]
-            label = f"{name} ({limit['unit']})" if limit["unit"] else name
-            rows.append([label, limit_text(limit),
+            limit = limits.get(name.split()[0])
+            if limit is None:
+                label, bound = f"{bench}.{name}", "no row"
+            else:
+                label = f"{name} ({limit['unit']})" if limit["unit"] else name
+                bound = limit_text(limit)
+            rows.append([label, bound,
                          *(table.get(crossing, {}).get(name, "not run") for crossing in crossings)])
         lines += [f"{bench} bench", "-" * (len(bench) + 6), ""]
         lines += rst_table(["Row", "Limit", *crossings], rows) + [""]

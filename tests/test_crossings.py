@@ -176,10 +176,13 @@ def test_unsampled_figure_comes_from_the_bench_log(tmp_path):
     record(out, "pfdcp", "ff_hot")
     write(out / "pfdcp_ff_hot" / "spec" / "values.csv", HEADER)
     write(out / "pfdcp_ff_hot" / "spec" / "pfdcp" / "ff_hot" / "command.log",
-          "spur_dbc = -88.1\nphase_error_ps = 21.5\n")
+          "spur_dbc = -88.1\nphase_error_ps = 21.5\nup_current_ua_5750 = 43.4\n"
+          "overlap_ns = 0.28\n")
     lines, misses, faults = summary(["pfdcp"], ["ff_hot"], out, "top.toml", root)
     assert misses == 1 and faults == 0
-    assert "21.5 missed" in "\n".join(lines)
+    text = "\n".join(lines)
+    assert "21.5 missed" in text
+    assert "pfdcp.up_current_ua_5750" in text and "43.4" in text and "43.4 missed" not in text
 
 
 def test_unsampled_figure_missing_from_the_log_is_a_fault(tmp_path):
@@ -187,6 +190,7 @@ def test_unsampled_figure_missing_from_the_log_is_a_fault(tmp_path):
     out = tmp_path / "out"
     record(out, "pfdcp", "ff_hot")
     write(out / "pfdcp_ff_hot" / "spec" / "values.csv", HEADER)
-    write(out / "pfdcp_ff_hot" / "spec" / "pfdcp" / "ff_hot" / "command.log", "spur_dbc = -88.1\n")
+    write(out / "pfdcp_ff_hot" / "spec" / "pfdcp" / "ff_hot" / "command.log",
+          "spur_dbc = -88.1\nup_current_ua_5750 = 43.4\noverlap_ns = 0.28\n")
     lines, misses, faults = summary(["pfdcp"], ["ff_hot"], out, "top.toml", root)
     assert faults == 1
