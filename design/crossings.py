@@ -204,7 +204,7 @@ def bench_cells(bench, crossing, limits, out):
             continue
         value = worst(samples, limits[name])
         late = shortfall(value, limits[name]) > 0
-        cells[name] = f"{value:g} missed" if late else f"{value:g}"
+        cells[name] = f"{value:.4g} missed" if late else f"{value:.4g}"
         missed += late and not limits[name]["stretch"]
 
     # Figures judged against a row whose samples were left out
@@ -218,12 +218,12 @@ def bench_cells(bench, crossing, limits, out):
             faults += 1
             continue
         late = shortfall(value, limits[name]) > 0
-        cells[key] = f"{value:g} missed" if late else f"{value:g}"
+        cells[key] = f"{value:.4g} missed" if late else f"{value:.4g}"
         missed += late
 
     for figure in FIGURES.get(bench, []):
         try:
-            cells[figure] = f"{values(log.read_text(errors='replace'), [figure])[figure]:g}"
+            cells[figure] = f"{values(log.read_text(errors='replace'), [figure])[figure]:.4g}"
         except (OSError, RuntimeError):
             cells[figure] = "failed" if record["status"] else "absent"
             faults += 1

@@ -157,6 +157,7 @@ def test_stretch_miss_is_shown_but_not_counted(tmp_path):
     record(out, "divider", "ss_bcs")
     write(out / "divider_ss_bcs" / "spec" / "values.csv",
           HEADER + "divider_high_stretch,ss_bcs,8.9,GHz,schematic\n")
+    write(out / "divider_ss_bcs" / "spec" / "divider" / "ss_bcs" / "command.log", "drive_v = 0.3\n")
     lines, misses, faults = summary(["divider"], ["ss_bcs"], out, "top.toml", root)
     assert misses == 0 and faults == 0
     assert "8.9 missed" in "\n".join(lines)
