@@ -29,6 +29,7 @@ One bench at one corner while designing:
 | `make loop CORNER=tt` | settling run with the fitted behavioural oscillator and dividers, then ten reference cycles on transistors started in lock |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
+| `make crossings` | the block benches at the corner crossings, outside CI, one run at a time, with a summary in build/crossings (doc/crossings.rst) |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
 
