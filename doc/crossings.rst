@@ -1,0 +1,137 @@
+Corner crossings
+================
+
+The locked corners pair slow devices with heat, low supply and high passives (ss), and fast devices with cold, high supply and low passives (ff). The specification's ranges also allow the crossings of these, and the shortest bench of every block was run once at each crossing, outside CI. Where a block misses a row there, the miss is listed in section 8 with its likely cause.
+
+1. Crossings
+------------
+
+The four crossings are given below. The passive corner is set alike for the kit's res, cap and hbt models.
+
+======== ======= ======= ========= ========
+Crossing Devices vdd (V) Temp (°C) Passives
+======== ======= ======= ========= ========
+ss_cold  ss      1.14    -40       wcs
+ff_hot   ff      1.14    125       bcs
+ss_bcs   ss      1.14    125       bcs
+ff_wcs   ff      1.26    -40       wcs
+======== ======= ======= ========= ========
+
+At ss_bcs the oscillator runs fastest against a slow Miller divider, because the bcs capacitors shrink the tank.
+
+2. Runs
+-------
+
+design/crossings.toml includes signoff/paprika.toml and adds the four crossings as corners, so every row is judged at a crossing with its own limit. It is kept out of signoff/, so CI never runs it. ``make crossings`` calls design/crossings.py, which runs each bench at each crossing in turn with the command below and then writes build/crossings/summary.rst from each run's spec/values.csv and bench log.
+
+::
+
+    signoff sim design/crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH_CROSSING
+
+The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs with ``--samples 0``, which leaves out the ten mismatch samples of phase_offset, so its static phase error is the bench's unsampled figure. The drift and loop benches are long and were not run at the crossings. The logic bench has no corner. Every figure is from the schematic with estimated wire loads.
+
+The runs were made one at a time on one core. Commits 6b8aa41 to 5e1b8f2 hold the same circuits and benches, those of commit 6b8aa41 on the main line, with the oscillator and bias before their rework for drift. The table below gives the CPU minutes of each run, counting signoff and every process it started, and the commits that the runs were made on.
+
+======= ======= ======= ======= ======= =================
+Bench   ss_cold ff_hot  ss_bcs  ff_wcs  Commits
+======= ======= ======= ======= ======= =================
+chain   2.0     1.7     1.8     1.9     6b8aa41, 5cb4497
+pfdcp   2.5     2.5     2.4     2.5     5cb4497, ed6fdee
+divider 4.0     2.0     3.2     3.2     ed6fdee, 7143e26
+vco     9.0     6.5     6.2     6.8     7143e26, 5e1b8f2
+startup 8.0     8.3     9.2     9.4     5e1b8f2
+======= ======= ======= ======= ======= =================
+
+3. Divider chain
+----------------
+
+The CML, TSPC and CMOS dividers divide by 16 at every crossing. The table below gives the chain bench's rows.
+
+=================== ====== ======= ====== ====== ======
+Row                 Limit  ss_cold ff_hot ss_bcs ff_wcs
+=================== ====== ======= ====== ====== ======
+chain_low           ≥ 1    1       1      1      1
+chain_high          ≥ 1    1       1      1      1
+chain_headroom (mV) ≥ 100  195.1   166.8  144.1  338.8
+=================== ====== ======= ====== ====== ======
+
+4. PFD and charge pump
+----------------------
+
+The table below gives the pfdcp bench's rows, with the up current at vmid and the reset overlap for reference. The pump current follows its rppd reference and the supply, so it reads lowest at ss_cold.
+
+================================== ====== ======= ====== ====== ======
+Row                                Limit  ss_cold ff_hot ss_bcs ff_wcs
+================================== ====== ======= ====== ====== ======
+spur (dBc)                         ≤ -42  -92.8   -87.0  -89.1  -87.9
+phase_offset, no mismatch (ps)     ≤ 20   7.5     3.6    5.2    8.2
+up current at vmid (µA)                   43.4    55.4   52.1   52.9
+reset overlap (ns)                        0.284   0.189  0.249  0.192
+================================== ====== ======= ====== ====== ======
+
+5. Miller divider
+-----------------
+
+The table below gives the divider bench's rows. The bench measures the oscillator's top and bottom in its own run, and drives the divider at the smaller of the two amplitudes.
+
+===================== ====== =========== ========== ============ ======
+Row                   Limit  ss_cold     ff_hot     ss_bcs       ff_wcs
+===================== ====== =========== ========== ============ ======
+divider_low (GHz)     ≤ 6.5  4.574       no figure  7.062 miss   4.492
+divider_high (GHz)    ≥ 8.4  9.742       no figure  8.074 miss   10.891
+divider_margin (GHz)  ≥ 0    0.637       no figure  -0.991 miss  2.334
+divider_headroom (mV) ≥ 100  85.1 miss   no figure  113.5        133.9
+drive (V peak)               0.384       0.476      0.457        0.417
+===================== ====== =========== ========== ============ ======
+
+At ff_hot no trial from 6.0 GHz to 9.0 GHz divides, so the bench stops without a figure. The stretch limits (6.0 GHz and 9.0 GHz) are met at ss_cold and ff_wcs.
+
+6. Oscillator
+-------------
+
+The table below gives the vco bench's rows, with the gain at vmid in the band nearest 8.0 GHz and the least tank amplitude.
+
+=================== ======== ============ ====== ====== ======
+Row                 Limit    ss_cold      ff_hot ss_bcs ff_wcs
+=================== ======== ============ ====== ====== ======
+vco_low (GHz)       ≤ 7.8    7.583        7.425  7.760  7.243
+vco_high (GHz)      ≥ 8.2    9.105        8.585  9.067  8.555
+vco_overlap (band)  ≥ 0.3333 0.460        0.560  0.534  0.494
+vco_gain_spread (%) ≤ 15     18.96 miss   2.23   8.50   13.90
+outbuf_swing (V)    ≥ 0.5    0.682        1.034  0.863  0.864
+gain (MHz/V)                 712          690    658    735
+amplitude (V)                0.770        0.951  0.913  0.836
+=================== ======== ============ ====== ====== ======
+
+7. Start-up
+-----------
+
+The table below gives the startup bench's row, with the bias line's rise and the final feedback period.
+
+============================= ====== ========== ========== ============ ======
+Row                           Limit  ss_cold    ff_hot     ss_bcs       ff_wcs
+============================= ====== ========== ========== ============ ======
+startup_time (ns)             ≤ 100  no figure  no figure  97.75        64.00
+bias line to 90% (ns)                31.3       22.4       24.6         21.3
+feedback period (ns)                 3.85       3.43       3.37         4.05
+oscillator / 32 (ns)                 3.82       3.99       3.79         4.06
+============================= ====== ========== ========== ============ ======
+
+The oscillator period times 32 is that of band 4 at vmid in the vco bench at the same crossing. Where the feedback period differs from it, the feedback clock is the free-running CML divider (section 8).
+
+8. Misses
+---------
+
+The misses below were found at the crossings. None of them is a row of CI, so each is listed on signoff/pending until it is mended. The Miller divider, the oscillator and the bias block belong to their own work, and were not changed here.
+
+1. **Miller divider at ss_bcs.** The divider divides only from 7.062 GHz to 8.074 GHz, while the oscillator's top band reaches 9.067 GHz and band 4 at vmid, the first trial of the band search, runs at 8.44 GHz. This is the case of finding R6, so the search would count the free-running CML divider and walk to the top band. Runs of the divider deck at 8.4 GHz with the passives split show the cause. With wcs resistors and bcs capacitors it divides (0.37 V peak at the mixer), and with bcs resistors it does not, whatever the capacitors. The loop gain follows the 240 Ω rppd loads, and at ss devices and 125 °C it is close to one at 8.4 GHz, so the 10% lower bcs loads take it below one.
+
+2. **Miller divider at ff_hot.** The divider divides at no trial from 6.0 GHz to 9.0 GHz, and its start-up kick dies out, so the CML divider after it free-runs at 2.33 GHz. At the operating point the switching quad keeps only 0.16 V from drain to source, against 0.26 V at the locked ff corner. The constant-gm current rises with temperature (the divider draws 7.9 mA against 6.9 mA at the locked ff corner) and pulls the mixer common mode down to 0.59 V (0.74 V at ff) through the loads, while the quad's source stays near 0.43 V, so the quad is in triode and the loop has no gain. The same deck divides at ff devices, 1.14 V and 27 °C, and does not divide at 1.26 V and 125 °C, so the temperature rather than the supply is the cause.
+
+3. **Miller divider headroom at ss_cold.** The tail of the cross-coupled pair keeps 85 mV across it, against the project's 100 mV row. The pair's gates are biased from a resistor string, so its source falls with the larger gate-source voltage of cold ss devices. The divider itself divides from 4.574 GHz to 9.742 GHz there.
+
+4. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 18.96% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 4 all exceed 15%. The band ends, overlap and output swing hold.
+
+5. **Start-up at ss_cold.** The bias line reaches 90% of its final value 31 ns after enable and the pump reference 57 ns after it. The first feedback edge comes 133 ns after enable, so startup_time is missed and the bench stops with too few periods to judge. The bench's seeded noise stops 60 ns after enable, so the later start of the oscillator and the Miller divider comes from numerical residue and is a late bound.
+
+6. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.75 ns, which meets the row. The startup bench does not check the feedback period against the oscillator, so its row can pass on a chain that does not divide the oscillator.
