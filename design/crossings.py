@@ -161,10 +161,12 @@ def read_record(path):
     path = Path(path)
     try:
         record = json.loads(path.read_text())
-        for key in ("command", "commit", "status", "cpu_minutes"):
-            record[key]
-    except (OSError, ValueError, KeyError, TypeError) as error:
+    except (OSError, ValueError) as error:
         raise CrossingError(f"{path} is missing or garbled: {error}") from error
+    missing = [key for key in ("command", "commit", "status", "cpu_minutes")
+               if not isinstance(record, dict) or key not in record]
+    if missing:
+        raise CrossingError(f"{path} lacks {', '.join(missing)}")
     return record
 
 
@@ -193,7 +195,9 @@ def bench_cells(bench, crossing, limits, out):
     rows = [name for name, limit in limits.items()
             if limit["figure"].split(".")[0] == bench and name not in left_out]
 
-    found = read_values(folder / "spec" / "values.csv") if (folder / "spec" / "values.csv").is_file() else []
+    # A failed bench may leave no values at all
+    table = folder / "spec" / "values.csv"
+    found = read_values(table) if table.is_file() else []
     cells, missed, faults = {}, 0, 0
     for name in rows:
         samples = [value for row, where, value in found
@@ -221,6 +225,7 @@ def bench_cells(bench, crossing, limits, out):
         cells[key] = f"{value:.4g} missed" if late else f"{value:.4g}"
         missed += late
 
+    # Figures without a limit
     for figure in FIGURES.get(bench, []):
         try:
             cells[figure] = f"{values(log.read_text(errors='replace'), [figure])[figure]:.4g}"

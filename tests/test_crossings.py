@@ -195,3 +195,12 @@ def test_unsampled_figure_missing_from_the_log_is_a_fault(tmp_path):
           "spur_dbc = -88.1\nup_current_ua_5750 = 43.4\noverlap_ns = 0.28\n")
     lines, misses, faults = summary(["pfdcp"], ["ff_hot"], out, "top.toml", root)
     assert faults == 1
+
+
+def test_run_record_without_its_status_fails(tmp_path):
+    root = project(tmp_path)
+    out = tmp_path / "out"
+    write(out / "chain_ss_cold.json", json.dumps({"command": "signoff sim", "commit": "abc1234",
+                                                  "cpu_minutes": 1.0}))
+    with pytest.raises(CrossingError):
+        summary(["chain"], ["ss_cold"], out, "top.toml", root)
