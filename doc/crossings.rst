@@ -30,7 +30,7 @@ design/crossings.toml includes signoff/paprika.toml and adds the four crossings 
 
 The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs with ``--samples 0``, which leaves out the ten mismatch samples of phase_offset, so its static phase error is the bench's unsampled figure. The drift and loop benches are long and were not run at the crossings. The logic bench has no corner. Every figure is from the schematic with estimated wire loads.
 
-The runs were made one at a time on one core. Commits 6b8aa41 to 5e1b8f2 hold the same circuits and benches, those of commit 6b8aa41 on the main line, with the oscillator and bias before their rework for drift. The table below gives the CPU minutes of each run, counting signoff and every process it started, and the commits that the runs were made on.
+The runs were made one at a time on one core. Commits 6b8aa41 to 5e1b8f2 hold the same circuits and benches as commit 6b8aa41 on the main line, and as its later commit 4ed8780, which was merged at 6b9f3db. The oscillator and bias are those before their rework for drift, which had not reached the main line when the runs were made. The table below gives the CPU minutes of each run, counting signoff and every process it started, and the commits that the runs were made on.
 
 ======= ======= ======= ======= ======= =================
 Bench   ss_cold ff_hot  ss_bcs  ff_wcs  Commits
