@@ -201,7 +201,7 @@ def bench_cells(bench, crossing, limits, out):
     cells, missed, faults = {}, 0, 0
     for name in rows:
         samples = [value for row, where, value in found
-                   if row == name and where.split("/")[0] == crossing]
+                   if row == name and where.split()[0] == crossing]
         if not samples:
             cells[name] = "failed" if record["status"] else "absent"
             faults += 1

@@ -204,3 +204,16 @@ def test_run_record_without_its_status_fails(tmp_path):
                                                   "cpu_minutes": 1.0}))
     with pytest.raises(CrossingError):
         summary(["chain"], ["ss_cold"], out, "top.toml", root)
+
+
+def test_worst_sample_is_judged_in_either_order(tmp_path):
+    root = project(tmp_path)
+    out = tmp_path / "out"
+    for order in ((150.0, 95.5), (95.5, 150.0)):
+        record(out, "chain", "ss_cold")
+        write(out / "chain_ss_cold" / "spec" / "values.csv", HEADER + "".join(
+            f"chain_headroom,ss_cold sample {index + 1},{value},mV,schematic\n"
+            for index, value in enumerate(order)))
+        lines, misses, faults = summary(["chain"], ["ss_cold"], out, "top.toml", root)
+        assert "95.5 missed" in "\n".join(lines)
+        assert misses == 1 and faults == 0
