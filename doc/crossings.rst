@@ -69,6 +69,16 @@ up current at vmid (µA)                   43.4    55.4   52.1   52.9
 reset overlap (ns)                        0.284   0.189  0.249  0.192
 ================================== ====== ======= ====== ====== ======
 
+The static phase error with mismatch was run at the two crossings with the largest unsampled error, with the ten fixed-seed samples of the row (``signoff sim design/crossings.toml pfdcp --corner CROSSING -j 1``, commit 6b9f3db, 10.6 CPU minutes each). The table below gives the spread of the samples.
+
+============================ ====== =========== ======
+Row                          Limit  ss_cold     ff_wcs
+============================ ====== =========== ======
+phase_offset, worst (ps)     ≤ 20   21.89 miss  18.41
+phase_offset, least (ps)            8.65        3.65
+samples over the limit              1 of 10     0 of 10
+============================ ====== =========== ======
+
 5. Miller divider
 -----------------
 
@@ -134,4 +144,6 @@ The misses below were found at the crossings. None of them is a row of CI, so ea
 
 5. **Start-up at ss_cold.** The bias line reaches 90% of its final value 31 ns after enable and the pump reference 57 ns after it. The first feedback edge comes 133 ns after enable, so startup_time is missed and the bench stops with too few periods to judge. The bench's seeded noise stops 60 ns after enable, so the later start of the oscillator and the Miller divider comes from numerical residue and is a late bound.
 
-6. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.75 ns, which meets the row. The startup bench does not check the feedback period against the oscillator, so its row can pass on a chain that does not divide the oscillator.
+6. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.89 ps against 20 ps, and sample 10 reads 19.47 ps. The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
+
+7. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.75 ns, which meets the row. The startup bench does not check the feedback period against the oscillator, so its row can pass on a chain that does not divide the oscillator.
