@@ -30,12 +30,12 @@ design/crossings.toml includes signoff/paprika.toml and adds the four crossings 
 
 The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs with ``--samples 0``, which leaves out the ten mismatch samples of phase_offset, so its static phase error is the bench's unsampled figure. The drift and loop benches are long and were not run at the crossings. The logic bench has no corner. Every figure is from the schematic with estimated wire loads.
 
-The runs were made one at a time on one core. Commits 6b8aa41 to 5e1b8f2 hold the same circuits and benches as commit 6b8aa41 on the main line, and as its later commit 4ed8780, which was merged at 6b9f3db. The oscillator and bias are those before their rework for drift, which had not reached the main line when the runs were made. The table below gives the CPU minutes of each run, counting signoff and every process it started, and the commits that the runs were made on.
+The pfdcp, divider and vco runs were made one at a time on one core. Commits 6b8aa41 to 5e1b8f2 hold the same circuits and benches as commit 6b8aa41 on the main line, and as its later commit 4ed8780, which was merged at 6b9f3db. The main line's commit 0ab7afd then gave cmosdiv4 a tapered output buffer, and was merged at 154173e, so the chain bench was run again on it at every crossing and the startup bench at ss_bcs and ff_wcs. The oscillator and bias are those before their rework for drift, which had not reached the main line when the runs were made. The table below gives the CPU minutes of each run, counting signoff and every process it started, and the commits that the runs were made on.
 
 ======= ======= ======= ======= ======= =================
 Bench   ss_cold ff_hot  ss_bcs  ff_wcs  Commits
 ======= ======= ======= ======= ======= =================
-chain   2.0     1.7     1.8     1.9     6b8aa41, 5cb4497
+chain   1.8     1.7     1.6     1.7     154173e, 1f9e4fb
 pfdcp   2.5     2.5     2.4     2.5     5cb4497, ed6fdee
 divider 4.0     2.0     3.2     3.2     ed6fdee, 7143e26
 vco     9.0     6.5     6.2     6.8     7143e26, 5e1b8f2
@@ -45,7 +45,7 @@ startup 8.0     8.3     9.2     9.4     5e1b8f2
 3. Divider chain
 ----------------
 
-The CML, TSPC and CMOS dividers divide by 16 at every crossing. The table below gives the chain bench's rows.
+The CML, TSPC and CMOS dividers divide by 16 at every crossing, on the cmosdiv4 with the tapered output buffer. The rows read the same as on the earlier cmosdiv4 (commit 6b8aa41), whose runs took 1.7 to 2.0 CPU minutes. The table below gives the chain bench's rows.
 
 =================== ====== ======= ====== ====== ======
 Row                 Limit  ss_cold ff_hot ss_bcs ff_wcs
