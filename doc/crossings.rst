@@ -124,19 +124,19 @@ Row                           Limit  ss_cold    ff_hot     ss_bcs       ff_wcs
 startup_time (ns)             ≤ 100  no figure  no figure  97.75        64.00
 bias line to 90% (ns)                31.3       22.4       24.6         21.3
 feedback period (ns)                 3.85       3.43       3.37         4.05
-oscillator / 32 (ns)                 3.82       3.99       3.79         4.06
+32 oscillator periods (ns)           3.82       3.99       3.79         4.06
 ============================= ====== ========== ========== ============ ======
 
-The oscillator period times 32 is that of band 4 at vmid in the vco bench at the same crossing. Where the feedback period differs from it, the feedback clock is the free-running CML divider (section 8).
+The 32 oscillator periods are those of band 4 at vmid in the vco bench at the same crossing. Where the feedback period differs from them, the feedback clock is the free-running CML divider (section 8). At ff_hot the feedback period moves between 3.40 ns and 4.03 ns within the run.
 
 8. Misses
 ---------
 
 The misses below were found at the crossings. None of them is a row of CI, so each is listed on signoff/pending until it is mended. The Miller divider, the oscillator and the bias block belong to their own work, and were not changed here.
 
-1. **Miller divider at ss_bcs.** The divider divides only from 7.062 GHz to 8.074 GHz, while the oscillator's top band reaches 9.067 GHz and band 4 at vmid, the first trial of the band search, runs at 8.44 GHz. This is the case of finding R6, so the search would count the free-running CML divider and walk to the top band. Runs of the divider deck at 8.4 GHz with the passives split show the cause. With wcs resistors and bcs capacitors it divides (0.37 V peak at the mixer), and with bcs resistors it does not, whatever the capacitors. The loop gain follows the 240 Ω rppd loads, and at ss devices and 125 °C it is close to one at 8.4 GHz, so the 10% lower bcs loads take it below one.
+1. **Miller divider at ss_bcs.** The divider divides only from 7.062 GHz to 8.074 GHz, while the oscillator's top band reaches 9.067 GHz and band 4 at vmid, the first trial of the band search, runs at 8.44 GHz. This is the failing case of finding R6 in doc/design_review.rst, so the search would count the free-running CML divider and walk to the top band. Single ngspice runs of the divider bench's deck at 8.4 GHz, made outside signoff with the passive corners split, show the cause. With wcs resistors and bcs capacitors it divides (0.37 V peak at the mixer), and with bcs resistors it does not, whatever the capacitors. The loop gain follows the 240 Ω rppd loads, and at ss devices and 125 °C it is close to one at 8.4 GHz, so the 10% lower bcs loads take it below one.
 
-2. **Miller divider at ff_hot.** The divider divides at no trial from 6.0 GHz to 9.0 GHz, and its start-up kick dies out, so the CML divider after it free-runs at 2.33 GHz. At the operating point the switching quad keeps only 0.16 V from drain to source, against 0.26 V at the locked ff corner. The constant-gm current rises with temperature (the divider draws 7.9 mA against 6.9 mA at the locked ff corner) and pulls the mixer common mode down to 0.59 V (0.74 V at ff) through the loads, while the quad's source stays near 0.43 V, so the quad is in triode and the loop has no gain. The same deck divides at ff devices, 1.14 V and 27 °C, and does not divide at 1.26 V and 125 °C, so the temperature rather than the supply is the cause.
+2. **Miller divider at ff_hot.** The divider divides at no trial from 6.0 GHz to 9.0 GHz, and its start-up kick dies out, so the CML divider after it free-runs at 2.33 GHz. At the operating point the switching quad keeps only 0.16 V from drain to source, against 0.26 V at the locked ff corner. The constant-gm current rises with temperature (the divider draws 7.9 mA against 6.9 mA at the locked ff corner) and pulls the mixer common mode down to 0.59 V (0.74 V at ff) through the loads, while the quad's source stays near 0.43 V, so the quad is in triode and the loop has no gain. Single runs of the same deck at 8.0 GHz divide at ff devices, 1.14 V and 27 °C, and does not divide at 1.26 V and 125 °C, so the temperature rather than the supply is the cause.
 
 3. **Miller divider headroom at ss_cold.** The tail of the cross-coupled pair keeps 85 mV across it, against the project's 100 mV row. The pair's gates are biased from a resistor string, so its source falls with the larger gate-source voltage of cold ss devices. The divider itself divides from 4.574 GHz to 9.742 GHz there.
 
