@@ -39,7 +39,7 @@ chain   1.8     1.7     1.6     1.7     154173e, 1f9e4fb
 pfdcp   2.5     2.5     2.4     2.5     5cb4497, ed6fdee
 divider 4.0     2.0     3.2     3.2     ed6fdee, 7143e26
 vco     9.0     6.5     6.2     6.8     7143e26, 5e1b8f2
-startup 8.0     8.3     9.2     9.4     5e1b8f2
+startup 8.0     8.3     10.7    11.4    5e1b8f2, 1f9e4fb
 ======= ======= ======= ======= ======= =================
 
 3. Divider chain
@@ -116,12 +116,12 @@ amplitude (V)                0.770        0.951  0.913  0.836
 7. Start-up
 -----------
 
-The table below gives the startup bench's row, with the bias line's rise and the final feedback period.
+The table below gives the startup bench's row, with the bias line's rise and the final feedback period. The ss_cold and ff_hot runs are on the earlier cmosdiv4 (commit 5e1b8f2), and the ss_bcs and ff_wcs runs on the tapered one, where they read within 0.1 ns of their runs on the earlier one.
 
 ============================= ====== ========== ========== ============ ======
 Row                           Limit  ss_cold    ff_hot     ss_bcs       ff_wcs
 ============================= ====== ========== ========== ============ ======
-startup_time (ns)             ≤ 100  no figure  no figure  97.75        64.00
+startup_time (ns)             ≤ 100  no figure  no figure  97.85        64.05
 bias line to 90% (ns)                31.3       22.4       24.6         21.3
 feedback period (ns)                 3.85       3.43       3.37         4.05
 32 oscillator periods (ns)           3.82       3.99       3.79         4.06
@@ -146,4 +146,4 @@ The misses below were found at the crossings. None of them is a row of CI, so ea
 
 6. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.89 ps against 20 ps, and sample 10 reads 19.47 ps. The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
 
-7. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.75 ns, which meets the row. The startup bench does not check the feedback period against the oscillator, so its row can pass on a chain that does not divide the oscillator.
+7. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.85 ns, which meets the row. The startup bench does not check the feedback period against the oscillator, so its row can pass on a chain that does not divide the oscillator.
