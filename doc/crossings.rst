@@ -32,15 +32,15 @@ The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs
 
 The pfdcp, divider and vco runs were made one at a time on one core. Commits 6b8aa41 to 5e1b8f2 hold the same circuits and benches as commit 6b8aa41 on the main line, and as its later commit 4ed8780, which was merged at 6b9f3db. The main line's commit 0ab7afd then gave cmosdiv4 a tapered output buffer, and was merged at 154173e, so the chain bench was run again on it at every crossing and the startup bench at ss_bcs and ff_wcs. The oscillator and bias are those before their rework for drift, which had not reached the main line when the runs were made. The table below gives the CPU minutes of each run, counting signoff and every process it started, and the commits that the runs were made on.
 
-======= ======= ======= ======= ======= =================
+======= ======= ======= ======= ======= ==========================
 Bench   ss_cold ff_hot  ss_bcs  ff_wcs  Commits
-======= ======= ======= ======= ======= =================
+======= ======= ======= ======= ======= ==========================
 chain   1.8     1.7     1.6     1.7     154173e, 1f9e4fb
 pfdcp   2.5     2.5     2.4     2.5     5cb4497, ed6fdee
 divider 4.0     2.0     3.2     3.2     ed6fdee, 7143e26
 vco     9.0     6.5     6.2     6.8     7143e26, 5e1b8f2
-startup 8.0     8.3     10.7    11.4    5e1b8f2, 1f9e4fb
-======= ======= ======= ======= ======= =================
+startup 8.8     8.3     10.7    11.4    5e1b8f2, 1f9e4fb, 18f3c93
+======= ======= ======= ======= ======= ==========================
 
 3. Divider chain
 ----------------
@@ -116,12 +116,12 @@ amplitude (V)                0.770        0.951  0.913  0.836
 7. Start-up
 -----------
 
-The table below gives the startup bench's row, with the bias line's rise and the final feedback period. The ss_cold and ff_hot runs are on the earlier cmosdiv4 (commit 5e1b8f2), and the ss_bcs and ff_wcs runs on the tapered one, where they read within 0.1 ns of their runs on the earlier one.
+The table below gives the startup bench's row, with the bias line's rise and the final feedback period. The ff_hot run is on the earlier cmosdiv4 (commit 5e1b8f2) and the others on the tapered one. At ss_bcs and ff_wcs these read within 0.1 ns of their runs on the earlier cmosdiv4, and at ss_cold the earlier run stopped with too few feedback periods to judge.
 
 ============================= ====== ========== ========== ============ ======
 Row                           Limit  ss_cold    ff_hot     ss_bcs       ff_wcs
 ============================= ====== ========== ========== ============ ======
-startup_time (ns)             ≤ 100  no figure  no figure  97.85        64.05
+startup_time (ns)             ≤ 100  112.6 miss no figure  97.85        64.05
 bias line to 90% (ns)                31.3       22.4       24.6         21.3
 feedback period (ns)                 3.85       3.43       3.37         4.05
 32 oscillator periods (ns)           3.82       3.99       3.79         4.06
@@ -142,7 +142,7 @@ The misses below were found at the crossings. None of them is a row of CI, so ea
 
 4. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 18.96% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 4 all exceed 15%. The band ends, overlap and output swing hold.
 
-5. **Start-up at ss_cold.** The bias line reaches 90% of its final value 31 ns after enable and the pump reference 57 ns after it. The first feedback edge comes 133 ns after enable, so startup_time is missed and the bench stops with too few periods to judge. The bench's seeded noise stops 60 ns after enable, so the later start of the oscillator and the Miller divider comes from numerical residue and is a late bound.
+5. **Start-up at ss_cold.** The bias line reaches 90% of its final value 31 ns after enable and the pump reference 57 ns after it. The first feedback edge comes 111 ns after enable and the clock is steady at 112.6 ns, against 100 ns. On the earlier cmosdiv4 the first edge came at 133 ns and the bench stopped with too few periods. The bench's seeded noise stops 60 ns after enable, so the later start of the oscillator and the Miller divider comes from numerical residue and is a late bound.
 
 6. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.89 ps against 20 ps, and sample 10 reads 19.47 ps. The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
 
