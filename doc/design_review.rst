@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases. The table below keeps every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, and a third reviewed the change made for the oscillator's drift. The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
 
 1. First review
 ---------------
@@ -9,57 +9,110 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 ==== ===================================================== ================ ============================================= ===========================================================
 Case Failing case                                          Severity         Fix                                           Test or run
 ==== ===================================================== ================ ============================================= ===========================================================
-R1   A PFD of kit flip-flops overlaps 0.41 ns at tt and    misses           Transistor PFD with the overlap held to        pfdcp bench prints pfdcp.overlap_ns and the up and down
-     up to 0.75 ns at ss, so a 6% pump mismatch gives      phase_offset     0.15 to 0.3 ns, pump mismatch 2% systematic    currents at 5 control voltages; phase_offset runs 10
-     25 to 42 ps of static phase error.                                     by a replica servo plus 1.5% random (3σ).      samples at every corner.
-R2   loop.locked judged the absolute phase error against   blocks the       Settling is judged about the run's own mean    loop bench prints loop.settle_mean_ps, _deviation_ps and
-     20 ps, so a locked loop with a legal offset failed.   lock rows        (10 ps over the last 1 µs, halves within       _drift_ps; tests/test_loop.py settles a 30 ps offset and
-                                                                            2 ps, vctrl inside the window).                refuses a ringing and a drifting waveform.
-R3   A 140 MHz step against a 250 MHz band leaves 23 to    misses           Step about 130 MHz, varactor span about        vco bench prints every band's ends, vco.overlap_min and
-     32% overlap at ss and lock points outside the         vco_overlap,     300 MHz, gain within ±15% over vmid ±0.2 V,    vco.gain_spread_pct at every corner. The logic bench's
-     window.                                               can block lock   ties keep the lower band.                      edge and overlap cases are not built yet (pending).
-R4   The planned 2.0 MHz was the open-loop crossover; the  misses           Loop of 50 µA, 8.1 kΩ, 60 pF, 4.3 pF at        The model is not built yet (pending); its bandwidth_mhz
-     closed-loop -3 dB bandwidth was 3.1 MHz.              bandwidth        670 MHz/V, -3 dB at 1.95 MHz, PM 61°.          and crossover_mhz and their unit test come with it.
-R5   The transistor run could not see a broken divider,    a broken chain   Count oscillator cycles between feedback       loop bench prints loop.cycles_min and loop.cycles_max; the
-     and three dividers had no bench.                      passes every     edges after the second, .ic on every divider   planted fault tests/faults/divider_tap_polarity.patch
-                                                           row              state; a chain bench.                          (feedback divide-by-4 dividing by 2) must fail
-                                                                                                                           lock_typical; chain bench rows chain_low, chain_high.
-R6   A Miller divider that stops at 8.4 GHz lets the       blocks lock at   The Miller divider divides up to the           divider bench prints divider.margin_ghz against the
-     search walk to the top band at the fast crossings.    a crossing       oscillator's top at the same corner.           oscillator's top band measured in the same run (row
-                                                                                                                           divider_margin). The crossing runs are pending.
-R7   The model agreement figure could not fail and shared  20% agreement    Largest relative difference of three terms,    The model is not built yet (pending).
-     the model's oscillator.                               not enforced     the oscillator fitted in 10 mV steps.
-R8   CML stacks on a constant-gm tail had about 20 mV      divider_high     At least 100 mV across every tail device at    divider and chain benches print the tail headroom
-     spare at ss.                                          at risk          ss, with I·R_L at its ss value.                (rows divider_headroom, chain_headroom).
+R1   A PFD of kit flip-flops overlaps 0.41 ns at tt and up misses           Transistor PFD with the overlap held to 0.15  pfdcp bench prints pfdcp.overlap_ns and the up and down
+     to 0.75 ns at ss, so a 6% pump mismatch gives 25 to   phase_offset     to 0.3 ns, pump mismatch 2% systematic by a   currents at 5 control voltages; phase_offset runs 10
+     42 ps of static phase error.                                           replica servo plus 1.5% random (3σ).          samples at every corner.
+R2   loop.locked judged the absolute phase error against   blocks the lock  Settling is judged about the run's own mean   loop bench prints loop.settle_mean_ps, _deviation_ps and
+     20 ps, so a locked loop with a legal offset failed.   rows             (10 ps over the last 1 µs, halves within 2    _drift_ps; tests/test_loop.py settles a 30 ps offset and
+                                                                            ps, vctrl inside the window).                 refuses a ringing and a drifting waveform.
+R3   A 140 MHz step against a 250 MHz band leaves 23 to    misses           Step about 130 MHz, varactor span about 300   vco bench prints every band's ends, vco.overlap_min and
+     32% overlap at ss and lock points outside the window. vco_overlap, can MHz, gain within ±15% over vmid ±0.2 V, ties  vco.gain_spread_pct at every corner; the logic bench's
+                                                           block lock       keep the lower band.                          cases band_edge_high, band_edge_low and overlap_tie check
+                                                                                                                          the choice and the lock point.
+R4   The planned 2.0 MHz was the open-loop crossover; the  misses bandwidth Loop of 50 µA, 8.1 kΩ, 60 pF, 4.3 pF at 670   model bench prints model.bandwidth_mhz (-3 dB) and
+     closed-loop -3 dB bandwidth was 3.1 MHz.                               MHz/V, -3 dB at 1.95 MHz, PM 61°.             model.crossover_mhz at every corner (rows bandwidth,
+                                                                                                                          phase_margin); tests/test_loopeq.py checks the plan's case
+                                                                                                                          against a hand calculation.
+R5   The transistor run could not see a broken divider,    a broken chain   Count oscillator cycles between feedback      loop bench prints loop.cycles_min and loop.cycles_max; the
+     and three dividers had no bench.                      passes every row edges after the second, .ic on every divider  planted fault tests/faults/divider_tap_polarity.patch
+                                                                            state; a chain bench.                         (feedback divide-by-4 dividing by 2) must fail
+                                                                                                                          lock_typical; chain bench rows chain_low, chain_high.
+R6   A Miller divider that stops at 8.4 GHz lets the       blocks lock at a The Miller divider divides up to the          divider bench prints divider.margin_ghz against the
+     search walk to the top band at the fast crossings.    crossing         oscillator's top at the same corner.          oscillator's top band measured in the same run (row
+                                                                                                                          divider_margin); doc/crossings.rst holds the divider bench
+                                                                                                                          at ss devices with bcs passives.
+R7   The model agreement figure could not fail and shared  20% agreement    Largest relative difference of three terms,   loop bench prints the three terms and loop.model_error_pct
+     the model's oscillator.                               not enforced     the oscillator fitted in 10 mV steps.         (row model_agreement); tests/test_loop.py reads at least
+                                                                                                                          20% for a model of 0.8 times the gain and 54% for half C1.
+R8   CML stacks on a constant-gm tail had about 20 mV      divider_high at  At least 100 mV across every tail device at   divider and chain benches print the tail headroom (rows
+     spare at ss.                                          risk             ss, with I·R_L at its ss value.               divider_headroom, chain_headroom).
 ==== ===================================================== ================ ============================================= ===========================================================
 
 2. Second review
 ----------------
 
-The second review worked five cases by reading the plan and the specification. Each was then run where a part exists. The table below gives each case, what was run and what stands.
+The second review worked five cases by reading the plan and the specification. Each was then run where a part exists.
 
 ==== ===================================================== ================ ============================================= ===========================================================
-Case Failing case                                          Severity         Fix or state                                  Test or run
+Case Failing case                                          Severity         Fix                                           Test or run
 ==== ===================================================== ================ ============================================= ===========================================================
-S1   The first band trial could start before the bias and  spoils the band  Fixed in part. The start-up bench enables      startup bench (row startup_time, at most 100 ns against the
-     oscillator are up, and no run started the             choice, sets     bias, oscillator and dividers from off with    sequencer's 128 ns wait) gives 61 ns at tt, 73 ns at ss
-     transistors from off.                                 cal_fail         seeded noise and times the divided clock to    and 49 ns at ff (schematic). Still open: at tt the period
-                                                                            within 1% of its final period. The sequencer   still creeps by 1.1% between 57 ns and 160 ns, more than
-                                                                            must wait past the worst measured start-up;    the 0.4% of one count, so a run of microseconds with a
-                                                                            that rule stands with the logic, which is      tolerance of a tenth of a count is needed (pending item
-                                                                            not built yet.                                 startup_settling). Crossings not run yet.
-S2   The window leaves about 45 mV for drift after the     lock lost over   Still open. The case holds and is worse than   drift bench (rows drift_low and drift_high): 0.20 V to
-     band is chosen, so a calibrated band can leave it as  temperature      read: the oscillator falls about 95 ppm/°C     1.07 V are needed against 0.35 V to 0.80 V, missed at
-     the chip warms.                                                        and its varactor bias follows vdd. A fix       every corner (schematic). Listed in signoff/pending.
-                                                                            changes the plan and needs its own review.
-S3   Band 0 is never counted, so a chip whose right band   cal_fail on a    Not built yet. Rule for the logic: when all    The logic and its bench are not built yet; the rule and the
-     is 0 is judged on a cleared store.                    good chip        three trials read high, count band 0 in a      case are on the pending list under logic.
-                                                                            fourth trial (4.2 µs) before choosing.
-S4   The model agreement figure misses a factor of two in  a wrong model    Not built yet. Rule for the model: the first   The model comparison is not built yet; the rule stands in
-     C1, since the peak error after a step is the step     passes the       term is the undershoot after the step about    the pending row of model_agreement.
-     itself.                                               20% row          the pre-step mean, not the peak.
-S5   The divider range rows can pass on the schematic      divider_high     Not built yet. A configuration of kind         The layout is not built yet; its rule stands in the pending
-     while the extracted divider misses.                   on the wrong     analog for the Miller divider holds DRC, LVS   item layout. Until then divider_low and divider_high are
-                                                           netlist          and both range rows on the extracted           judged on the schematic, and every figure says so.
-                                                                            netlist, which then goes into the loop.
+S1   The first band trial could start before the bias and  spoils the band  Fixed. The sequencer waits 500 cycles of      startup bench (row startup_time); make startup-settling
+     oscillator are up, and no run started the transistors choice, sets     cfg_clk (4 µs) after en before the first      (doc/startup.rst, run at ss on a line of the oscillator
+     from off.                                             cal_fail         trial, past the start-up bench's worst 80 ns  that is not in this release, and not yet at tt and ff,
+                                                                            to 1% of the period and the start-up settling pending item startup_settling); the logic bench's locking
+                                                                            run's 0.294 µs to a tenth of a count at ss.   cases run through the wait.
+S2   The window leaves about 45 mV for drift after the     lock lost over   Still open. See T1.                           drift bench (rows drift_low and drift_high), listed in
+     band is chosen, so a calibrated band can leave it as  temperature                                                    signoff/pending with their figures.
+     the chip warms.
+S3   Band 0 is never counted, so a chip whose right band   cal_fail on a    Fixed. When all three trials read high, band  logic bench case band_zero (trials on bands 4, 2, 1 and 0,
+     is 0 is judged on a cleared store.                    good chip        0 is counted in a fourth trial before the     band 0 chosen and locked).
+                                                                            choice.
+S4   The model agreement figure misses a factor of two in  a wrong model    Fixed. The first term is the undershoot after tests/test_loop.py (half C1 reads 54%); loop bench prints
+     C1, since the peak error after a step is the step     passes the 20%   the step about the pre-step mean.             loop.model_error_undershoot_pct.
+     itself.                                               row
+S5   The divider range rows can pass on the schematic      divider_high on  Not built yet. A configuration of kind analog The layout is not drawn yet (pending items layout and
+     while the extracted divider misses.                   the wrong        for the Miller divider holds DRC, LVS and     miller). Until then divider_low and divider_high are judged
+                                                           netlist          both range rows on the extracted netlist,     on the schematic, and every figure says so.
+                                                                            which then goes into the loop.
+==== ===================================================== ================ ============================================= ===========================================================
+
+3. Review of the drift change
+-----------------------------
+
+The first transistor loop showed that a calibrated band needs 0.20 V to 1.07 V of vctrl over temperature and supply. The plan's first answer, an analog tracking integrator, was reviewed with the measured figures, and the plan was changed to cut the drift at its source first and to build a digital tracking path only if the drift rows still fail.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+T1   A band calibrated at -40 °C and 1.14 V and run at 125 lock lost over   Cut the drift at its source first. Eight      drift bench at every corner (rows drift_low and drift_high,
+     °C and 1.26 V needs 175 to 240 MHz at tt, about 520   temperature at   recorded attempts (doc/failures.rst, section  pending with their figures).
+     MHz at ss with the residual and 25%, against a ±300   ss               12) cut the temperature term to at most 0.15
+     MHz tracker.                                                           MHz/°C, but the supply term stays near 1 V/V
+                                                                            against the 0.5 V/V that the window leaves
+                                                                            beside the search residual, so the rows still
+                                                                            fail. Those attempts are not in this release.
+T2   A tracking varactor pulls the top band below 8.2 GHz. vco_high fails   No tracking path is built in this release.    None yet. With a tracking path, the vco bench would run the
+                                                           at ff and tt                                                   end bands at both DAC ends.
+T3   A 10 kHz tracking loop leaves about 50 ps of phase    static phase     The tracking path, if built, steps one DAC    None yet; the model figures of one DAC step come with the
+     offset after every lock.                              error above 20   code per 4.1 µs window with RC smoothing.     tracking path.
+                                                           ps for 40 µs
+T4   A thin-oxide MOS integrating capacitor leaks far more lock not held    The tracking path, if built, is digital, so   None yet; the DAC bench at ss comes with the tracking path.
+     than gm can hold at 125 °C.                           when hot         leakage does not move its balance point.
+T5   No run closes the tracking loop on transistors, so a  the change is    Comparator and DAC benches, logic bench       None yet; they come with the tracking path.
+     reversed tracker passes every row.                    never verified   cases, a model drift ramp with the logic
+                                                                            acting and a planted fault with swapped
+                                                                            comparator outputs, where the tracking path
+                                                                            is built.
+==== ===================================================== ================ ============================================= ===========================================================
+
+4. Later findings
+-----------------
+
+Two findings came from runs of the built design rather than from a review of the plan.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+L1   The settling run settled to -27.1 ps at ss and -12.9  hides a static   fb now reaches the PFD through a copy of      project row settle_offset (loop.settle_mean_ps within ±20
+     ps at tt with no mismatch, against 18.5 ps and 13.7   offset the PFD   cmosdiv4's own output stage, and that stage   ps at every corner).
+     ps worst with mismatch in the pfdcp bench, because    reads on a slow  became a four-stage taper (51 ps edge), which
+     its fb edge came from a Verilog-A source behind 200   edge             cut the zero-charge skew at ss from -19.8 ps
+     Ω, slower than the divider's own edge.                                 to -7.0 ps.
+L2   The first landing took 27.5 minutes on an idle        CI over 30       Each row made by the shortest bench: the loop README table of CPU minutes per bench and corner, from the
+     machine and about 46 minutes on a loaded one, and the minutes          bench runs its ten transistor cycles first    clean-clone signoff run.
+     fault aimed at the loop bench ran its whole length                     and stops there when they fail, so the
+     after the spec check. The model, logic and step                        divider fault costs minutes; the settling run
+     comparison add more.                                                   drives the output stage alone, not the whole
+                                                                            divider; the block measurements run short
+                                                                            oscillator runs.
 ==== ===================================================== ================ ============================================= ===========================================================

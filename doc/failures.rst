@@ -114,3 +114,83 @@ Each failure met while designing is kept here with its cause and its fix, in the
 **Random phase error near 10 ps (1σ).** About half came from minimum-size PFD devices, so every PFD width is three times larger. About 8 ps (1σ) remains from a source in the pump that was not identified. An ideal buffer in place of the ota gave the same spread, and the static current mismatch explains at most 1 ps.
 
 **ota GBW of 28 MHz at ss.** Wider PMOS loads, 25 µA tails and a 0.34 pF output capacitor bring it to at least 54 MHz at every corner.
+
+9. Logic
+--------
+
+**Gray counter unknown after power-on reset.** The count domain's reset synchroniser was cleared by rst_n and released on fb_count edges. With rst_n low from time 0 there was no edge to act on, and fb_count stands still while the dividers are held, so the reset test found 10 unknown output bits (band and reg_rdata). The count domain is now reset from rstb, which falls at the first cfg_clk edge in reset and is released only after en.
+
+10. Model and block measurements
+--------------------------------
+
+**ngspice ran two threads outside signoff.** Without a start-up file that sets one thread, the step deck took 18 s of CPU instead of 6 s, and ``set num_threads=1`` inside ``.control`` comes too late. The tests set ``SPICE_USERINIT_DIR`` to a one-line start-up file, as signoff does for its own runs.
+
+**Repeated time points.** XSPICE event backups write the same time point twice in wrdata, and the edge finder refused the waveform. The model's reader drops the repeats.
+
+**PFD bridge timing.** The model's undershoot moved from 37.2 ps to 40.8 ps between 50 ps and 20 ps maximum steps, because adc_bridge sees a crossing up to one step late. The model holds 2 ps steps within 20 ps of each rising feedback edge and about the reference edge.
+
+**d_cosim output delay.** Its default 1 ns held the logic's outputs 1 ns late. The delay is 10 ps.
+
+**Cold start slower without a maximum step.** d_cosim costs system time at every time step, and the run took 105 s of CPU instead of 45 s. The cold start runs with a 200 ps maximum step.
+
+**The loop could not run away by itself.** At tt the oscillator tops out at 8.79 GHz against a Miller divider that divides up to the 11 GHz search bound, so no preset reaches the divider's limit. The runaway case pushes the model oscillator to 1.05 times the divider's measured top from the first lock until lock is lost.
+
+**Start-up measurement stopped at ff.** At 10 ps steps ngspice stopped with a time step too small on vmid as the oscillator started. The measurement uses 5 ps steps, and its noise sources became behavioural ``pwl(time, ...)`` currents, since PWL points every 25 ps set a breakpoint each and added 60% to the run.
+
+**Filter fit degenerate.** The first least-squares form had rank 3 of 4, because its constant column equalled the right-hand side. The fit is normalised by 1 + C2/C1 and solves for three unknowns.
+
+**4 GHz read as dividing.** With the divider bench's windows shortened, the Miller divider's kick response at 4 GHz passed as division at tt. The measurement keeps the bench's own windows and runs fewer trials.
+
+11. Loop bench
+--------------
+
+**Static offset from a slow fb edge.** The settling run settled to -27.1 ps at ss, while the pfdcp bench, with 30 ps edges on both inputs, read less. The PFD's input chain reads a slow edge late. With vctrl held at 0.47 V at ss, the zero-charge skew was -19.8 ps with the first cmosdiv4 output buffer (100 ps edge), +2.5 ps with a 30 ps edge, -8.1 ps with two stages, and -7.0 ps with the kept four-stage taper (51 ps edge). cmosdiv4's output buffer is now that taper.
+
+**Transistor feedback divider in the settling run.** With the fitted oscillator clocking a transistor cmosdiv4 at 1 GHz, the settling run took 36 CPU minutes at tt, the phase error jumped by up to 50 ps between cycles where a time step crossed a clock edge, and ngspice stopped with a time step too small at fb at ff. The settling run now drives a copy of cmosdiv4's own output stage, taken from the corner's netlist, at 250 MHz, which keeps the fb edge of the divider at a third of the cost.
+
+**Single fb edges out of place.** With that output stage, the settled phase error sat at -6.4 ps with single cycles at +3.2 ps and -26 ps, where a time step crossed the oscillator's edge in one go, and the settling judgement read 19 ps of deviation. The step is held at 5 ps within 1.5% of a period about every rising edge, which brought the largest cycle-to-cycle jump from 9.4 ps to 1.8 ps over the same 0.8 µs (tt).
+
+**Step window too short.** Ending the settling judgement at 2.8 µs read 11.7 ps of deviation at ss, because the loop was still settling early in the window. The step is applied at 3.5 µs.
+
+12. Oscillator drift at the source
+----------------------------------
+
+The drift was attacked at its source on a separate line of the design, which is not part of this release, because the loop, pump, chain and model benches have not been run on it. Each attempt was screened with the same 21 oscillator runs (one band a corner, vctrl at 0.575 V, -40 °C and 125 °C, 1.14 V and 1.26 V, schematic). The table below gives the frequency change from -40 °C to 125 °C and from 1.14 V to 1.26 V, at the two supplies and the two temperatures.
+
+== ====================================================================== ============================== ==============================
+#  Change                                                                  Temperature tt, ss, ff (MHz)   Supply per 0.12 V (MHz)
+== ====================================================================== ============================== ==============================
+0  Constant-gm tail, varactor gate at 0.875·vdd (this release, tt)         -128                           -127
+1  Tail from the supply-ratio reference, varactor gate at vmid plus a      -42/-38, -31/-29, -45/-37      -111/-107, -107/-105, -119/-111
+   PMOS follower fed from constant-gm
+2  Constant-gm tail three times wider                                      -100/-116, -88/-104, -98/-111  -96/-111, -89/-106, -106/-119
+3  As 1, follower fed from the supply-ratio reference                      -17/-12, -11/-7, -17/-8        -110/-105, -107/-102, -120/-111
+4  As 3, follower fed from a resistor                                      -34/-28, -25/-21, -35/-24      -116/-109, -112/-107, -125/-114
+5  Varactor gate referred to ground (NMOS diode and PMOS follower)         -14/-12, -13/-5, -17/-10       -85/-82, -88/-80, -96/-89
+6  As 5 with a constant-gm tail                                            -72/-90, -68/-79, -72/-83      -67/-85, -71/-83, -80/-92
+7  As 5, tail 160u/1u at 6.25 times the pump reference, follower 4×        0/+7, -3/+10, +6/+14           -92/-85, -93/-80, -104/-96
+8  As 7, varactor gate currents from constant-gm                           -66/-62, -51/-48, -74/-65      -90/-86, -87/-84, -101/-93
+== ====================================================================== ============================== ==============================
+
+Attempt 7 cuts the temperature term to at most 0.15 MHz/°C, but every extreme case of its drift bench is then a supply excursion. At vctrl = vmid the oscillator slows as the supply rises, mainly because the tail, with 0.13 V across it, stays in triode and its current grows about 18% from 1.14 V to 1.26 V. A varactor gate that follows vmid, as first planned, doubles that term (attempts 1 and 3, about 1.3 V/V), and a gate referred to ground halves it. With the search residual of half a band step plus one count (96 MHz to 116 MHz) the window leaves room for about 0.5 V/V, and attempt 7 sits near 1 V/V. Its drift bench with the residual added gives 0.309 V to 0.944 V at tt, 0.296 V to 0.944 V at ss and 0.295 V to 1.058 V at ff, and 0.546 V to 0.716 V, 0.493 V to 0.645 V and 0.447 V to 0.888 V without it. Other rows held on that line: vco_low 7.461/7.479/7.399 GHz, vco_high 8.761/8.965/8.502 GHz, overlap at least 0.467, gain spread at most 7.6%, startup_time 89.6/75.6/71.4 ns and a divider margin of +0.068 GHz at ss.
+
+Further failures on that line: a follower fed from the constant-gm current barely cancelled temperature, because its rising current lifted its gate-source drop; a wider or longer tail did not cut the supply term, because the tail stays in triode; a tail at five times the reference left the ss divider margin at -0.063 GHz, because the hot ss swing fell; the varactor gate line collapsed to 0.07 V while en was low, and a switched divider now holds it; a drain switch gated by en pulled the line down before the reference came up, so that the Miller divider slipped for 155 ns, and the switch is now gated by the reference's own level.
+
+13. Corner crossings
+--------------------
+
+The crossings of doc/crossings.rst found the misses below. None is mended yet, and each stands on signoff/pending.
+
+**Miller divider at ss devices with bcs passives.** It divides only from 7.06 GHz to 8.07 GHz, while the oscillator's top is 9.07 GHz and the first band trial runs at 8.44 GHz. The deck divides at 8.4 GHz with wcs resistors and bcs capacitors and fails with bcs resistors whatever the capacitors, so the loop gain, which follows the 240 Ω rppd loads and is near one at ss and 125 °C, falls below one with the 10% lower loads.
+
+**Miller divider at ff devices, 125 °C and 1.14 V.** It divides at no frequency from 6 GHz to 9 GHz, and the CML divider after it free-runs at 2.33 GHz. The constant-gm current rises with heat (7.9 mA against 6.9 mA) and pulls the mixer common mode to 0.59 V, which leaves the switching quad 0.16 V and puts it in triode. The same deck divides at ff, 1.14 V and 27 °C.
+
+**Miller cross-pair tail at ss devices and -40 °C.** Its tail keeps 85 mV against 100 mV, because the gates are biased from a resistor string and the source falls as the cold gate-source voltage grows.
+
+**Oscillator gain spread at ss devices and -40 °C.** Bands 0 to 4 depart more than 15% from their mean gain over vmid ±0.2 V, 19% in band 0.
+
+**Start-up at ss devices and -40 °C.** The bias line takes 31 ns and the pump reference 57 ns to reach 90%, and the divided clock is steady only at 112.6 ns against 100 ns.
+
+**Static phase error at ss devices and -40 °C.** One of ten mismatch samples reads 21.9 ps against 20 ps, where the reset overlap is longest (0.284 ns) and the pump current lowest (43.4 µA).
+
+**The start-up bench can pass on a divider that does not divide.** At ss devices with bcs passives its feedback clock came from the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns from the oscillator), and it still reported 97.85 ns. The bench must also check the feedback period against 32 oscillator periods.
