@@ -29,8 +29,11 @@ R5   The transistor run could not see a broken divider,    a broken chain   Coun
                                                                                                                           lock_typical; chain bench rows chain_low, chain_high.
 R6   A Miller divider that stops at 8.4 GHz lets the       blocks lock at a The Miller divider divides up to the          divider bench prints divider.margin_ghz against the
      search walk to the top band at the fast crossings.    crossing         oscillator's top at the same corner.          oscillator's top band measured in the same run (row
-                                                                                                                          divider_margin); doc/crossings.rst holds the divider bench
-                                                                                                                          at ss devices with bcs passives.
+                                                                                                                          divider_margin); the divider bench at ss devices with bcs
+                                                                                                                          passives (doc/crossings.rst) divides only to 8.07 GHz,
+                                                                                                                          below the oscillator's 9.07 GHz top, so the case holds
+                                                                                                                          there and stands on signoff/pending
+                                                                                                                          (crossing_divider_ss_bcs).
 R7   The model agreement figure could not fail and shared  20% agreement    Largest relative difference of three terms,   loop bench prints the three terms and loop.model_error_pct
      the model's oscillator.                               not enforced     the oscillator fitted in 10 mV steps.         (row model_agreement); tests/test_loop.py reads at least
                                                                                                                           20% for a model of 0.8 times the gain and 54% for half C1.
