@@ -11,7 +11,7 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
                └─► /2 ─► clk_logic 125M ─► logic (sequencer, registers, band search, lock)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The behavioural loop model, the noise budget and the layout of the Miller divider are not built yet, and the band and enable pins are tied to preset levels by the transistor benches.
+The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic in rtl/ brings the loop up, searches the band and watches lock, and the behavioural loop model in model/ runs it through d_cosim. The noise budget, the OpenROAD flow of the logic, the layout of the Miller divider and the datasheet are not built yet, and the transistor benches tie the band and enable pins to preset levels.
 
 ## Use
 
@@ -26,7 +26,7 @@ One bench at one corner while designing:
 
 | Command | Runs |
 |---|---|
-| `make loop CORNER=tt` | block values for the loop, the model's response to a 200 ps reference step, the settling run (fitted behavioural oscillator emitting the 1 GHz clock into the transistor cmosdiv4) with the same step once settled, ten reference cycles on transistors started in lock, and the model's agreement with the transistors |
+| `make loop CORNER=tt` | block values for the loop, the model's response to a 200 ps reference step, ten reference cycles on transistors started in lock, the settling run (fitted behavioural oscillator through a copy of cmosdiv4's output stage) with the same step once settled, and the model's agreement with the transistors |
 | `make model CORNER=ff` | every block value, the loop equations, the model's cold start with the logic and its runaway case |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
@@ -81,6 +81,12 @@ The registers are listed below. Unlisted addresses read 0 and ignore writes.
 `make logic` runs the closed-loop bench and the reset test in Icarus through signoff (benches/logic.py), and `make rtl-lint` runs Verilator's lint on rtl/. The closed-loop bench reads the oscillator's band ends at each corner from tests/cases/vco_bands.txt, written by tests/cases/vco_bands.py from vco bench logs. Its loop is a first-order model of the pump and filter written in the bench, not the Verilog-A model and not transistors.
 
 The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and benches of commit 454e688 passed all 18 cases, with no unknown output bit after reset. In its loop model the mid-band case at tt locks 21.07 µs after the band search starts (three trials and two lock windows). Yosys (`read_slang`, `synth -top paprika_logic`) maps the logic to 1269 generic cells, 224 of them flip-flops, with no latch.
+
+## Model
+
+The behavioural loop model runs in ngspice and takes every parameter from block runs at its own corner (paprika/blocks.py): each band's curve at three control voltages, a cubic fit of the lock band in 10 mV steps, the pump's up and down currents, the filter's R, C1 and C2 from a small-signal run, the Miller divider's range and the start-up time. Its oscillator (model/bandvco.va) integrates phase and emits the feedback and count clocks as smooth functions of that phase, and stops dividing above the Miller divider's measured range. The pump and filter are Verilog-A, the PFD is XSPICE flip-flops with every delay set, and the logic of rtl/ runs through d_cosim in Icarus (model/paprika_logic_cosim.sv). paprika/loopeq.py gives the closed-loop -3 dB bandwidth, the crossover and the phase margin from the same values.
+
+The model bench (`make model CORNER=ff`) runs a cold start from reset with the logic acting, and a runaway case in which the oscillator is pushed to 1.05 times the divider's measured top after the first lock, so that the feedback slows, lock is lost and the search brings the loop back. The loop bench compares the model with the transistors on the response to a 200 ps reference step.
 
 ## Results
 
