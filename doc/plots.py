@@ -55,7 +55,7 @@ def lock(run, out, corner="tt"):
     bottom.plot(waves["time"] * 1e6, waves["vctrl"])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (µs)")
-    top.set_title(f"settling run at {corner}, 1 ns preset error")
+    top.set_title(f"settling run at {corner}, 1 ns preset error, 200 ps step at 3.5 µs")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -90,7 +90,7 @@ The model bench (`make model CORNER=ff`) runs a cold start from reset with the l
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit 56bb79c, on the schematic with estimated wire loads (nothing is extracted yet). Rows marked pending are on signoff/pending with their reason. The behavioural model, the noise budget, the logic and the flow are not built, so their rows are not measured.
+The figures below come from the signoff run of .ci/run on a clean clone of commit 590f3d1, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -101,11 +101,18 @@ The figures below come from the signoff run of .ci/run on a clean clone of commi
 | divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 9.031 | 11.0 (search bound) | divider bench, schematic | met (not yet on the extracted divider) |
 | spur (dBc) | ≤ -42 | -88.5 | -88.9 | -88.1 | pfdcp bench, schematic | met |
 | phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.5 | 15.4 | pfdcp bench, schematic, mismatch | met |
+| bandwidth (MHz) | 1.4 to 2.6 | 2.151 | 2.172 | 2.355 | model bench, model | met |
+| phase_margin (°) | ≥ 55 | 60.90 | 60.02 | 60.97 | model bench, model | met |
+| lock_time (µs) | ≤ 30 | 21.08 | 21.08 | 21.08 | model bench, model cold start with the logic | met |
+| jitter (ps) | ≤ 1.5 | | | | noise budget not built | pending |
 | lock_typical | 1 | 1 | | | loop bench, schematic | met |
 | lock | 1 | 1 | 1 | 1 | loop bench, schematic | met |
-| power (mW) | ≤ 35 | 18.7 | | | loop bench, transistor run, schematic | met |
-| bandwidth, phase_margin, lock_time, jitter, model_agreement | | | | | model not built | pending |
-| logic and flow rows | | | | | not built | pending |
+| model_agreement (%) | ≤ 20 | 10.5 | 9.5 | 34.4 | loop bench, model against schematic | pending |
+| power (mW) | ≤ 35 | 18.75 | | | loop bench, transistor run, schematic | met |
+| logic_bench (failures) | 0 | 0 | | | logic bench, Icarus | met |
+| logic_cases | ≥ 2 | 18 | | | logic bench, Icarus | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | reset test, Icarus | met |
+| flow_setup, flow_hold, flow_violations | | | | | flow not built | pending |
 
 The project's own rows, from the same run, are below.
 
@@ -117,16 +124,39 @@ The project's own rows, from the same run, are below.
 | chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
 | vco_gain_spread (%) | ≤ 15 | 4.7 | 7.7 | 1.6 | met |
 | outbuf_swing (Vppd) | ≥ 0.5 | 0.947 | 0.892 | 0.933 | met |
-| startup_time (ns) | ≤ 100 | 71.9 | 79.6 | 52.0 | met |
+| startup_time (ns) | ≤ 100 | 71.9 | 79.7 | 52.1 | met |
+| settle_offset (ps) | -20 to 20 | -7.02 | -15.48 | -1.84 | met |
 | drift_low (V) | ≥ 0.35 | 0.431 | 0.334 | 0.216 | pending |
 | drift_high (V) | ≤ 0.80 | 0.789 | 0.908 | 0.748 | pending |
 
 Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic at every corner (9.031 GHz at ss). Jitter is not estimated yet.
 
-The loop bench's settling run (transistor PFD, pump, ota and filter with the oscillator and dividers as the Verilog-A phase integrator fitted in 10 mV steps at the corner) settles from a 1 ns preset error to a mean of -12.9 ps at tt (-27.1 ps at ss, -13.5 ps at ff), with at most 0.74 ps of deviation about that mean over the last 1 µs and the two halves' means within 0.35 ps. The mean is the loop's static offset with this bench's clock edges, and the row phase_offset judges the offset itself. Its transistor run (every block on transistors, ten reference cycles started 190 ps from lock with `.ic` on every divider and PFD state) counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 2.11 mV at tt, 1.66 mV at ss and 2.67 mV at ff, net of the same interval in the open run), opposing the lag. The Miller divider draws 7.8 mW at tt against 3.6 mW in the plan's budget, and the IP draws 18.7 mW in all at tt (16.1 mW at ss, 21.4 mW at ff).
+The model bench fits the model at each corner and gives an open-loop crossover of 1.376 MHz at tt (1.361 MHz at ss, 1.524 MHz at ff) with 1.54 dB of peaking (1.35 dB, 1.67 dB). Its cold start with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). In its runaway case the oscillator is pushed above the Miller divider's measured range after the first lock, lock is lost, and the search brings the loop back to lock at every corner.
 
-doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt) are written by doc/plots.py from the same run.
+The loop bench runs its transistor run first: every block on transistors, ten reference cycles started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 2.11 mV at tt, 1.74 mV at ss and 2.66 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) settles from a preset error of about 1.1 ns to a mean of -7.0 ps at tt (-15.5 ps at ss, -1.8 ps at ff), with at most 0.93 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.5 µs the phase error undershoots by 34.4 ps at tt (36.1 ps at ss, 29.6 ps at ff) and falls to 10% of the step in 152 ns (154 ns, 140 ns); the model gives 38.1 ps, 36.5 ps and 39.8 ps, and 162 ns, 169 ns and 146 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 18.75 mW at tt (16.13 mW at ss, 21.45 mW at ff), of which the Miller divider takes 7.8 mW against 3.6 mW in the plan's budget.
+
+doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the same run.
+
+The CPU minutes of each bench at each corner in that run are below, one core a run with eight runs at once. The whole of .ci/run took 48.7 minutes on 8 cores, over the 30 minutes planned for CI.
+
+| Bench | tt | ss | ff | Rows |
+|---|---|---|---|---|
+| vco | 8.8 | 8.4 | 8.8 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider | 4.0 | 3.7 | 4.0 | divider_low, divider_high, divider_margin, divider_headroom |
+| chain | 1.8 | 1.8 | 2.0 | chain_low, chain_high, chain_headroom |
+| pfdcp, with its 10 mismatch samples | 11.4 | 11.0 | 10.7 | spur, phase_offset |
+| startup | 11.8 | 10.3 | 12.3 | startup_time |
+| drift | 5.6 | 7.7 | 6.7 | drift_low, drift_high |
+| model | 6.9 | 6.5 | 6.2 | bandwidth, phase_margin, lock_time |
+| loop | 26.6 | 25.4 | 27.1 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
+
+The loop bench's settling run takes about 19 of its minutes. The spec check took 36 minutes, because the loop bench started only after the vco, divider and pfdcp runs, and the fault run 11 minutes more: the divider fault stops the loop bench after its transistor run (5 minutes), the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner (6 minutes each). Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
-The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd, so a band calibrated at one end of the temperature and supply range needs 0.33 V to 0.91 V of control voltage at ss to hold 8.0 GHz (drift bench). Lock would be lost as the chip warms unless the band is searched again. The Miller divider's margin above the oscillator's top at ss is 56 MHz. The static phase error's worst sample at ss is 18.5 ps against 20 ps. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd, so a band calibrated at one end of the temperature and supply range needs 0.22 V to 0.91 V of control voltage to hold 8.0 GHz (drift bench, without the search residual). Lock would be lost as the chip warms unless the band is searched again. Eight recorded attempts at the source cut the temperature term to at most 0.15 MHz/°C but leave about 1 V/V of supply term, and are not in this release (doc/failures.rst, section 12).
+
+At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 112.6 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.5 ps against 20 ps.
+
+The model's undershoot after a reference step is 34% larger than the transistors' at ff, so model_agreement stays pending. The whole signoff run takes longer than the 30 minutes planned for CI, mostly in the loop bench's settling run (about 19 minutes a corner). Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
