@@ -180,19 +180,16 @@ def pfd_reset(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}{node})={level:.3f}" for node, level in nodes.items())
 
 
-def divider_states(vdd, prefix="xtop.", dividers=("xcml", "xtspc", "xfbdiv", "xcount")):
+def divider_states(vdd):
     """Initial conditions of every divider state, one legal state of each."""
     high, low = vdd, 0.0
-    states = {}
-    if "xcml" in dividers:
-        states.update({f"{prefix}xcml.l1p": vdd, f"{prefix}xcml.l1n": vdd - 0.4,
-                       f"{prefix}xcml.l2p": vdd, f"{prefix}xcml.l2n": vdd - 0.4})
-    if "xtspc" in dividers:
-        states[f"{prefix}xtspc.qb"] = high
+    states = {
+        "xtop.xcml.l1p": vdd, "xtop.xcml.l1n": vdd - 0.4,
+        "xtop.xcml.l2p": vdd, "xtop.xcml.l2n": vdd - 0.4,
+        "xtop.xtspc.qb": high,
+    }
     for divider in ("xfbdiv", "xcount"):
-        if divider not in dividers:
-            continue
-        states.update({f"{prefix}{divider}.{node}": level for node, level in
+        states.update({f"xtop.{divider}.{node}": level for node, level in
                        (("q1", low), ("s1", high), ("b1", high),
                         ("q2", low), ("s2", high), ("b2", high))})
     return "\n".join(f".ic v({node})={level:.3f}" for node, level in states.items())
