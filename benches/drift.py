@@ -22,8 +22,8 @@ from paprika.drift import (TARGET_HZ, OutOfReach, extremes, nearest_band, per_de
 COLD       = -40.0
 HOT        = 125.0
 SUPPLIES   = (1.14, 1.26)
-START_NS   = oscillator.SETTLE_NS
-STOP_NS    = oscillator.SETTLE_NS + oscillator.MEASURE_NS
+START_NS   = 1.5                                            # runs as short as the vco bench's
+STOP_NS    = 4.0
 TOLERANCE  = 2e6
 LOWEST     = 0.1
 HIGHEST    = 1.1

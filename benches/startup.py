@@ -12,13 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import oscillator, spice                       # noqa: E402
 from paprika.measure import crossings                       # noqa: E402
-from paprika.startup import rise_time, settle_time          # noqa: E402
+from paprika.startup import mean_period, rise_time, settle_time, smooth_sources  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
 
-# The whole chain costs about 4 s of CPU for each ns simulated, so the run
+# The whole chain costs about 3 s of CPU for each ns simulated, so the run
 # ends 60 ns past the 100 ns row, with about 30 steps a cycle at 8 GHz.
 ENABLE     = 2e-9
 STOP       = 160e-9
@@ -98,11 +98,13 @@ cw_clk1g  clk1g  0 4f
 cw_fb     fb     0 6f
 
 .option method=trap
-.save v(en) v(fb) v(ibias_vco) i(viref)
+.option klu
+.save v(en) v(fb) v(ibias_vco) i(viref) v(tankp) v(tankn)
 
 .control
 tran {STEP:.3e} {STOP:.6e} 0 {STEP:.3e}
-wrdata startup.txt v(en) v(fb) v(ibias_vco) i(viref)
+let tank = v(tankp) - v(tankn)
+wrdata startup.txt v(en) v(fb) v(ibias_vco) i(viref) tank
 .endc
 """
 
@@ -110,8 +112,8 @@ wrdata startup.txt v(en) v(fb) v(ibias_vco) i(viref)
 def main():
     corner = spice.Corner()
     seed = NOISE_SEED if corner.seed is None else corner.seed
-    spice.run(corner, "startup", deck(corner.vdd, seed), minutes=19)
-    wave = spice.read_wrdata(corner.folder / "startup.txt", ["en", "fb", "line", "iref"])
+    spice.run(corner, "startup", smooth_sources(deck(corner.vdd, seed)), minutes=19)
+    wave = spice.read_wrdata(corner.folder / "startup.txt", ["en", "fb", "line", "iref", "tank"])
     time = wave["time"]
 
     enable = crossings(time, wave["en"], corner.vdd / 2, "rise")
@@ -124,10 +126,16 @@ def main():
     edges = crossings(time, wave["fb"], corner.vdd / 2, "rise")
     settle, period, count = settle_time(edges, start)
 
+    # A divider that free-runs also gives a steady clock, so the final period
+    # must be 32 oscillator periods.
+    cycles = crossings(time, wave["tank"], 0.0, "rise")
+    ratio = period / mean_period(cycles, time[-1] - FINAL)
+
     spice.report("bias_ns", bias * 1e9, "{:.2f}")
     spice.report("settle_ns", settle * 1e9, "{:.2f}")
     spice.report("periods", count, "{:d}")
     spice.report("period_ns", period * 1e9, "{:.4f}")
+    spice.report("divide_ratio", ratio, "{:.4f}")
 
 
 if __name__ == "__main__":

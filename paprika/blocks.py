@@ -4,7 +4,6 @@
 
 import importlib.util
 import os
-import re
 import sys
 
 import numpy as np
@@ -12,7 +11,7 @@ import numpy as np
 from paprika import oscillator, spice
 from paprika.divider import band_edge, first_dividing
 from paprika.measure import MeasureError, crossings
-from paprika.startup import settle_time
+from paprika.startup import settle_time, smooth_sources
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -328,24 +327,6 @@ def miller_range(corner, amplitude, top):
 # ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
-
-def smooth_sources(text):
-    """Every PWL current source of TEXT as a behavioural source of the same
-    waveform. A PWL source sets a breakpoint at each of its points, and the
-    noise sources' 25 ps points add about 60 % to the steps of the start-up run."""
-    pattern = re.compile(r"^(i\w*)\s+(\S+)\s+(\S+)\s+pwl\(([^)]*)\)", re.M | re.I)
-
-    def behavioural(found):
-        numbers = found.group(4).replace("\n+", " ").split()
-        if len(numbers) < 4 or len(numbers) % 2:
-            raise spice.SimulationError(f"source {found.group(1)} has a garbled PWL list")
-        numbers += ["1", numbers[-1]]        # held to 1 s, as the PWL source holds it
-        rows = [", ".join(numbers[k:k + 12]) for k in range(0, len(numbers), 12)]
-        return (f"b{found.group(1)} {found.group(2)} {found.group(3)} i=pwl(time,\n+ "
-                + ",\n+ ".join(rows) + ")")
-
-    return pattern.sub(behavioural, text)
-
 
 def startup_deck(corner):
     """The start-up bench's circuit up to the CML divider, run until its clock

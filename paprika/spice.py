@@ -50,32 +50,59 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
+class Run:
+    """One ngspice process on NAME.sp in FOLDER, started at once."""
+
+    def __init__(self, folder, name, text, minutes=30):
+        self.folder = Path(folder)
+        self.name = name
+        self.minutes = minutes
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        self.log = self.folder / f"{name}.log"
+        with open(self.log, "w") as stream:
+            self.process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=stream,
+                                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+    def wait(self):
+        """The run's log, once it has ended without an error."""
+        try:
+            code = self.process.wait(timeout=self.minutes * 60)
+        except subprocess.TimeoutExpired as error:
+            self.stop()
+            raise SimulationError(f"{self.name}: ngspice ran over {self.minutes} min") from error
+        text = self.log.read_text(errors="replace")
+        if code != 0:
+            raise SimulationError(f"{self.name}: ngspice exited {code}, see {self.log}")
+        found = ERROR.search(text)
+        if found:
+            raise SimulationError(f"{self.name}: {found.group(0).strip()} (see {self.log})")
+        return text
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def batch(folder, name, text, minutes=30):
     """Writes NAME.sp in FOLDER, runs ngspice on it and returns its log."""
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError(f"{name}: ngspice ran over {minutes} min") from error
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
-    found = ERROR.search(text)
-    if found:
-        raise SimulationError(f"{name}: {found.group(0).strip()} (see {log})")
-    return text
+    return Run(folder, name, text, minutes).wait()
+
+
+def deck(corner, name, body, extra_includes=()):
+    includes = [corner.header, corner.netlist, *extra_includes]
+    return "\n".join([f"{name}", *(f'.include "{path}"' for path in includes), body.strip(), ".end", ""])
 
 
 def run(corner, name, body, extra_includes=(), minutes=30):
     """Writes NAME.sp in the corner's folder around BODY, runs ngspice and returns its log."""
-    includes = [corner.header, corner.netlist, *extra_includes]
-    deck = [f"{name}", *(f'.include "{path}"' for path in includes), body.strip(), ".end", ""]
-    return batch(corner.folder, name, "\n".join(deck), minutes)
+    return batch(corner.folder, name, deck(corner, name, body, extra_includes), minutes)
+
+
+def start(corner, name, body, extra_includes=(), minutes=30):
+    """As run, but returns the running Run at once."""
+    return Run(corner.folder, name, deck(corner, name, body, extra_includes), minutes)
 
 
 def values(text, names=None):

@@ -2,8 +2,11 @@
 # startup.py: bias rise and divided clock settling after enable
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
+from paprika import spice
 from paprika.measure import MeasureError, _check
 
 
@@ -57,3 +60,34 @@ def settle_time(edges, start, tolerance=0.01, final_share=0.25, least_settled=8)
     if count - first < least_settled:
         raise MeasureError(f"only {count - first} settled periods at the end of the run")
     return float(edges[first] - start), float(final), int(count)
+
+
+def mean_period(edges, start, least=16):
+    """Mean period of the EDGES from START on, from at least LEAST periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges are garbled")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges do not increase")
+    edges = edges[edges >= start]
+    if edges.size < least + 1:
+        raise MeasureError(f"only {max(edges.size - 1, 0)} periods after {start:g} s")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def smooth_sources(text):
+    """Every PWL current source of TEXT as a behavioural source of the same
+    waveform. A PWL source sets a breakpoint at each of its points, and the
+    noise sources' 25 ps points add about 60 % to the steps of the start-up run."""
+    pattern = re.compile(r"^(i\w*)\s+(\S+)\s+(\S+)\s+pwl\(([^)]*)\)", re.M | re.I)
+
+    def behavioural(found):
+        numbers = found.group(4).replace("\n+", " ").split()
+        if len(numbers) < 4 or len(numbers) % 2:
+            raise spice.SimulationError(f"source {found.group(1)} has a garbled PWL list")
+        numbers += ["1", numbers[-1]]        # held to 1 s, as the PWL source holds it
+        rows = [", ".join(numbers[k:k + 12]) for k in range(0, len(numbers), 12)]
+        return (f"b{found.group(1)} {found.group(2)} {found.group(3)} i=pwl(time,\n+ "
+                + ",\n+ ".join(rows) + ")")
+
+    return pattern.sub(behavioural, text)

@@ -293,22 +293,6 @@ def test_short_runs_put_every_point_in_one_deck(monkeypatch, tmp_path):
     assert "vband0 band0 0 {vdd * 1}" in text and "vband2 band2 0 {vdd * 1}" in text
 
 
-def test_pwl_current_sources_become_behavioural():
-    text = ("vclk clk 0 pwl(0 0 1n 1.2)\n"
-            "inoise tankp tankn pwl(0 0\n+ 2.0e-09 7e-07 2.025e-09 -1e-06\n+ 2.05e-09 0)\n"
-            "xvco vmid tankp tankn vco")
-    smooth = blocks.smooth_sources(text).split("\n")
-    assert smooth[0] == "vclk clk 0 pwl(0 0 1n 1.2)"
-    assert smooth[1] == "binoise tankp tankn i=pwl(time,"
-    assert smooth[2] == "+ 0, 0, 2.0e-09, 7e-07, 2.025e-09, -1e-06, 2.05e-09, 0, 1, 0)"
-    assert smooth[3] == "xvco vmid tankp tankn vco"
-
-
-def test_garbled_pwl_source_fails():
-    with pytest.raises(Exception):
-        blocks.smooth_sources("inoise a b pwl(0 0\n+ 1n)")
-
-
 def test_missing_bench_fails():
     with pytest.raises(Exception):
         blocks.bench("nobench")

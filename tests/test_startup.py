@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from paprika.measure import MeasureError
-from paprika.startup import final_value, rise_time, settle_time
+from paprika.startup import final_value, mean_period, rise_time, settle_time, smooth_sources
 
 PERIOD = 4e-9
 
@@ -136,3 +136,34 @@ def test_settle_time_refuses_garbled_edges():
     broken[5] = np.nan
     with pytest.raises(MeasureError):
         settle_time(broken, 0.0)
+
+
+def test_pwl_current_sources_become_behavioural():
+    text = ("vclk clk 0 pwl(0 0 1n 1.2)\n"
+            "inoise tankp tankn pwl(0 0\n+ 2.0e-09 7e-07 2.025e-09 -1e-06\n+ 2.05e-09 0)\n"
+            "xvco vmid tankp tankn vco")
+    smooth = smooth_sources(text).split("\n")
+    assert smooth[0] == "vclk clk 0 pwl(0 0 1n 1.2)"
+    assert smooth[1] == "binoise tankp tankn i=pwl(time,"
+    assert smooth[2] == "+ 0, 0, 2.0e-09, 7e-07, 2.025e-09, -1e-06, 2.05e-09, 0, 1, 0)"
+    assert smooth[3] == "xvco vmid tankp tankn vco"
+
+
+def test_garbled_pwl_source_fails():
+    with pytest.raises(Exception):
+        smooth_sources("inoise a b pwl(0 0\n+ 1n)")
+
+
+def test_mean_period_of_the_last_edges():
+    edges = np.concatenate([np.arange(0, 10e-9, 0.2e-9), 10e-9 + np.arange(1, 41) * 0.125e-9])
+    assert mean_period(edges, 10e-9) == pytest.approx(0.125e-9, rel=1e-9)
+    assert mean_period(edges, 0.0) == pytest.approx(15e-9 / (edges.size - 1), rel=1e-9)
+
+
+def test_mean_period_needs_enough_edges():
+    with pytest.raises(MeasureError):
+        mean_period(np.arange(10) * 1e-9, 0.0)
+    with pytest.raises(MeasureError):
+        mean_period(np.array([0.0, 2e-9, 1e-9] + [3e-9 + k * 1e-9 for k in range(20)]), 0.0)
+    with pytest.raises(MeasureError):
+        mean_period(np.array([0.0, np.nan] + [k * 1e-9 for k in range(2, 30)]), 0.0)
