@@ -34,13 +34,14 @@ KICK_CYCLES   = 10
 OPEN_STOP     = 8e-9
 
 # Settling run
-# The step comes once the judged microsecond has passed, and the run ends once
-# the undershoot has peaked.
+# From the 1 ns preset error the slow corner settles within 2 ps of its mean by
+# 1.8 us, so the judged microsecond ends at 3.0 us with the step. The undershoot
+# peaks 0.3 us to 0.4 us after the step, and the run ends 0.5 us after it.
 SETTLE_ERROR  = 1e-9
 SETTLE_JUDGE  = 1e-6
-STEP_AT       = 3.5e-6
+STEP_AT       = 3.0e-6
 STEP          = 200e-12
-SETTLE_STOP   = 4.3e-6
+SETTLE_STOP   = 3.5e-6
 AFTER_JUDGE   = 0.25e-6
 REF_DELAY     = 0.5e-9
 EDGE          = 30e-12
@@ -147,13 +148,18 @@ wrdata settle.txt v(ref_clk) v(fb) v(vctrl)
 """
 
 
-def settling_run(corner, model):
+def start_settling(corner, model):
     """Transistor PFD, pump, ota, filter and feedback divider around the fitted
     oscillator, settled from a preset error and then given a reference step.
     The first edges come early enough that every clock starts low, as a clock that
     starts high leaves the PFD's flip-flop set through its master."""
+    return spice.start(corner, "settle", settling_deck(corner, model), minutes=60)
+
+
+def settling_figures(corner, run):
+    """Settling and step figures of a started settling run, once it has ended."""
     vdd = corner.vdd
-    spice.run(corner, "settle", settling_deck(corner, model), minutes=60)
+    run.wait()
     wave = spice.read_wrdata(corner.folder / "settle.txt", ["ref", "fb", "vctrl"])
     ref = crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     fb = crossings(wave["time"], wave["fb"], vdd / 2, "rise")
@@ -315,16 +321,15 @@ def model_bench(corner):
     spice.report("phase_margin_deg", figures["phase_margin"])
     spice.report("peaking_db", figures["peaking"])
 
-    with timed("cold start"):
-        cold = model.cold_start(corner, params)
+    # The runaway run starts cold, so its first lock is the cold start
+    with timed("cold start and runaway"):
+        runaway = model.runaway(corner, params)
+    cold = runaway["first_lock"]
     spice.report("cold_locked", int(bool(cold["locked"])))
     spice.report("cal_fail", int(bool(cold["cal_fail"])))
     spice.report("cold_band", cold["band"])
     if cold["locked"]:
         spice.report("lock_time_us", cold["lock_time"] * 1e6)
-
-    with timed("runaway"):
-        runaway = model.runaway(corner, params)
     spice.report("runaway_lost", int(bool(runaway["lost"])))
     spice.report("runaway_relocked", int(bool(runaway["relocked"])))
 
@@ -344,32 +349,36 @@ def loop_bench(corner):
     model_lock = cubic_voltage(lock, TARGET)
     modelled["gain"] = cubic_gain(lock, model_lock)
 
-    # Ten cycles on transistors
-    # A chain that counts wrong or a first step of the wrong sign can't be mended by
-    # settling, so the bench stops there with locked = 0, and a run of the broken
-    # chain costs minutes, not the settling run's quarter of an hour.
-    with timed("transistor run"):
-        kicked = transistor_run(corner, band, lock["v0"])
-    counts = kicked["counts"]
-    spice.report("open_edges", kicked["open_edges"])
-    spice.report("intervals", counts.size)
-    if counts.size:
-        spice.report("cycles_min", counts.min())
-        spice.report("cycles_max", counts.max())
-        spice.report("kick_error_ps", kicked["first_error"] * 1e12)
-        spice.report("correction_mv", kicked["correction"] * 1e3)
-    if "power" in kicked:
-        spice.report("power_mw", kicked["power"] * 1e3)
-    counted = counts.size >= KICK_CYCLES - 3 and bool(np.all(counts == RATIO))
-    opposed = np.sign(kicked["correction"]) == np.sign(kicked["first_error"]) != 0
-    if not (counted and opposed):
-        print("transistor run: wrong count or correction, settling run not started", file=sys.stderr)
-        spice.report("locked", 0)
-        return
+    # Settling run beside the ten cycles on transistors
+    # The two runs share nothing, so the settling run starts first and runs beside
+    # the transistor run. A chain that counts wrong or a first step of the wrong
+    # sign can't be mended by settling, so the bench then stops the settling run
+    # and reports locked = 0, and a run of the broken chain costs minutes.
+    settle = start_settling(corner, lock)
+    try:
+        with timed("transistor run"):
+            kicked = transistor_run(corner, band, lock["v0"])
+        counts = kicked["counts"]
+        spice.report("open_edges", kicked["open_edges"])
+        spice.report("intervals", counts.size)
+        if counts.size:
+            spice.report("cycles_min", counts.min())
+            spice.report("cycles_max", counts.max())
+            spice.report("kick_error_ps", kicked["first_error"] * 1e12)
+            spice.report("correction_mv", kicked["correction"] * 1e3)
+        if "power" in kicked:
+            spice.report("power_mw", kicked["power"] * 1e3)
+        counted = counts.size >= KICK_CYCLES - 3 and bool(np.all(counts == RATIO))
+        opposed = np.sign(kicked["correction"]) == np.sign(kicked["first_error"]) != 0
+        if not (counted and opposed):
+            print("transistor run: wrong count or correction, settling run stopped", file=sys.stderr)
+            spice.report("locked", 0)
+            return
 
-    # Settling and step on transistors
-    with timed("settling run"):
-        settled = settling_run(corner, lock)
+        with timed("settling run"):
+            settled = settling_figures(corner, settle)
+    finally:
+        settle.stop()
     stepped = settled["step"]
     spice.report("settle_first_error_ps", settled["first_error"] * 1e12)
     spice.report("settle_mean_ps", settled["mean"] * 1e12)
