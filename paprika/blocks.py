@@ -366,9 +366,14 @@ def startup_deck(corner):
     return "\n".join(body)
 
 
-def startup_time(corner):
-    """Time from enable to a steady 2 GHz clock out of the CML divider."""
-    spice.run(corner, "model_startup", startup_deck(corner), minutes=20)
+def start_startup(corner):
+    """The start-up run, started in the background."""
+    return spice.start(corner, "model_startup", startup_deck(corner), minutes=20)
+
+
+def startup_time(corner, run):
+    """Time from enable to a steady 2 GHz clock out of the CML divider, once RUN has ended."""
+    run.wait()
     wave = spice.read_wrdata(corner.folder / "model_startup.txt", ["en", "clk2"])
     enable = crossings(wave["time"], wave["en"], corner.vdd / 2, "rise")
     if enable.size != 1:
@@ -399,6 +404,26 @@ def measure(corner, parts=PARTS):
         spent[name] = _cpu() - started
         print(f"blocks {name}: {spent[name]:.1f} s CPU", file=sys.stderr, flush=True)
 
+    # The start-up run shares nothing with the other parts, so it runs beside them
+    startup = start_startup(corner) if "startup" in parts else None
+    try:
+        _measure_parts(corner, parts, result, timed)
+        if startup is not None:
+            started = _cpu()
+            settle, period = startup_time(corner, startup)
+            result["startup"] = float(settle)
+            result["startup_period"] = float(period)
+            timed("startup", started)
+    finally:
+        if startup is not None:
+            startup.stop()
+
+    result["cpu"] = {name: float(seconds) for name, seconds in spent.items()}
+    return result
+
+
+def _measure_parts(corner, parts, result, timed):
+    """The parts of measure that follow one another, into RESULT."""
     # Bias
     started = _cpu()
     vmid = bias_vmid(corner)
@@ -453,14 +478,3 @@ def measure(corner, parts=PARTS):
                       miller_low_gap=float(low_gap), miller_high_gap=float(high_gap),
                       oscillator_top=float(f_top))
         timed("miller", started)
-
-    # Start-up
-    if "startup" in parts:
-        started = _cpu()
-        settle, period = startup_time(corner)
-        result["startup"] = float(settle)
-        result["startup_period"] = float(period)
-        timed("startup", started)
-
-    result["cpu"] = {name: float(seconds) for name, seconds in spent.items()}
-    return result
