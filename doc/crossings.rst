@@ -129,6 +129,16 @@ feedback period (ns)                 3.85       3.43       3.37         4.05
 
 The 32 oscillator periods are those of band 4 at vmid in the vco bench at the same crossing. Where the feedback period differs from them, the feedback clock is the free-running CML divider (section 8). At ff_hot the feedback period moves between 3.40 ns and 4.03 ns within the run.
 
+The startup bench now also checks the final feedback period against 32 periods of the tank in the same run (row startup_divides), and drives its noise through behavioural sources with KLU. It was run again at ss_cold and ss_bcs with ``python3 design/crossings.py run --bench startup --crossing ss_bcs,ss_cold`` on the startup bench of commit 9ed7cf4, whose deck only gained its run length as a parameter after the runs. The table below gives those runs.
+
+============================= ================ ============ ============
+Row                           Limit            ss_cold      ss_bcs
+============================= ================ ============ ============
+startup_time (ns)             ≤ 100            109.5 miss   97.9
+startup_divides               31.9 to 32.1     31.99        28.10 miss
+CPU (min)                                      7.9          7.3
+============================= ================ ============ ============
+
 8. Misses
 ---------
 
@@ -142,8 +152,8 @@ The misses below were found at the crossings. None of them is a row of CI, so ea
 
 4. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 18.96% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 4 all exceed 15%. The band ends, overlap and output swing hold.
 
-5. **Start-up at ss_cold.** The bias line reaches 90% of its final value 31 ns after enable and the pump reference 57 ns after it. The first feedback edge comes 111 ns after enable and the clock is steady at 112.6 ns, against 100 ns. On the earlier cmosdiv4 the first edge came at 133 ns and the bench stopped with too few periods. The bench's seeded noise stops 60 ns after enable, so the later start of the oscillator and the Miller divider comes from numerical residue and is a late bound.
+5. **Start-up at ss_cold.** The bias line reaches 90% of its final value 31 ns after enable and the pump reference 57 ns after it. The first feedback edge comes 111 ns after enable and the clock is steady at 112.6 ns, against 100 ns (109.5 ns in the rerun with behavioural noise sources). On the earlier cmosdiv4 the first edge came at 133 ns and the bench stopped with too few periods. The bench's seeded noise stops 60 ns after enable, so the later start of the oscillator and the Miller divider comes from numerical residue and is a late bound.
 
 6. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.89 ps against 20 ps, and sample 10 reads 19.47 ps. The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
 
-7. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.85 ns, which meets the row. The startup bench does not check the feedback period against the oscillator, so its row can pass on a chain that does not divide the oscillator.
+7. **Start-up bench on a free-running divider.** At ff_hot and ss_bcs the Miller divider does not divide the oscillator at band 4 and vmid, and the feedback clock in the startup bench is the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns and 3.99 ns from the oscillator). At ss_bcs the bench still reports a settling time of 97.85 ns, which meets the row. The startup bench did not check the feedback period against the oscillator, so its row could pass on a chain that does not divide the oscillator. Mended: the row startup_divides now fails there (28.10 at ss_bcs).

@@ -179,7 +179,7 @@ Further failures on that line: a follower fed from the constant-gm current barel
 13. Corner crossings
 --------------------
 
-The crossings of doc/crossings.rst found the misses below. None is mended yet, and each stands on signoff/pending.
+The crossings of doc/crossings.rst found the misses below. Each stands on signoff/pending until it is mended.
 
 **Miller divider at ss devices with bcs passives.** It divides only from 7.06 GHz to 8.07 GHz, while the oscillator's top is 9.07 GHz and the first band trial runs at 8.44 GHz. The deck divides at 8.4 GHz with wcs resistors and bcs capacitors and fails with bcs resistors whatever the capacitors, so the loop gain, which follows the 240 Ω rppd loads and is near one at ss and 125 °C, falls below one with the 10% lower loads.
 
@@ -193,4 +193,4 @@ The crossings of doc/crossings.rst found the misses below. None is mended yet, a
 
 **Static phase error at ss devices and -40 °C.** One of ten mismatch samples reads 21.9 ps against 20 ps, where the reset overlap is longest (0.284 ns) and the pump current lowest (43.4 µA).
 
-**The start-up bench can pass on a divider that does not divide.** At ss devices with bcs passives its feedback clock came from the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns from the oscillator), and it still reported 97.85 ns. The bench must also check the feedback period against 32 oscillator periods.
+**The start-up bench could pass on a divider that does not divide.** At ss devices with bcs passives its feedback clock came from the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns from the oscillator), and it still reported 97.85 ns. The bench now saves the tank and prints the final feedback period over the tank's mean period, and the project row startup_divides holds it within 31.9 to 32.1. Rerun at that crossing it reads 28.10 and fails.
