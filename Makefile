@@ -7,7 +7,7 @@ CORNER  ?= tt
 CONFIG  := signoff/paprika.toml
 OSDI    := build/osdi/vcodiv.osdi
 
-.PHONY: all build setup tables osdi test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings signoff check clean
+.PHONY: all build setup tables osdi test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings startup-settling signoff check clean
 
 all: build
 
@@ -68,6 +68,10 @@ rtl-lint:
 # Every block bench at every crossing, one run at a time, then the summary
 crossings:
 	$(PYTHON) design/crossings.py run
+
+# Start-up to a tenth of a count, about an hour of CPU
+startup-settling:
+	signoff sim design/settling.toml settling --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Signoff

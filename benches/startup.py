@@ -41,7 +41,7 @@ def noise(name, plus, minus, rng):
     return f"{name} {plus} {minus} pwl(0 0\n" + "\n".join(f"+ {row}" for row in rows) + ")"
 
 
-def deck(vdd, seed):
+def deck(vdd, seed, stop=STOP, step=STEP, name="startup"):
     rng = np.random.default_rng(seed)
     return f"""
 * Supply, enable and band
@@ -102,9 +102,9 @@ cw_fb     fb     0 6f
 .save v(en) v(fb) v(ibias_vco) i(viref) v(tankp) v(tankn)
 
 .control
-tran {STEP:.3e} {STOP:.6e} 0 {STEP:.3e}
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
 let tank = v(tankp) - v(tankn)
-wrdata startup.txt v(en) v(fb) v(ibias_vco) i(viref) tank
+wrdata {name}.txt v(en) v(fb) v(ibias_vco) i(viref) tank
 .endc
 """
 

@@ -91,3 +91,40 @@ def smooth_sources(text):
                 + ",\n+ ".join(rows) + ")")
 
     return pattern.sub(behavioural, text)
+
+
+def window_settle(edges, start, per_window=8, tolerance=0.1 / 256, final_windows=4, least_settled=16):
+    """Time from START to the first window of PER_WINDOW periods after which
+    every window's mean period stays within TOLERANCE of the mean of the last
+    FINAL_WINDOWS windows. At least LEAST_SETTLED windows must be settled, and
+    the two halves of the settled span must agree.
+    Returns that time, the final period and the number of windows."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edges are garbled")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges do not increase")
+    if per_window < 1 or final_windows < 1 or tolerance <= 0:
+        raise MeasureError("window, final count and tolerance must be positive")
+    edges = edges[edges >= start]
+    count = (edges.size - 1) // per_window
+    if count < max(least_settled, final_windows):
+        raise MeasureError(f"only {count} windows of {per_window} periods after {start:g} s")
+
+    # Window means
+    bounds = edges[: count * per_window + 1: per_window]
+    means = np.diff(bounds) / per_window
+    final = means[-final_windows:].mean()
+
+    outside = np.nonzero(np.abs(means - final) > tolerance * final)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if count - first < least_settled:
+        raise MeasureError(f"only {count - first} settled windows at the end of the run")
+
+    # A slow creep can stay inside the tolerance of its own last windows, so
+    # the halves of the settled span must agree within a quarter of it.
+    settled = means[first:]
+    half = settled.size // 2
+    if abs(settled[:half].mean() - settled[-half:].mean()) > tolerance * final / 4:
+        raise MeasureError("the period still creeps across the settled windows")
+    return float(bounds[first] - start), float(final), int(count)

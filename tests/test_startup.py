@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from paprika.measure import MeasureError
-from paprika.startup import final_value, mean_period, rise_time, settle_time, smooth_sources
+from paprika.startup import final_value, mean_period, rise_time, settle_time, smooth_sources, window_settle
 
 PERIOD = 4e-9
 
@@ -167,3 +167,53 @@ def test_mean_period_needs_enough_edges():
         mean_period(np.array([0.0, 2e-9, 1e-9] + [3e-9 + k * 1e-9 for k in range(20)]), 0.0)
     with pytest.raises(MeasureError):
         mean_period(np.array([0.0, np.nan] + [k * 1e-9 for k in range(2, 30)]), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Settling to a tenth of a count
+# ------------------------------------------------------------------------------
+
+def creeping(tau, offset=0.01, count=1500):
+    """Periods that start OFFSET away from PERIOD and close on it with time constant TAU."""
+    periods = np.empty(count)
+    time = 0.0
+    for k in range(count):
+        periods[k] = PERIOD * (1 + offset * np.exp(-time / tau))
+        time += periods[k]
+    return clock(periods)
+
+
+def test_window_settle_of_an_exponential_creep():
+    # 1 % decays to 0.039 % in tau times ln(25.6)
+    expected = 200e-9 * np.log(0.01 / (0.1 / 256))
+    settle, period, count = window_settle(creeping(200e-9), 0.0)
+    assert settle == pytest.approx(expected, abs=8 * PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-5)
+    assert count == 1500 // 8
+
+
+def test_window_settle_catches_twice_the_time_constant_and_either_sign():
+    slow, _, _ = window_settle(creeping(400e-9), 0.0)
+    fast, _, _ = window_settle(creeping(200e-9), 0.0)
+    assert slow == pytest.approx(2 * fast, rel=0.05)
+    rising, _, _ = window_settle(creeping(200e-9, offset=-0.01), 0.0)
+    assert rising == pytest.approx(fast, abs=8 * PERIOD)
+
+
+def test_window_settle_counts_from_start():
+    edges = creeping(200e-9) + 50e-9
+    late, _, _ = window_settle(edges, 50e-9)
+    early, _, _ = window_settle(creeping(200e-9), 0.0)
+    assert late == pytest.approx(early, abs=1e-12)
+
+
+def test_window_settle_of_a_run_still_creeping_at_its_end_fails():
+    with pytest.raises(MeasureError):
+        window_settle(creeping(3e-6), 0.0)
+
+
+@pytest.mark.parametrize("edges", [np.array([0.0, 4e-9, 3e-9, 12e-9]), np.array([0.0, np.nan, 8e-9]),
+                                   clock(np.full(40, PERIOD)), np.zeros((2, 2))])
+def test_window_settle_of_garbled_or_short_edges_fails(edges):
+    with pytest.raises(MeasureError):
+        window_settle(edges, 0.0)
