@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import oscillator, spice                       # noqa: E402
-from paprika.drift import (TARGET_HZ, OutOfReach, extremes, nearest_band, per_degree,  # noqa: E402
-                           predict, secant, vmid, worst_signed)
+from paprika.drift import (BANDS, TARGET_HZ, OutOfReach, band_step, extremes, near_extreme,  # noqa: E402
+                           nearest_band, per_degree, predict, residual, secant, vmid, worst_signed)
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -30,6 +30,7 @@ HIGHEST    = 1.1
 PLAN_GAIN  = 670e6                                          # first secant step only
 PLAN_STEP  = 130e6                                          # first jump of the search only
 SUPPLY_VV  = 1.3                                            # first start of a supply case only
+NEAR_V     = 0.01                                           # cases solved exactly for each extreme
 
 PROBES = oscillator.PROBES + ["vdd"]
 
@@ -76,6 +77,39 @@ class Bench:
 # Cases
 # ------------------------------------------------------------------------------
 
+def search(bench, temp, vdd, start, step):
+    """Band the search picks at TEMP and VDD, its frequency at vmid and the
+    larger step to its neighbours, both of which are measured."""
+    def measure(band):
+        return bench.frequency(band, temp, vdd, vmid(vdd))
+
+    band, seen = nearest_band(measure, start, step)
+    for near in (band - 1, band + 1):
+        if near in BANDS and near not in seen:
+            seen[near] = measure(near)
+    return band, seen[band], band_step(seen, band)
+
+
+def solve(bench, key, target, start, slope, outcome):
+    """Control voltage holding TARGET for KEY (band, temperature, supply).
+    A target beyond the search range records the bound in OUTCOME."""
+    band, temp, vdd = key
+    start = min(max(start, LOWEST), HIGHEST)
+    try:
+        volts, _, slope = secant(lambda x: bench.frequency(band, temp, vdd, x), start, slope,
+                                 target, TOLERANCE, LOWEST, HIGHEST)
+    except OutOfReach as limit:
+        outcome["unheld"][(key, target)] = limit.frequency - target
+        print(f"# band {band} {temp:g} C {vdd:g} V cannot hold {target / 1e9:.5f} GHz, "
+              f"{limit.frequency / 1e9:.5f} GHz at {limit.bound:g} V", file=sys.stderr, flush=True)
+        return limit.bound, None
+    if slope <= 0:
+        raise spice.SimulationError(f"band {band} at {temp:g} C, {vdd:g} V: gain {slope:g} Hz/V")
+    print(f"# band {band} {temp:g} C {vdd:g} V holds {target / 1e9:.5f} GHz at {volts:.4f} V",
+          file=sys.stderr, flush=True)
+    return volts, slope
+
+
 def main():
     corner = spice.Corner()
     bench = Bench(corner)
@@ -83,69 +117,74 @@ def main():
     middle = vmid(nominal)
     supplies = sorted({nominal, *SUPPLIES})
     temps = (COLD, HOT)
+    homes = [(temp, vdd) for temp in temps for vdd in SUPPLIES]
+    outcome = {"unheld": {}}
 
-    # Band search at each end
-    cold_band, cold_seen = nearest_band(lambda b: bench.frequency(b, COLD, nominal, middle), 4, PLAN_STEP)
-    seen = sorted(cold_seen)
-    step = ((cold_seen[seen[-1]] - cold_seen[seen[0]]) / (seen[-1] - seen[0])) if len(seen) > 1 else PLAN_STEP
-    hot_band, _ = nearest_band(lambda b: bench.frequency(b, HOT, nominal, middle), cold_band, step)
-    calibrations = {COLD: cold_band, HOT: hot_band}
+    # Band search at each end of temperature and supply
+    calibrations = {}
+    start, step = 4, PLAN_STEP
+    for home in homes:
+        band, home_hz, step = search(bench, *home, start, step)
+        calibrations[home] = (band, home_hz, residual(step))
+        start = band
 
-    # Every band at every temperature and supply
-    solved, slopes, drifts, unheld, bounds = {}, {}, {}, {}, {}
-    for home, band in calibrations.items():
-        away = HOT if home == COLD else COLD
-        order = [(home, nominal), (away, nominal)]
-        order += [(t, v) for t in (home, away) for v in supplies if v != nominal]
+    # Every calibrated band at 8.0 GHz, everywhere
+    solved, slopes, drifts = {}, {}, {}
+    for band in sorted({band for band, _, _ in calibrations.values()}):
+        order = [(temp, vdd) for temp in temps for vdd in [nominal] + [v for v in supplies if v != nominal]]
         for temp, vdd in order:
-            if (band, temp, vdd) in solved or (band, temp, vdd) in unheld:
-                continue
-            start = middle if vdd == nominal else predict(solved, (band, temp, vdd))
-            if start is None and (band, temp, nominal) in solved:
-                start = solved[(band, temp, nominal)] + SUPPLY_VV * (vdd - nominal)
-            if start is None:
-                start = middle
-            start = min(max(start, LOWEST), HIGHEST)
+            key = (band, temp, vdd)
+            guess = middle if vdd == nominal else predict(solved, key)
+            if guess is None and (band, temp, nominal) in solved:
+                guess = solved[(band, temp, nominal)] + SUPPLY_VV * (vdd - nominal)
+            guess = middle if guess is None else guess
             slope = slopes.get((band, temp), slopes.get(band, PLAN_GAIN))
-            try:
-                volts, _, slope = secant(lambda x: bench.frequency(band, temp, vdd, x), start, slope,
-                                         TARGET_HZ, TOLERANCE, LOWEST, HIGHEST)
-            except OutOfReach as limit:
-                bounds[(band, temp, vdd)] = limit.bound
-                unheld[(band, temp, vdd)] = limit.frequency - TARGET_HZ
-                print(f"# band {band} {temp:g} C {vdd:g} V cannot hold {TARGET_HZ / 1e9:g} GHz, "
-                      f"{limit.frequency / 1e9:.5f} GHz at {limit.bound:g} V", file=sys.stderr, flush=True)
-                continue
-            if slope <= 0:
-                raise spice.SimulationError(f"band {band} at {temp:g} C, {vdd:g} V: gain {slope:g} Hz/V")
-            solved[(band, temp, vdd)] = volts
-            slopes[(band, temp)] = slopes[band] = slope
-            print(f"# band {band} {temp:g} C {vdd:g} V holds {TARGET_HZ / 1e9:g} GHz at {volts:.4f} V",
-                  file=sys.stderr, flush=True)
+            volts, slope = solve(bench, key, TARGET_HZ, guess, slope, outcome)
+            solved[key] = volts
+            if slope is not None:
+                slopes[key] = slopes[(band, temp)] = slopes[band] = slope
         drifts[band] = per_degree(bench.frequency(band, COLD, nominal, middle),
                                   bench.frequency(band, HOT, nominal, middle), COLD, HOT)
 
-    # Cases reached from each calibration
-    cases = {}
-    for home, band in calibrations.items():
-        for temp in temps:
-            for vdd in supplies:
-                key = (band, temp, vdd)
-                cases[key] = solved[key] if key in solved else bounds[key]
-    (low_case, low), (high_case, high) = extremes(cases)
-    _, drift = worst_signed({band: value for band, value in drifts.items()})
+    # Search residual
+    # The search leaves its band anywhere within the residual of 8.0 GHz at
+    # vmid, so each home's band is solved for its own vmid frequency less and
+    # plus the residual: a band elsewhere in the residual is this tuning curve
+    # moved in frequency. The 8.0 GHz solutions rank the cases, and only those
+    # within NEAR_V of each extreme are solved exactly.
+    lows, highs = {}, {}
+    for home, (band, home_hz, spread) in calibrations.items():
+        for sign, table in ((-1, lows), (1, highs)):
+            target = home_hz + sign * spread
+            guesses = {}
+            for temp in temps:
+                for vdd in supplies:
+                    key = (band, temp, vdd)
+                    slope = slopes.get(key, slopes.get(band, PLAN_GAIN))
+                    guesses[(temp, vdd)] = solved[key] + (target - TARGET_HZ) / slope
+            for case in near_extreme(guesses, NEAR_V, lowest=sign < 0):
+                key = (band, *case)
+                slope = slopes.get(key, slopes.get(band, PLAN_GAIN))
+                table[(home, case)], _ = solve(bench, key, target, guesses[case], slope, outcome)
 
-    print(f"# lowest {low_case}, highest {high_case}", file=sys.stderr)
+    (low_case, low), _ = extremes(lows)
+    _, (high_case, high) = extremes(highs)
+    (_, plain_low), (_, plain_high) = extremes(solved)
+    _, drift = worst_signed(drifts)
+    _, spread = worst_signed({home: value[2] for home, value in calibrations.items()})
+
+    print(f"# lowest {low_case}, highest {high_case} (home, case)", file=sys.stderr)
     spice.report("vctrl_min_v", low, "{:.4f}")
     spice.report("vctrl_max_v", high, "{:.4f}")
+    spice.report("plain_min_v", plain_low, "{:.4f}")
+    spice.report("plain_max_v", plain_high, "{:.4f}")
+    spice.report("residual_mhz", spread / 1e6, "{:.2f}")
     spice.report("mhz_per_c", drift / 1e6, "{:.4f}")
-    spice.report("cal_cold_v", cases[(cold_band, COLD, nominal)], "{:.4f}")
-    spice.report("cal_hot_v", cases[(hot_band, HOT, nominal)], "{:.4f}")
-    spice.report("cal_cold_band", cold_band, "{:d}")
-    spice.report("cal_hot_band", hot_band, "{:d}")
-    spice.report("unheld_cases", len(unheld), "{:d}")
-    if unheld:
-        _, miss = worst_signed(unheld)
+    for (temp, vdd), (band, _, _) in calibrations.items():
+        spice.report(f"band_{'cold' if temp == COLD else 'hot'}_{round(vdd * 100)}", band, "{:d}")
+    spice.report("unheld_cases", len(outcome["unheld"]), "{:d}")
+    if outcome["unheld"]:
+        _, miss = worst_signed(outcome["unheld"])
         spice.report("unheld_mhz", miss / 1e6, "{:.3f}")
     spice.report("runs", len(bench.runs), "{:d}")
 

@@ -97,6 +97,31 @@ def nearest_band(measure, start=4, step_hz=None):
     return best, dict(measured)
 
 
+def band_step(measured, band):
+    """Largest frequency step from BAND to a neighbour in MEASURED, a dict of
+    band to frequency (Hz). Both neighbours count where both were measured."""
+    if not isinstance(measured, dict) or band not in measured:
+        raise DriftError(f"band {band!r} was not measured")
+    centre = _number(measured[band], f"frequency of band {band}")
+    steps = [abs(_number(measured[near], f"frequency of band {near}") - centre)
+             for near in (band - 1, band + 1) if near in measured]
+    if not steps:
+        raise DriftError(f"no neighbour of band {band} was measured")
+    step = max(steps)
+    if step <= 0:
+        raise DriftError(f"band {band} and its neighbour share one frequency")
+    return step
+
+
+def residual(step_hz):
+    """Largest distance from the target that the search can leave a band at
+    vmid: half a band step, plus one count for the window's rounding."""
+    step_hz = _number(step_hz, "band step")
+    if step_hz <= 0:
+        raise DriftError(f"band step {step_hz:g} Hz is not positive")
+    return step_hz / 2 + COUNT_HZ
+
+
 # ------------------------------------------------------------------------------
 # Control voltage
 # ------------------------------------------------------------------------------
@@ -176,6 +201,19 @@ def extremes(cases):
     lowest = min(table, key=table.get)
     highest = max(table, key=table.get)
     return (lowest, table[lowest]), (highest, table[highest])
+
+
+def near_extreme(cases, margin, lowest):
+    """Names of CASES (a dict of name to value) within MARGIN of the lowest
+    value, or of the highest when LOWEST is false, the extreme first."""
+    table = _cases(cases)
+    margin = _number(margin, "margin")
+    if margin < 0:
+        raise DriftError(f"margin {margin:g} is negative")
+    sign = 1 if lowest else -1
+    edge = min(sign * value for value in table.values())
+    near = [name for name, value in table.items() if sign * value - edge <= margin]
+    return sorted(near, key=lambda name: sign * table[name])
 
 
 def worst_signed(cases):

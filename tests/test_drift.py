@@ -6,8 +6,8 @@ import math
 
 import pytest
 
-from paprika.drift import (COUNT_HZ, DriftError, OutOfReach, count, extremes, nearest_band, per_degree, predict,
-                           secant, vmid, worst_signed)
+from paprika.drift import (COUNT_HZ, DriftError, OutOfReach, band_step, count, extremes, near_extreme, nearest_band,
+                           per_degree, predict, residual, secant, vmid, worst_signed)
 
 
 def bands(low, step):
@@ -100,6 +100,68 @@ def test_search_with_a_garbled_frequency_fails(bad):
 def test_search_with_a_bad_start_fails():
     with pytest.raises(DriftError):
         nearest_band(recorder(bands(7.6e9, 130e6))[0], 8)
+
+
+# ------------------------------------------------------------------------------
+# Search residual
+# ------------------------------------------------------------------------------
+
+def test_residual_is_half_a_step_and_one_count():
+    assert residual(130e6) == pytest.approx(65e6 + 31.25e6)
+    assert residual(260e6) == pytest.approx(130e6 + 31.25e6)
+    assert residual(130e6) - residual(0.5 * 130e6) == pytest.approx(32.5e6)
+
+
+@pytest.mark.parametrize("bad", [0.0, -130e6, math.nan, None, "130e6", True])
+def test_residual_of_a_garbled_step_fails(bad):
+    with pytest.raises(DriftError):
+        residual(bad)
+
+
+def test_band_step_takes_the_wider_neighbour_in_both_orders():
+    measured = {2: 7.92e9, 3: 8.05e9, 4: 8.20e9}
+    assert band_step(measured, 3) == pytest.approx(150e6)
+    assert band_step(dict(reversed(list(measured.items()))), 3) == pytest.approx(150e6)
+    wider_below = {2: 7.88e9, 3: 8.05e9, 4: 8.18e9}
+    assert band_step(wider_below, 3) == pytest.approx(170e6)
+    assert band_step({3: 8.05e9, 4: 8.20e9}, 3) == pytest.approx(150e6)
+    assert band_step({0: 7.45e9, 1: 7.57e9}, 0) == pytest.approx(120e6)
+
+
+@pytest.mark.parametrize("measured", [{3: 8.05e9}, {3: 8.05e9, 5: 8.3e9}, {2: 7.9e9, 4: 8.2e9},
+                                      {2: math.nan, 3: 8.05e9}, {3: 8.05e9, 4: 8.05e9}, None])
+def test_band_step_without_a_good_neighbour_fails(measured):
+    with pytest.raises(DriftError):
+        band_step(measured, 3)
+
+
+def test_near_extreme_keeps_cases_within_the_margin_in_both_orders():
+    cases = {"cold 1.14": 0.40, "hot 1.14": 0.405, "cold 1.26": 0.52, "hot 1.26": 0.515}
+    assert near_extreme(cases, 0.01, lowest=True) == ["cold 1.14", "hot 1.14"]
+    assert near_extreme(cases, 0.01, lowest=False) == ["cold 1.26", "hot 1.26"]
+    backwards = dict(reversed(list(cases.items())))
+    assert near_extreme(backwards, 0.01, lowest=True) == ["cold 1.14", "hot 1.14"]
+    assert near_extreme(backwards, 0.01, lowest=False) == ["cold 1.26", "hot 1.26"]
+    assert near_extreme(cases, 0.0, lowest=True) == ["cold 1.14"]
+
+
+@pytest.mark.parametrize("bad", [{}, None, {"a": math.nan}, {"a": "0.5"}])
+def test_near_extreme_of_garbled_cases_fails(bad):
+    with pytest.raises(DriftError):
+        near_extreme(bad, 0.01, lowest=True)
+    with pytest.raises(DriftError):
+        near_extreme({"a": 0.5}, -0.01, lowest=True)
+
+
+def test_residual_moves_a_line_by_its_own_width():
+    # A band found 60 MHz fast at vmid on a 670 MHz/V line, step 130 MHz
+    line = lambda volts: 8.06e9 + 670e6 * (volts - 0.575)
+    spread = residual(130e6)
+    low = secant(line, 0.575, 670e6, target=line(0.575) - spread, tolerance=1e5)[0]
+    high = secant(line, 0.575, 670e6, target=line(0.575) + spread, tolerance=1e5)[0]
+    assert low == pytest.approx(0.575 - spread / 670e6, abs=1e-4)
+    assert high == pytest.approx(0.575 + spread / 670e6, abs=1e-4)
+    assert high - low == pytest.approx(0.2873, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------
