@@ -49,11 +49,11 @@ The second review worked five cases by reading the plan and the specification. E
 ==== ===================================================== ================ ============================================= ===========================================================
 Case Failing case                                          Severity         Fix                                           Test or run
 ==== ===================================================== ================ ============================================= ===========================================================
-S1   The first band trial could start before the bias and  spoils the band  Fixed. The sequencer waits 500 cycles of      startup bench (row startup_time); make startup-settling
-     oscillator are up, and no run started the transistors choice, sets     cfg_clk (4 µs) after en before the first      (doc/startup.rst, run at ss on a line of the oscillator
-     from off.                                             cal_fail         trial, past the start-up bench's worst 80 ns  that is not in this release, and not yet at tt and ff,
-                                                                            to 1% of the period and the start-up settling pending item startup_settling); the logic bench's locking
-                                                                            run's 0.294 µs to a tenth of a count at ss.   cases run through the wait.
+S1   The first band trial could start before the bias and  spoils the band  Fixed. The sequencer waits 500 cycles of      startup bench (rows startup_time and startup_divides); make
+     oscillator are up, and no run started the transistors choice, sets     cfg_clk (4 µs) after en before the first      startup-settling at tt, ss and ff (doc/startup.rst); the
+     from off.                                             cal_fail         trial, past the start-up bench's worst 80 ns  logic bench's locking cases run through the wait.
+                                                                            to 1% of the period and the settling run's
+                                                                            worst 0.205 µs to a tenth of a count (ss).
 S2   The window leaves about 45 mV for drift after the     lock lost over   Still open. See T1.                           drift bench (rows drift_low and drift_high), listed in
      band is chosen, so a calibrated band can leave it as  temperature                                                    signoff/pending with their figures.
      the chip warms.

@@ -30,6 +30,7 @@ One bench at one corner while designing:
 | `make model CORNER=ff` | every block value, the loop equations, the model's cold start with the logic and its runaway case |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
+| `make startup-settling CORNER=ss` | the start-up bench's deck run on for 1 µs, to a tenth of a count, outside CI (doc/startup.rst) |
 | `make crossings` | the block benches at the corner crossings, outside CI, one run at a time, with a summary in build/crossings (doc/crossings.rst) |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
@@ -61,7 +62,7 @@ The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_
 
 The logic in rtl/ runs on cfg_clk (125 MHz) with paprika_logic as its top. After reset it enables the bias, oscillator and dividers, releases the divider reset one cycle later and waits 500 cycles (4 µs) past the measured start-up. It then holds vctrl at vmid with the pump off and searches the band, counting fb_count over 512 cfg_clk cycles (1024 reference cycles, 256 counts at 8.0 GHz) after 16 cycles of settling in each trial. The pump is enabled on the chosen band, and lock is declared after two windows within the lock tolerance. The feedback count crosses into cfg_clk only as a Gray count through a two-flop synchroniser. Registers become writable on the third cfg_clk edge after rst_n rises, because the reset is released through a synchroniser.
 
-The registers are listed below. Unlisted addresses read 0 and ignore writes.
+The registers are listed below. Unlisted addresses read 0 and ignore writes. The pump has no gain input yet, so cp_gain is held and read back but the pump always runs at the 50 µA of its reset value.
 
 | Address | Register | Bits | Field | Reset | Access |
 |---|---|---|---|---|---|
@@ -69,7 +70,7 @@ The registers are listed below. Unlisted addresses read 0 and ignore writes.
 | | | 1 | auto_relock | 1 | read, write |
 | | | 2 | manual band | 0 | read, write |
 | 0x1 | band | 2:0 | band used while manual band is set | 4 | read, write |
-| 0x2 | cp_gain | 1:0 | pump current setting, 1 is 50 µA | 1 | read, write |
+| 0x2 | cp_gain | 1:0 | pump current setting (not yet wired to the pump) | 1 | read, write |
 | 0x3 | lock tolerance | 3:0 | lock within ±N counts, loss beyond ±(N+1) | 1 | read, write |
 | 0x4 | status | 0 | lock | 0 | read |
 | | | 1 | loss of lock, sticky | 0 | read, write 1 to clear |
@@ -86,7 +87,7 @@ The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and
 
 The behavioural loop model runs in ngspice and takes every parameter from block runs at its own corner (paprika/blocks.py): each band's curve at three control voltages, a cubic fit of the lock band in 10 mV steps, the pump's up and down currents, the filter's R, C1 and C2 from a small-signal run, the Miller divider's range and the start-up time. Its oscillator (model/bandvco.va) integrates phase and emits the feedback and count clocks as smooth functions of that phase, and stops dividing above the Miller divider's measured range. The pump and filter are Verilog-A, the PFD is XSPICE flip-flops with every delay set, and the logic of rtl/ runs through d_cosim in Icarus (model/paprika_logic_cosim.sv). paprika/loopeq.py gives the closed-loop -3 dB bandwidth, the crossover and the phase margin from the same values.
 
-The model bench (`make model CORNER=ff`) runs a cold start from reset with the logic acting, and a runaway case in which the oscillator is pushed to 1.05 times the divider's measured top after the first lock, so that the feedback slows, lock is lost and the search brings the loop back. The loop bench compares the model with the transistors on the response to a 200 ps reference step.
+The model bench (`make model CORNER=ff`) runs a cold start from reset with the logic acting, which goes on into a runaway case in which the oscillator is pushed to 1.05 times the divider's measured top after the first lock, so that the feedback slows, lock is lost and the search brings the loop back. The loop bench compares the model with the transistors on the response to a 200 ps reference step.
 
 ## Results
 
