@@ -101,7 +101,7 @@ T5   No run closes the tracking loop on transistors, so a  the change is    Comp
 4. Later findings
 -----------------
 
-Two findings came from runs of the built design rather than from a review of the plan.
+Three findings came from runs of the built design rather than from a review of the plan.
 
 ==== ===================================================== ================ ============================================= ===========================================================
 Case Failing case                                          Severity         Fix                                           Test or run
@@ -111,11 +111,17 @@ L1   The settling run settled to -27.1 ps at ss and -12.9  hides a static   fb n
      ps worst with mismatch in the pfdcp bench, because    reads on a slow  became a four-stage taper (51 ps edge), which
      its fb edge came from a Verilog-A source behind 200   edge             cut the zero-charge skew at ss from -19.8 ps
      Ω, slower than the divider's own edge.                                 to -7.0 ps.
-L2   The first landing took 27.5 minutes on an idle        CI over 30       Each row made by the shortest bench: the loop README table of CPU minutes per bench and corner, from the
-     machine and about 46 minutes on a loaded one, and the minutes          bench runs its ten transistor cycles first    clean-clone signoff run.
-     fault aimed at the loop bench ran its whole length                     and stops there when they fail, so the
-     after the spec check. The model, logic and step                        divider fault costs minutes; the settling run
-     comparison add more.                                                   drives the output stage alone, not the whole
-                                                                            divider; the block measurements run short
-                                                                            oscillator runs.
+L2   The first landing took 27.5 minutes on an idle        CI over 30       The loop bench runs its ten transistor cycles README table of CPU minutes per bench and corner, with the
+     machine and about 46 minutes on a loaded one, and the minutes          beside the settling run, which ends 0.5 µs    time of the whole clean-clone run.
+     fault aimed at the loop bench ran its whole length                     after a step at 3.0 µs, and stops both when
+     after the spec check. The model, logic and step                        the cycles fail. The model's start-up run
+     comparison add more, and a later run took 48.7                         goes beside its other block runs, and its
+     minutes.                                                               cold start is the first lock of the runaway
+                                                                            run. The start-up bench's noise sources are
+                                                                            behavioural, with KLU.
+L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Not mended in this release. A buffered reset  loop bench (row model_agreement, pending); pending item
+     39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% gate makes the charge follow the skew but     pfd_linearity; doc/failures.rst section 14.
+     reset gate adds about 1 fC near zero skew, so the     at ff            shows the pump's offset charge (24.4 ps
+     pump's gain at small errors is 1.2 to 1.3 times the                    static phase error at ss), and it leaves the
+     static current that the loop equations take.                           model's undershoot unchanged.
 ==== ===================================================== ================ ============================================= ===========================================================

@@ -194,3 +194,20 @@ The crossings of doc/crossings.rst found the misses below. Each stands on signof
 **Static phase error at ss devices and -40 °C.** One of ten mismatch samples reads 21.9 ps against 20 ps, where the reset overlap is longest (0.284 ns) and the pump current lowest (43.4 µA).
 
 **The start-up bench could pass on a divider that does not divide.** At ss devices with bcs passives its feedback clock came from the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns from the oscillator), and it still reported 97.85 ns. The bench now saves the tank and prints the final feedback period over the tank's mean period, and the project row startup_divides holds it within 31.9 to 32.1. Rerun at that crossing it reads 28.10 and fails.
+
+14. Model agreement and the PFD's charge near zero
+--------------------------------------------------
+
+The loop bench compares the model's response to a 200 ps reference step with the settling run's. At ff the model's undershoot is 39.8 ps against 29.8 ps on transistors (33.5%, ``make loop CORNER=ff`` on commit 9ed7cf4), while tt and ss agree within 11%. The early fall agrees within a few ps at every corner, and the two part once the error has crossed zero, where the transistors come back faster.
+
+**The PFD adds charge near zero skew.** The transistor PFD and pump were run with vctrl held and the feedback edge held at a fixed skew for three cycles at each of fifteen skews from -250 ps to 250 ps (the deck of the pfdcp bench). At ff the net charge rises by 80 to 84 fC/ns within ±40 ps of zero but by 62 fC/ns between 150 ps and 250 ps, which is the static current. An extra charge of about 1 fC, of the sign of the skew, saturates beyond about 40 ps, so the pump's gain at small phase errors is 1.3 times its static current at ff and 1.2 times at tt. The reset gate took its inputs straight from the flip-flops' outputs through stacked devices, and the charge on its inner nodes depended on which flip-flop was set first. That charge slowed the later flip-flop's set by up to 4 ps and advanced its release by up to 6.7 ps at ff, which the output drivers doubled. The same charge is found at a given skew whichever side it is approached from, so the pump has no hysteresis.
+
+The loop equations take the pump's static current, so the model's bandwidth (2.15 MHz at tt, 2.36 MHz at ff) leaves the extra gain out. Through the same equations the gain near zero gives about 2.6 MHz at tt and 3.1 MHz at ff, which are estimates. This stands on signoff/pending as pfd_linearity.
+
+**Attempt 1, the model pump's current scaled to the gain near zero.** The model's step at ff, run by hand with the loop bench's ff block values and both pump currents scaled by 1.15 and by 1.28, gave undershoots of 38.7 ps and 37.3 ps and falls of 127 ns and 117 ns, against 29.6 ps and 139.5 ns on transistors. The gain near zero does not shorten the undershoot much, and it makes the fall too quick.
+
+**Attempt 2, a switching charge term in the model pump.** The model pump was given a charge of a lone pulse that saturates as the pulse lengthens, qx (1 - exp(-w/sx)), fitted with a linear gain to the transistor pump's net charge at six skews at the corner's lock voltage. At ff the loop bench then read 13.8% (undershoot 34.4 ps against 29.8 ps), which meets the row. The fit at six skews took its span to the edge of its range, and a fit at eight skews gave 2.42 fC over 91 ps, with a slope of 84.7 µA at zero. Through the loop equations that slope puts the model's bandwidth at 3.11 MHz at ff, above the 2.6 MHz row, so the term was not taken into the model.
+
+**Attempt 3, a PFD whose charge follows the skew.** The reset gate was given its own inverters and a NAND with two stacks in swapped order, and the pump's output gate a wider PMOS. The net charge then follows the skew within -3.7% to 0% at tt, -5.4% to -2.3% at ss and -2.6% to 4.5% at ff of the static current, from 5 ps to 250 ps. At ff the loop bench then read 37.8% (undershoot 29.3 ps against 40.4 ps), so the remaining difference is not the pump's gain near zero and is not found yet. The same change shows the pump's offset charge, which the old curve had pulled toward zero skew. The pfdcp bench's static phase error with its ten mismatch samples rose from 18.5 ps to 24.4 ps at ss, three samples over the 20 ps row, and the ota at four times its area still gave 23.0 ps. The change is not in this release, because it breaks a met row, and the pump's offset charge must be cut first.
+
+The settled phase error before and after the step differs at every corner (ff: -3.7 ps and 8.2 ps with the changed PFD), and that difference was not found in the pump either.
