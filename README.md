@@ -87,7 +87,7 @@ The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and
 
 The behavioural loop model runs in ngspice and takes every parameter from block runs at its own corner (paprika/blocks.py): each band's curve at three control voltages, a cubic fit of the lock band in 10 mV steps, the pump's up and down currents, the filter's R, C1 and C2 from a small-signal run, the Miller divider's range and the start-up time. Its oscillator (model/bandvco.va) integrates phase and emits the feedback and count clocks as smooth functions of that phase, and stops dividing above the Miller divider's measured range. The pump and filter are Verilog-A, the PFD is XSPICE flip-flops with every delay set, and the logic of rtl/ runs through d_cosim in Icarus (model/paprika_logic_cosim.sv). paprika/loopeq.py gives the closed-loop -3 dB bandwidth, the crossover and the phase margin from the same values.
 
-The model bench (`make model CORNER=ff`) runs a cold start from reset with the logic acting, which goes on into a runaway case in which the oscillator is pushed to 1.05 times the divider's measured top after the first lock, so that the feedback slows, lock is lost and the search brings the loop back. The loop bench compares the model with the transistors on the response to a 200 ps reference step.
+The model bench (`make model CORNER=ff`) runs one run from reset with the logic acting. Its first lock is the cold start, and the oscillator is then pushed to 1.05 times the divider's measured top, so that the feedback slows, lock is lost and the search brings the loop back (the runaway case). The loop bench compares the model with the transistors on the response to a 200 ps reference step.
 
 ## Results
 
