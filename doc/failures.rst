@@ -211,3 +211,9 @@ The loop equations take the pump's static current, so the model's bandwidth (2.1
 **Attempt 3, a PFD whose charge follows the skew.** The reset gate was given its own inverters and a NAND with two stacks in swapped order, and the pump's output gate a wider PMOS. The net charge then follows the skew within -3.7% to 0% at tt, -5.4% to -2.3% at ss and -2.6% to 4.5% at ff of the static current, from 5 ps to 250 ps. At ff the loop bench then read 37.8% (undershoot 29.3 ps against 40.4 ps), so the remaining difference is not the pump's gain near zero and is not found yet. The same change shows the pump's offset charge, which the old curve had pulled toward zero skew. The pfdcp bench's static phase error with its ten mismatch samples rose from 18.5 ps to 24.4 ps at ss, three samples over the 20 ps row, and the ota at four times its area still gave 23.0 ps. The change is not in this release, because it breaks a met row, and the pump's offset charge must be cut first.
 
 The settled phase error before and after the step differs at every corner (ff: -3.7 ps and 8.2 ps with the changed PFD), and that difference was not found in the pump either.
+
+15. Start-up settling run
+-------------------------
+
+The settling run to a tenth of a count first took an 8 ps step, twice the start-up bench's, to halve its hour of CPU. At ff it stopped 57 ns after en with a time step too small on vmid, as a 10 ps step had at ss on an earlier circuit. The run now takes the start-up bench's own 4 ps step, and settled within 1 µs at every corner (doc/startup.rst).
+

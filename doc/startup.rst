@@ -16,12 +16,12 @@ The start-up bench times fb from en to within 1% of its final period over a 160 
 =================================== ============ ============ ============
 Figure                              tt           ss           ff
 =================================== ============ ============ ============
-startup_time, start-up bench (ns)   71.9         79.2         52.1
+startup_time, start-up bench (ns)   71.7         79.2         48.1
 Settling to 390 ppm (µs)            0.190        0.205        0.144
 Final fb period (ns)                3.9581       3.9240       4.0136
 =================================== ============ ============ ============
 
-The start-up bench's figures at tt and ff are from the clean-clone signoff run of commit 590f3d1 and the one at ss from ``make startup CORNER=ss`` on commit b5f0cb8. The settling figures are from ``make startup-settling`` at each corner on commit 2876bb3.
+The start-up bench's figures are from the clean-clone signoff run of commit f2816e5. The settling figures are from ``make startup-settling`` at each corner on commit 2876bb3.
 
 3. Settling run
 ---------------

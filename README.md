@@ -91,7 +91,7 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit 590f3d1, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit f2816e5, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -102,13 +102,13 @@ The figures below come from the signoff run of .ci/run on a clean clone of commi
 | divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 9.031 | 11.0 (search bound) | divider bench, schematic | met (not yet on the extracted divider) |
 | spur (dBc) | ≤ -42 | -88.5 | -88.9 | -88.1 | pfdcp bench, schematic | met |
 | phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.5 | 15.4 | pfdcp bench, schematic, mismatch | met |
-| bandwidth (MHz) | 1.4 to 2.6 | 2.151 | 2.172 | 2.355 | model bench, model | met |
+| bandwidth (MHz) | 1.4 to 2.6 | 2.151 | 2.172 | 2.355 | model bench, model | met (see pfd_linearity below) |
 | phase_margin (°) | ≥ 55 | 60.90 | 60.02 | 60.97 | model bench, model | met |
 | lock_time (µs) | ≤ 30 | 21.08 | 21.08 | 21.08 | model bench, model cold start with the logic | met |
 | jitter (ps) | ≤ 1.5 | | | | noise budget not built | pending |
 | lock_typical | 1 | 1 | | | loop bench, schematic | met |
 | lock | 1 | 1 | 1 | 1 | loop bench, schematic | met |
-| model_agreement (%) | ≤ 20 | 10.5 | 9.5 | 34.4 | loop bench, model against schematic | pending |
+| model_agreement (%) | ≤ 20 | 9.3 | 8.9 | 33.5 | loop bench, model against schematic | pending |
 | power (mW) | ≤ 35 | 18.75 | | | loop bench, transistor run, schematic | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench, Icarus | met |
 | logic_cases | ≥ 2 | 18 | | | logic bench, Icarus | met |
@@ -125,39 +125,44 @@ The project's own rows, from the same run, are below.
 | chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
 | vco_gain_spread (%) | ≤ 15 | 4.7 | 7.7 | 1.6 | met |
 | outbuf_swing (Vppd) | ≥ 0.5 | 0.947 | 0.892 | 0.933 | met |
-| startup_time (ns) | ≤ 100 | 71.9 | 79.7 | 52.1 | met |
-| settle_offset (ps) | -20 to 20 | -7.02 | -15.48 | -1.84 | met |
-| drift_low (V) | ≥ 0.35 | 0.431 | 0.334 | 0.216 | pending |
-| drift_high (V) | ≤ 0.80 | 0.789 | 0.908 | 0.748 | pending |
+| startup_time (ns) | ≤ 100 | 71.7 | 79.2 | 48.1 | met |
+| startup_divides (fb over tank period) | 31.9 to 32.1 | 31.995 | 32.034 | 31.996 | met |
+| settle_offset (ps) | -20 to 20 | -6.91 | -16.01 | -2.00 | met |
+| drift_low (V) | ≥ 0.35 | 0.1 (search bound) | 0.1 (search bound) | 0.1 (search bound) | pending |
+| drift_high (V) | ≤ 0.80 | 1.1 (search bound) | 1.1 (search bound) | 1.1 (search bound) | pending |
 
 Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic at every corner (9.031 GHz at ss). Jitter is not estimated yet.
 
-The model bench fits the model at each corner and gives an open-loop crossover of 1.376 MHz at tt (1.361 MHz at ss, 1.524 MHz at ff) with 1.54 dB of peaking (1.35 dB, 1.67 dB). Its cold start with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). In its runaway case the oscillator is pushed above the Miller divider's measured range after the first lock, lock is lost, and the search brings the loop back to lock at every corner.
+The model bench fits the model at each corner and gives an open-loop crossover of 1.376 MHz at tt (1.361 MHz at ss, 1.524 MHz at ff) with 1.54 dB of peaking (1.35 dB, 1.67 dB). Its run from reset with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back to lock at every corner.
 
-The loop bench runs its transistor run first: every block on transistors, ten reference cycles started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 2.11 mV at tt, 1.74 mV at ss and 2.66 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) settles from a preset error of about 1.1 ns to a mean of -7.0 ps at tt (-15.5 ps at ss, -1.8 ps at ff), with at most 0.93 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.5 µs the phase error undershoots by 34.4 ps at tt (36.1 ps at ss, 29.6 ps at ff) and falls to 10% of the step in 152 ns (154 ns, 140 ns); the model gives 38.1 ps, 36.5 ps and 39.8 ps, and 162 ns, 169 ns and 146 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 18.75 mW at tt (16.13 mW at ss, 21.45 mW at ff), of which the Miller divider takes 7.8 mW against 3.6 mW in the plan's budget.
+The loop bench's transistor run puts every block on transistors for ten reference cycles, started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 2.11 mV at tt, 1.74 mV at ss and 2.66 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) runs beside it. From a preset error of about 1.1 ns it settles to a mean of -6.9 ps at tt (-16.0 ps at ss, -2.0 ps at ff), with at most 1.09 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.0 µs the phase error undershoots by 34.8 ps at tt (35.2 ps at ss, 29.8 ps at ff) and falls to 10% of the step in 152 ns (155 ns, 139 ns). The model gives 38.1 ps, 36.5 ps and 39.8 ps, and 162 ns, 169 ns and 146 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 18.75 mW at tt (16.13 mW at ss, 21.45 mW at ff), of which the Miller divider takes 7.8 mW against 3.6 mW in the plan's budget.
 
-doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the same run.
+The start-up run to a tenth of a count (`make startup-settling`, outside CI) settles in 0.190 µs at tt, 0.205 µs at ss and 0.144 µs at ff, well inside the sequencer's 4 µs wait (doc/startup.rst).
 
-The CPU minutes of each bench at each corner in that run are below, one core a run with eight runs at once. The whole of .ci/run took 48.7 minutes on 8 cores, over the 30 minutes planned for CI.
+doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. The oscillator is unchanged since, and the settling run has since moved its step from 3.5 µs to 3.0 µs.
+
+The CPU minutes of each bench at each corner in the run of f2816e5 are below, one core a run with eight runs at once. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 8.8 | 8.4 | 8.8 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider | 4.0 | 3.7 | 4.0 | divider_low, divider_high, divider_margin, divider_headroom |
-| chain | 1.8 | 1.8 | 2.0 | chain_low, chain_high, chain_headroom |
-| pfdcp, with its 10 mismatch samples | 11.4 | 11.0 | 10.7 | spur, phase_offset |
-| startup | 11.8 | 10.3 | 12.3 | startup_time |
-| drift | 5.6 | 7.7 | 6.7 | drift_low, drift_high |
-| model | 6.9 | 6.5 | 6.2 | bandwidth, phase_margin, lock_time |
-| loop | 26.6 | 25.4 | 27.1 | lock_typical, lock, model_agreement, power, settle_offset |
-| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
+| vco | 9.3 | 8.4 | 8.8 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider | 3.9 | 3.5 | 3.9 | divider_low, divider_high, divider_margin, divider_headroom |
+| chain | 2.5 | 2.4 | 2.5 | chain_low, chain_high, chain_headroom |
+| pfdcp, with its 10 mismatch samples | 11.3 | 11.7 | 12.2 | spur, phase_offset |
+| startup | 11.8 | 10.5 | 12.1 | startup_time, startup_divides |
+| drift | 18.5 | 12.0 | 11.5 | drift_low, drift_high |
+| model | 5.8 | 5.4 | 5.0 | bandwidth, phase_margin, lock_time |
+| loop | 24.3 | 22.4 | 24.0 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.3 | | | logic_bench, logic_cases, logic_reset |
 
-The loop bench's settling run takes about 19 of its minutes. The spec check took 36 minutes, because the loop bench started only after the vco, divider and pfdcp runs, and the fault run 11 minutes more: the divider fault stops the loop bench after its transistor run (5 minutes), the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner (6 minutes each). Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 46.5 minutes on 8 cores, against the 30 minutes planned for CI and 48.7 minutes in the run of 590f3d1. The spec check took 35.4 minutes and the fault run 10.0 minutes. The loop bench took 21 minutes of wall time a corner, and signoff starts it about 9 minutes in, after the vco, divider and pfdcp runs that the specification's rows list first. The drift bench, which now calibrates at four ends with the search residual, takes 77 oscillator runs at tt and is started last, after the chain and startup benches. The fault run took 10.0 minutes: the divider fault stops the loop bench after its transistor run, the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores. Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
-The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd, so a band calibrated at one end of the temperature and supply range needs 0.22 V to 0.91 V of control voltage to hold 8.0 GHz (drift bench, without the search residual). Lock would be lost as the chip warms unless the band is searched again. Eight recorded attempts at the source cut the temperature term to at most 0.15 MHz/°C but leave about 1 V/V of supply term, and are not in this release (doc/failures.rst, section 12).
+The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd. A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms unless the band is searched again. Eight recorded attempts at the source cut the temperature term to at most 0.15 MHz/°C but leave about 1 V/V of supply term, and are not in this release (doc/failures.rst, section 12). The plan's digital tracking path, which the drift now calls for, is not built.
 
-At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 112.6 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.5 ps against 20 ps.
+The PFD's reset gate adds about 1 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times the static current that the loop equations take. The loop's small-signal bandwidth is then estimated at 2.6 MHz at tt and 3.1 MHz at ff, against the model's 2.15 MHz and 2.36 MHz and the 2.6 MHz limit. A buffered reset gate removes the extra charge but shows the pump's offset charge, which puts the static phase error at ss at 24.4 ps, so it is not in this release (doc/failures.rst, section 14). The model's undershoot after a reference step is 34% larger than the transistors' at ff, with or without that change, so model_agreement stays pending.
 
-The model's undershoot after a reference step is 34% larger than the transistors' at ff, so model_agreement stays pending. The whole signoff run takes longer than the 30 minutes planned for CI, mostly in the loop bench's settling run (about 19 minutes a corner). Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 109.5 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.5 ps against 20 ps.
+
+The pump has no gain input, so the cp_gain register does not change the loop. The whole signoff run takes longer than the 30 minutes planned for CI. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
