@@ -210,7 +210,7 @@ The loop equations take the pump's static current, so the model's bandwidth (2.1
 
 **Attempt 3, a PFD whose charge follows the skew.** The reset gate was given its own inverters and a NAND with two stacks in swapped order, and the pump's output gate a wider PMOS. The net charge then follows the skew within -3.7% to 0% at tt, -5.4% to -2.3% at ss and -2.6% to 4.5% at ff of the static current, from 5 ps to 250 ps. At ff the loop bench then read 37.8% (undershoot 29.3 ps against 40.4 ps), so the remaining difference is not the pump's gain near zero and is not found yet. The same change shows the pump's offset charge, which the old curve had pulled toward zero skew. The pfdcp bench's static phase error with its ten mismatch samples rose from 18.5 ps to 24.4 ps at ss, three samples over the 20 ps row, and the ota at four times its area still gave 23.0 ps. The change is not in this release, because it breaks a met row, and the pump's offset charge must be cut first.
 
-The settled phase error before and after the step differs at every corner (ff: -3.7 ps and 8.2 ps with the changed PFD), and that difference was not found in the pump either.
+The loop bench's mean after the step (settle_after_mean_ps, 22.8 ps at tt against -6.9 ps before it) is taken 0.25 µs to 0.5 µs after the step, while the loop is still in its slow tail, so it is not a second static offset. A settling run at tt with the step at 2.0 µs and more nodes saved, run by hand, shows the filter's C1 node still 1.3 mV below vctrl 0.7 µs after the step. The same run shows the dummy node that the ota holds at vctrl 2.5 mV above it 1 µs after the start, 1.1 mV above it just before the step, 7.9 mV above it in the 100 ns after the step and 0.8 mV below it 300 ns later, while vmid, the pump reference and the servo's gate line stay within 1 mV. The charge that the steering switches share between dummy and the output at each edge follows that difference, and is the next lead for the rest of the model's disagreement.
 
 15. Start-up settling run
 -------------------------
