@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import startup                                              # noqa: E402
 from paprika import spice                                   # noqa: E402
 from paprika.measure import MeasureError, crossings         # noqa: E402
-from paprika.startup import smooth_sources, window_settle   # noqa: E402
+from paprika.startup import smooth_sources, window_means, window_settle  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -61,9 +61,7 @@ def main():
             stop *= 2
 
     # Window means against the final period
-    edges = edges[edges >= start]
-    bounds = edges[::PER_WINDOW]
-    means = np.diff(bounds) / PER_WINDOW
+    bounds, means = window_means(edges, start, PER_WINDOW)
     for mark in MARKS:
         index = np.searchsorted(bounds[:-1], start + mark)
         if index < means.size:

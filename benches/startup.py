@@ -18,7 +18,7 @@ from paprika.startup import mean_period, rise_time, settle_time, smooth_sources 
 # Run plan
 # ------------------------------------------------------------------------------
 
-# The whole chain costs about 3 s of CPU for each ns simulated, so the run
+# The whole chain costs 3 s to 4.5 s of CPU for each ns simulated, so the run
 # ends 60 ns past the 100 ns row, with about 30 steps a cycle at 8 GHz.
 ENABLE     = 2e-9
 STOP       = 160e-9

@@ -39,16 +39,31 @@ def rise_time(time, value, start, fraction=0.9, window=10e-9):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0) - start)
 
 
-def settle_time(edges, start, tolerance=0.01, final_share=0.25, least_settled=8):
-    """Time from START to the first edge after which every period stays
-    within TOLERANCE of the mean of the last FINAL_SHARE of the periods.
-    Returns that time, the final mean period and the number of periods."""
+def edges_after(edges, start):
+    """The EDGES from START on, once they are known to be finite and rising."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
         raise MeasureError("edges are garbled")
     if np.any(np.diff(edges) <= 0):
         raise MeasureError("edges do not increase")
-    edges = edges[edges >= start]
+    return edges[edges >= start]
+
+
+def window_means(edges, start, per_window):
+    """Bounds and mean periods of the whole windows of PER_WINDOW periods from START on."""
+    if per_window < 1:
+        raise MeasureError("a window must hold a period at least")
+    edges = edges_after(edges, start)
+    count = max(edges.size - 1, 0) // per_window
+    bounds = edges[: count * per_window + 1: per_window]
+    return bounds, np.diff(bounds) / per_window
+
+
+def settle_time(edges, start, tolerance=0.01, final_share=0.25, least_settled=8):
+    """Time from START to the first edge after which every period stays
+    within TOLERANCE of the mean of the last FINAL_SHARE of the periods.
+    Returns that time, the final mean period and the number of periods."""
+    edges = edges_after(edges, start)
     periods = np.diff(edges)
     count = periods.size
     tail = max(4, int(round(final_share * count)))
@@ -64,12 +79,7 @@ def settle_time(edges, start, tolerance=0.01, final_share=0.25, least_settled=8)
 
 def mean_period(edges, start, least=16):
     """Mean period of the EDGES from START on, from at least LEAST periods."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-        raise MeasureError("edges are garbled")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edges do not increase")
-    edges = edges[edges >= start]
+    edges = edges_after(edges, start)
     if edges.size < least + 1:
         raise MeasureError(f"only {max(edges.size - 1, 0)} periods after {start:g} s")
     return float((edges[-1] - edges[0]) / (edges.size - 1))
@@ -99,21 +109,12 @@ def window_settle(edges, start, per_window=8, tolerance=0.1 / 256, final_windows
     FINAL_WINDOWS windows. At least LEAST_SETTLED windows must be settled, and
     the two halves of the settled span must agree.
     Returns that time, the final period and the number of windows."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
-        raise MeasureError("edges are garbled")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError("edges do not increase")
-    if per_window < 1 or final_windows < 1 or tolerance <= 0:
-        raise MeasureError("window, final count and tolerance must be positive")
-    edges = edges[edges >= start]
-    count = (edges.size - 1) // per_window
+    if final_windows < 1 or tolerance <= 0:
+        raise MeasureError("final count and tolerance must be positive")
+    bounds, means = window_means(edges, start, per_window)
+    count = means.size
     if count < max(least_settled, final_windows):
         raise MeasureError(f"only {count} windows of {per_window} periods after {start:g} s")
-
-    # Window means
-    bounds = edges[: count * per_window + 1: per_window]
-    means = np.diff(bounds) / per_window
     final = means[-final_windows:].mean()
 
     outside = np.nonzero(np.abs(means - final) > tolerance * final)[0]

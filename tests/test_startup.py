@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from paprika.measure import MeasureError
-from paprika.startup import final_value, mean_period, rise_time, settle_time, smooth_sources, window_settle
+from paprika.startup import (final_value, mean_period, rise_time, settle_time, smooth_sources, window_means,
+                             window_settle)
 
 PERIOD = 4e-9
 
@@ -217,3 +218,16 @@ def test_window_settle_of_a_run_still_creeping_at_its_end_fails():
 def test_window_settle_of_garbled_or_short_edges_fails(edges):
     with pytest.raises(MeasureError):
         window_settle(edges, 0.0)
+
+
+def test_window_means_of_whole_windows_only():
+    edges = clock(np.concatenate([np.full(16, PERIOD), np.full(19, 2 * PERIOD)]))
+    bounds, means = window_means(edges, 0.0, 8)
+    assert means.size == 4
+    assert means[:2] == pytest.approx([PERIOD, PERIOD], rel=1e-9)
+    assert means[2:] == pytest.approx([2 * PERIOD, 2 * PERIOD], rel=1e-9)
+    assert bounds[-1] == pytest.approx(edges[32], rel=1e-12)
+    with pytest.raises(MeasureError):
+        window_means(edges, 0.0, 0)
+    with pytest.raises(MeasureError):
+        window_means(edges[::-1], 0.0, 8)
