@@ -217,3 +217,8 @@ The loop bench's mean after the step (settle_after_mean_ps, 22.8 ps at tt agains
 
 The settling run to a tenth of a count first took an 8 ps step, twice the start-up bench's, to halve its hour of CPU. At ff it stopped 57 ns after en with a time step too small on vmid, as a 10 ps step had at ss on an earlier circuit. The run now takes the start-up bench's own 4 ps step, and settled within 1 µs at every corner (doc/startup.rst).
 
+
+16. Drift bench time-out
+------------------------
+
+With the search residual and the calibration at four ends, the drift bench made 77 oscillator runs at tt, and under CI's full load it took 18.5 minutes in one clean-clone run and was stopped at its 20 minutes in the next, so its rows had no figure at tt. The bench now has 45 minutes.

@@ -91,7 +91,7 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit f2816e5, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit ddca0d5, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -141,21 +141,21 @@ The start-up run to a tenth of a count (`make startup-settling`, outside CI) set
 
 doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. The oscillator is unchanged since, and the settling run has since moved its step from 3.5 µs to 3.0 µs.
 
-The CPU minutes of each bench at each corner in the run of f2816e5 are below, one core a run with eight runs at once. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
+The CPU minutes of each bench at each corner in the run of ddca0d5 are below, one core a run with eight runs at once. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 9.3 | 8.4 | 8.8 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider | 3.9 | 3.5 | 3.9 | divider_low, divider_high, divider_margin, divider_headroom |
-| chain | 2.5 | 2.4 | 2.5 | chain_low, chain_high, chain_headroom |
-| pfdcp, with its 10 mismatch samples | 11.3 | 11.7 | 12.2 | spur, phase_offset |
-| startup | 11.8 | 10.5 | 12.1 | startup_time, startup_divides |
-| drift | 18.5 | 12.0 | 11.5 | drift_low, drift_high |
-| model | 5.8 | 5.4 | 5.0 | bandwidth, phase_margin, lock_time |
-| loop | 24.3 | 22.4 | 24.0 | lock_typical, lock, model_agreement, power, settle_offset |
+| vco | 9.1 | 8.7 | 8.8 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider | 3.9 | 3.6 | 4.1 | divider_low, divider_high, divider_margin, divider_headroom |
+| chain | 1.8 | 1.9 | 1.9 | chain_low, chain_high, chain_headroom |
+| pfdcp, with its 10 mismatch samples | 11.2 | 10.8 | 13.0 | spur, phase_offset |
+| startup | 11.0 | 9.9 | 9.6 | startup_time, startup_divides |
+| drift | 20.1 | 13.3 | 13.5 | drift_low, drift_high |
+| model | 6.3 | 6.2 | 5.8 | bandwidth, phase_margin, lock_time |
+| loop | 23.6 | 22.7 | 23.8 | lock_typical, lock, model_agreement, power, settle_offset |
 | logic (no corner) | 0.3 | | | logic_bench, logic_cases, logic_reset |
 
-The whole of .ci/run took 46.5 minutes on 8 cores, against the 30 minutes planned for CI and 48.7 minutes in the run of 590f3d1. The spec check took 35.4 minutes and the fault run 10.0 minutes. The loop bench took 21 minutes of wall time a corner, and signoff starts it about 9 minutes in, after the vco, divider and pfdcp runs that the specification's rows list first. The drift bench, which now calibrates at four ends with the search residual, takes 77 oscillator runs at tt and is started last, after the chain and startup benches. The fault run took 10.0 minutes: the divider fault stops the loop bench after its transistor run, the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores. Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 42.5 minutes on 8 cores, against the 30 minutes planned for CI and 48.7 minutes in the run of 590f3d1. The spec check took 33.0 minutes and the fault run 8.2 minutes. The loop bench took 21 minutes of wall time a corner, and signoff starts it about 9 minutes in, after the vco, divider and pfdcp runs that the specification's rows list first. The drift bench, which calibrates at four ends with the search residual, made 77 oscillator runs at tt in 20.1 minutes. In the run before, its 20-minute allowance stopped it at tt, and it now has 45 minutes (doc/failures.rst, section 16). The divider fault stops the loop bench after its transistor run, the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores. Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
