@@ -22,8 +22,8 @@ from paprika.drift import (BANDS, TARGET_HZ, OutOfReach, band_step, extremes, ne
 COLD       = -40.0
 HOT        = 125.0
 SUPPLIES   = (1.14, 1.26)
-START_NS   = 1.5                                            # runs as short as the vco bench's
-STOP_NS    = 4.0
+START_NS   = 1.0                                            # runs as short as the vco bench's
+STOP_NS    = 2.5
 TOLERANCE  = 2e6
 LOWEST     = 0.1
 HIGHEST    = 1.1

@@ -24,10 +24,12 @@ TARGET  = 8.0e9
 POINTS  = [WINDOW[0], VMID - SPAN, VMID, VMID + SPAN, WINDOW[1]]
 GAIN    = [1, 2, 3]
 
-# Forty runs a corner, so each is shorter than a single frequency point:
-# the tank is steady within 1 ns of the kick, and 20 cycles are measured.
-SETTLE_NS  = 1.5
-MEASURE_NS = 2.5
+# Forty points a corner, five to a run of one band. The tank's frequency is
+# steady within 1 ns of the kick, and 12 cycles are measured. Against the
+# 1.5 ns to 4.0 ns reading of the same runs this reads 0.2 MHz to 1.6 MHz
+# apart, the same sign at every point of a corner.
+SETTLE_NS  = 1.0
+MEASURE_NS = 1.5
 
 
 def main():
@@ -42,8 +44,8 @@ def main():
     # Runs
     for band in BANDS:
         row = []
-        for index, vctrl in enumerate(POINTS):
-            waves = oscillator.run(corner, band, vctrl, f"b{band}_{index}", stop_ns=SETTLE_NS + MEASURE_NS)
+        runs = oscillator.runs(corner, band, POINTS, f"b{band}", stop_ns=SETTLE_NS + MEASURE_NS)
+        for vctrl, waves in zip(POINTS, runs):
             row.append(oscillator.settled_frequency(waves, start))
             swings.append(oscillator.amplitude(waves, start))
             settled = waves["time"] >= start

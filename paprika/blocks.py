@@ -98,28 +98,9 @@ print vmid_level
 def short_runs(corner, band, volts, tag, stop_ns=BAND_RUN_NS, from_ns=BAND_FROM_NS):
     """Frequency and least differential peak at each control voltage, one
     transient each in one ngspice run, which spares a start-up for every point."""
-    present = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
-    name = f"vco_{tag}"
-    lines = oscillator.deck(band, volts[0], stop_ns=stop_ns, name=name, blocks=present).split("\n")
-    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    write = [index for index, line in enumerate(lines) if line.startswith(f"wrdata {name}.txt")]
-    method = [index for index, line in enumerate(lines) if line == ".option method=trap"]
-    if len(tran) != 1 or write != [tran[0] + 1] or len(method) != 1:
-        raise spice.SimulationError("the oscillator deck has changed its control lines")
-    lines[method[0]] = ".option method=trap klu"
-    points = []
-    for index, vctrl in enumerate(volts):
-        points += [f"alter vctrl dc={float(vctrl):.6f}", lines[tran[0]],
-                   lines[write[0]].replace(f"{name}.txt", f"{name}_{index}.txt"), "destroy all"]
-    lines[tran[0]:write[0] + 1] = points
-    spice.run(corner, name, "\n".join(lines))
-
-    found = []
     start = from_ns * 1e-9
-    for index in range(len(volts)):
-        waves = spice.read_wrdata(corner.folder / f"{name}_{index}.txt", oscillator.PROBES)
-        found.append((oscillator.settled_frequency(waves, start), oscillator.amplitude(waves, start)))
-    return found
+    return [(oscillator.settled_frequency(waves, start), oscillator.amplitude(waves, start))
+            for waves in oscillator.runs(corner, band, volts, tag, stop_ns)]
 
 
 def band_curves(corner, vmid):

@@ -126,6 +126,28 @@ def run(corner, band, vctrl, tag, stop_ns=SETTLE_NS + MEASURE_NS, vctrl_source=N
     return spice.read_wrdata(corner.folder / f"{name}.txt", PROBES)
 
 
+def runs(corner, band, volts, tag, stop_ns):
+    """Waveforms at each control voltage of VOLTS, one transient each from the
+    same kick in one ngspice run, which spares a netlist and an operating point
+    for every point."""
+    present = blocks_of(corner.netlist.read_text(errors="replace"))
+    name = f"vco_{tag}"
+    lines = deck(band, volts[0], stop_ns=stop_ns, name=name, blocks=present).split("\n")
+    tran = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    write = [index for index, line in enumerate(lines) if line.startswith(f"wrdata {name}.txt")]
+    method = [index for index, line in enumerate(lines) if line == ".option method=trap"]
+    if len(tran) != 1 or write != [tran[0] + 1] or len(method) != 1:
+        raise spice.SimulationError("the oscillator deck has changed its control lines")
+    lines[method[0]] = ".option method=trap klu"
+    points = []
+    for index, vctrl in enumerate(volts):
+        points += [f"alter vctrl dc={float(vctrl):.6f}", lines[tran[0]],
+                   lines[write[0]].replace(f"{name}.txt", f"{name}_{index}.txt"), "destroy all"]
+    lines[tran[0]:write[0] + 1] = points
+    spice.run(corner, name, "\n".join(lines))
+    return [spice.read_wrdata(corner.folder / f"{name}_{index}.txt", PROBES) for index in range(len(volts))]
+
+
 def settled_frequency(waves, start, stop=None):
     """Tank frequency between START and STOP, failing when the tank is not swinging."""
     time = waves["time"]
