@@ -22,7 +22,10 @@ VMID      = 0.575
 SKEWS     = (-15e-12, 15e-12)
 FIRST     = 1e-9              # first reference edge
 EDGE      = 30e-12
-HALF      = 3                 # cycles at each skew, one of them to settle
+# Two cycles at each skew, the first to settle. The charge of the cycle after
+# it reads the same zero-charge skew within 0.2 ps as the mean of the two cycles
+# after it (the 30 mismatch samples of the run of ddca0d5, read again).
+HALF      = 2
 SETTLE    = 3                 # cycles of the free run before the Fourier sum
 RIPPLE    = 8
 STEP      = "tran 20p {stop} 0 20p"  # coarser steps misread the net charge by several ps
