@@ -12,16 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import oscillator, spice                       # noqa: E402
 from paprika.measure import crossings                       # noqa: E402
-from paprika.startup import mean_period, rise_time, settle_time, smooth_sources  # noqa: E402
+from paprika.startup import divide_ratio, rise_time, settle_time, smooth_sources  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
 # ------------------------------------------------------------------------------
 
 # The whole chain costs 3 s to 4.5 s of CPU for each ns simulated, so the run
-# ends 60 ns past the 100 ns row, with about 30 steps a cycle at 8 GHz.
+# ends 40 ns past the 100 ns row, ten feedback periods, with about 30 steps a
+# cycle at 8 GHz.
 ENABLE     = 2e-9
-STOP       = 160e-9
+STOP       = 140e-9
 STEP       = 4e-12
 BAND       = 4
 FINAL      = 10e-9
@@ -126,10 +127,10 @@ def main():
     edges = crossings(time, wave["fb"], corner.vdd / 2, "rise")
     settle, period, count = settle_time(edges, start)
 
-    # A divider that free-runs also gives a steady clock, so the final period
-    # must be 32 oscillator periods.
+    # A divider that free-runs also gives a steady clock, so the oscillator's
+    # cycles are counted in each of the last feedback periods.
     cycles = crossings(time, wave["tank"], 0.0, "rise")
-    ratio = period / mean_period(cycles, time[-1] - FINAL)
+    ratio = divide_ratio(edges, cycles)
 
     spice.report("bias_ns", bias * 1e9, "{:.2f}")
     spice.report("settle_ns", settle * 1e9, "{:.2f}")

@@ -7,7 +7,7 @@ import re
 import numpy as np
 
 from paprika import spice
-from paprika.measure import MeasureError, _check
+from paprika.measure import MeasureError, _check, cycles_between
 
 
 def final_value(time, value, window):
@@ -77,12 +77,17 @@ def settle_time(edges, start, tolerance=0.01, final_share=0.25, least_settled=8)
     return float(edges[first] - start), float(final), int(count)
 
 
-def mean_period(edges, start, least=16):
-    """Mean period of the EDGES from START on, from at least LEAST periods."""
-    edges = edges_after(edges, start)
-    if edges.size < least + 1:
-        raise MeasureError(f"only {max(edges.size - 1, 0)} periods after {start:g} s")
-    return float((edges[-1] - edges[0]) / (edges.size - 1))
+def divide_ratio(slow_edges, fast_edges, periods=8):
+    """Mean count of FAST edges in each of the last PERIODS intervals of the
+    SLOW edges. Both clocks are read over the same span, so a frequency that is
+    still moving does not bias the count."""
+    slow = np.asarray(slow_edges, dtype=float)
+    fast = np.asarray(fast_edges, dtype=float)
+    if not (np.all(np.isfinite(slow)) and np.all(np.isfinite(fast))):
+        raise MeasureError("an edge time is not finite")
+    if slow.size < periods + 1:
+        raise MeasureError(f"only {max(slow.size - 1, 0)} periods of the slow clock")
+    return float(cycles_between(fast, slow[-(periods + 1):]).mean())
 
 
 def smooth_sources(text):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from paprika.measure import MeasureError
-from paprika.startup import (final_value, mean_period, rise_time, settle_time, smooth_sources, window_means,
+from paprika.startup import (divide_ratio, final_value, rise_time, settle_time, smooth_sources, window_means,
                              window_settle)
 
 PERIOD = 4e-9
@@ -155,24 +155,25 @@ def test_garbled_pwl_source_fails():
         smooth_sources("inoise a b pwl(0 0\n+ 1n)")
 
 
-def test_mean_period_of_the_last_edges():
-    edges = np.concatenate([np.arange(0, 10e-9, 0.2e-9), 10e-9 + np.arange(1, 41) * 0.125e-9])
-    assert mean_period(edges, 10e-9) == pytest.approx(0.125e-9, rel=1e-9)
-    assert mean_period(edges, 0.0) == pytest.approx(15e-9 / (edges.size - 1), rel=1e-9)
+def test_divide_ratio_counts_the_last_periods():
+    tank = np.arange(4000) * 125e-12
+    assert divide_ratio(tank[::32], tank) == pytest.approx(32.0)
+    assert divide_ratio(tank[::16], tank) == pytest.approx(16.0)
+    early = np.concatenate([tank[:640:28], tank[640::32]])
+    assert divide_ratio(early, tank) == pytest.approx(32.0)
+    assert divide_ratio(early, tank, periods=len(early) - 1) < 32.0
 
 
-def test_mean_period_needs_enough_edges():
+def test_divide_ratio_needs_clean_edges():
+    tank = np.arange(400) * 125e-12
     with pytest.raises(MeasureError):
-        mean_period(np.arange(10) * 1e-9, 0.0)
+        divide_ratio(tank[:256:32], tank)
     with pytest.raises(MeasureError):
-        mean_period(np.array([0.0, 2e-9, 1e-9] + [3e-9 + k * 1e-9 for k in range(20)]), 0.0)
+        divide_ratio(np.concatenate([tank[::32][:5], [np.nan], tank[::32][6:]]), tank)
     with pytest.raises(MeasureError):
-        mean_period(np.array([0.0, np.nan] + [k * 1e-9 for k in range(2, 30)]), 0.0)
+        divide_ratio(tank[::32][::-1], tank)
 
 
-# ------------------------------------------------------------------------------
-# Settling to a tenth of a count
-# ------------------------------------------------------------------------------
 
 def creeping(tau, offset=0.01, count=1500):
     """Periods that start OFFSET away from PERIOD and close on it with time constant TAU."""
