@@ -245,6 +245,14 @@ def transistor_run(corner, band, vlock):
     if fb.size < 2 or fb[0] < KICK_ERROR + 0.5e-9 or fb[0] + 3e-9 > OPEN_STOP:
         return result
 
+    # A chain that divides by 32 gives exactly two feedback edges in the open run.
+    # More edges mean fewer cycles between them, which no settling can mend, so
+    # the closed run is skipped.
+    if fb.size > round(OPEN_STOP / PERIOD):
+        osc = crossings(opened["time"], opened["tankp"] - opened["tankn"], 0.0, "rise")
+        result["open_counts"] = cycles_between(osc, fb)
+        return result
+
     # Closed loop: reference placed KICK_ERROR ahead of the first feedback edge
     stop = fb[0] + KICK_CYCLES * PERIOD + 0.5e-9
     ref_line = reference(fb[0] - KICK_ERROR - 15e-12, vdd)
@@ -360,6 +368,9 @@ def loop_bench(corner):
             kicked = transistor_run(corner, band, lock["v0"])
         counts = kicked["counts"]
         spice.report("open_edges", kicked["open_edges"])
+        if "open_counts" in kicked:
+            spice.report("open_cycles_min", kicked["open_counts"].min())
+            spice.report("open_cycles_max", kicked["open_counts"].max())
         spice.report("intervals", counts.size)
         if counts.size:
             spice.report("cycles_min", counts.min())
