@@ -19,10 +19,10 @@ from paprika.startup import divide_ratio, rise_time, settle_time, smooth_sources
 # ------------------------------------------------------------------------------
 
 # The whole chain costs 3 s to 4.5 s of CPU for each ns simulated, so the run
-# ends 40 ns past the 100 ns row, ten feedback periods, with about 30 steps a
-# cycle at 8 GHz.
+# ends 50 ns past the 100 ns row, which still measures a start-up of 118 ns
+# with eight settled feedback periods after it. About 30 steps a cycle at 8 GHz.
 ENABLE     = 2e-9
-STOP       = 140e-9
+STOP       = 150e-9
 STEP       = 4e-12
 BAND       = 4
 FINAL      = 10e-9
