@@ -129,7 +129,7 @@ feedback period (ns)                 3.85       3.43       3.37         4.05
 
 The 32 oscillator periods are those of band 4 at vmid in the vco bench at the same crossing. Where the feedback period differs from them, the feedback clock is the free-running CML divider (section 8). At ff_hot the feedback period moves between 3.40 ns and 4.03 ns within the run.
 
-The startup bench now also checks the final feedback period against 32 periods of the tank in the same run (row startup_divides), and drives its noise through behavioural sources with KLU. It was run again at ss_cold and ss_bcs with ``python3 design/crossings.py run --bench startup --crossing ss_bcs,ss_cold`` on the startup bench of commit 9ed7cf4, whose deck only gained its run length as a parameter after the runs. The table below gives those runs.
+The startup bench now also checks the final feedback period against 32 periods of the tank in the same run (row startup_divides), and drives its noise through behavioural sources with KLU. It was run again at ss_cold and ss_bcs with ``python3 design/crossings.py run --bench startup --crossing ss_bcs,ss_cold`` on the startup bench of commit 9ed7cf4, whose deck only gained its run length as a parameter after the runs. The table below gives those runs. They ran 160 ns and took startup_divides as the final feedback period over the tank's mean period in the last 10 ns. The bench now runs 150 ns and counts the tank's cycles in each of the last eight feedback periods (doc/failures.rst, section 17), and the crossings have not been run again with it.
 
 ============================= ================ ============ ============
 Row                           Limit            ss_cold      ss_bcs

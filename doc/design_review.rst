@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, and a third reviewed the change made for the oscillator's drift. The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, a third reviewed the change made for the oscillator's drift, and two more reviewed shorter settling runs for the loop bench. The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
 
 1. First review
 ---------------
@@ -111,17 +111,88 @@ L1   The settling run settled to -27.1 ps at ss and -12.9  hides a static   fb n
      ps worst with mismatch in the pfdcp bench, because    reads on a slow  became a four-stage taper (51 ps edge), which
      its fb edge came from a Verilog-A source behind 200   edge             cut the zero-charge skew at ss from -19.8 ps
      Ω, slower than the divider's own edge.                                 to -7.0 ps.
-L2   The first landing took 27.5 minutes on an idle        CI over 30       The loop bench runs its ten transistor cycles README table of CPU minutes per bench and corner, with the
-     machine and about 46 minutes on a loaded one, and the minutes          beside the settling run, which ends 0.5 µs    time of the whole clean-clone run.
-     fault aimed at the loop bench ran its whole length                     after a step at 3.0 µs, and stops both when
-     after the spec check. The model, logic and step                        the cycles fail. The model's start-up run
-     comparison add more, and a later run took 48.7                         goes beside its other block runs, and its
-     minutes.                                                               cold start is the first lock of the runaway
-                                                                            run. The start-up bench's noise sources are
-                                                                            behavioural, with KLU.
+L2   The first landing took 27.5 minutes on an idle        CI over 30       Not met. The loop bench runs its ten          README table of CPU minutes per bench and corner, with the
+     machine and about 46 minutes on a loaded one, and the minutes          transistor cycles beside the settling run,    time of the whole clean-clone run; doc/failures.rst section
+     fault aimed at the loop bench ran its whole length                     and a chain that gives too many feedback      18; the shorter settling runs of section 5.
+     after the spec check. The model, logic and step                        edges in its open run skips the closed run.
+     comparison add more, and a later run took 48.7                         The model's start-up run goes beside its
+     minutes.                                                               other block runs. The vco bench runs each
+                                                                            band's points in one ngspice run of 2.5 ns,
+                                                                            the drift runs are 2.5 ns long, the pfdcp
+                                                                            bench reads one cycle at each skew, the
+                                                                            start-up bench ends at 150 ns, and the tests
+                                                                            run beside the sign-off run. The run of
+                                                                            9c2eace took 37.5 minutes, because the
+                                                                            settling run takes 17 to 18 CPU minutes a
+                                                                            corner and starts 6.6 minutes in.
 L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Not mended in this release. A buffered reset  loop bench (row model_agreement, pending); pending item
      39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% gate makes the charge follow the skew but     pfd_linearity; doc/failures.rst section 14.
      reset gate adds about 1 fC near zero skew, so the     at ff            shows the pump's offset charge (24.4 ps
      pump's gain at small errors is 1.2 to 1.3 times the                    static phase error at ss), and it leaves the
      static current that the loop equations take.                           model's undershoot unchanged.
+==== ===================================================== ================ ============================================= ===========================================================
+
+5. Reviews of a shorter settling run
+------------------------------------
+
+The settling run of the loop bench costs about 290 CPU seconds for each microsecond at every corner and sets the length of the spec check. Two shorter runs were reviewed against the specification, each by a reviewer who read only the specification and the change. The first (P) started from a 200 ps preset, judged the last 0.5 µs before a step at 2.0 µs and ended at 2.5 µs. The second (Q) kept the 1 ns preset, judged the last 0.5 µs before a step at 2.5 µs with the halves within 1 ps, and ended at 3.0 µs. Neither was adopted, because each loses a case that the judged microsecond holds and neither brings the whole run within 30 minutes.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+P1   With the 200 ps preset the halves of a 0.5 µs window  lock rows fail   Not adopted. The settling run keeps its 1 ns  Settling runs at tt, ss and ff with the 200 ps preset and
+     read 0.78 ps at ss against a 1 ps bound, and a linear on ordinary      preset, its judged microsecond and its step   the step at 2.0 µs, run by hand from the decks of the run
+     model with C1 10% larger reads about 1.01 ps, where   design spread    at 3.0 µs.                                    of ddca0d5.
+     the old judgement reads 0.52 ps against 2 ps.
+P2   The mean over the shorter window carries part of the  settle_offset    Not adopted, as P1.                           The same runs; loop bench at ss with the changed code,
+     settling tail. At ss it read -17.39 ps against -16.01 margin falls                                                   settle_offset -17.39 ps and model_agreement 10.4%.
+     ps.                                                   from 4.0 ps to
+                                                           2.6 ps
+P3   At ss the error moved about 1 ps away from its mean   a wander or a    Not adopted, as P1. No stepped edge falls     benches/loop.py refuses a step time that falls while the
+     in the last 0.2 µs before the step, which the new     step leaking     before the step in either timeline, since the reference is high.
+     judgement passed.                                     into the window  step falls while both sources are low.
+                                                           passes
+P4   A 200 ps preset drives the pump at 8% to 10% duty in  a slip that only Not adopted. The 1 ns preset stays, so the    loop bench settling run (rows lock and lock_typical).
+     its first cycles against 27% to 30% with 1 ns, and no long pulses show settling run keeps the only large-signal case
+     other run on transistors shows long pump pulses.      is missed        on the transistor pump.
+P5   Ringing: a 40° phase margin loop fails the new        none for the     None.                                         None. The model's phase margin row judges the loop's
+     judgement and passes the old, and a sustained ring    change; the old                                                damping.
+     under 10 ps passes both.                              blind spot stays
+P6   The change gave no model_agreement figure.            the margin of    Not adopted.                                  Loop bench at ss with the changed code read 10.4% against
+                                                           the 20% row is                                                 8.9%.
+                                                           unknown
+P7   The CPU saving follows from 290 CPU s a microsecond:  none             Not adopted, since it leaves the spec check   README table of CPU minutes.
+     1015 s a corner now, 725 s after the change.                           at 22 to 25 minutes, over the time with the
+                                                                            fault run.
+==== ===================================================== ================ ============================================= ===========================================================
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+Q1   With the 1 ns preset kept, a 0.5 µs window with       lock rows fail   Not adopted. The judged microsecond and its 2 tests/test_loop.py (a straight drift of 5 ps/µs fails the
+     halves within 1 ps admits at most 2.7 ps of the       on a loop that   ps bound stay.                                judged microsecond).
+     loop's own tail (τ = 0.34 µs) at 2.0 µs, against 5.0  meets the
+     ps for the judged microsecond. A loop with C1 10%     bandwidth row
+     larger reads 1.24 to 1.39 ps and fails at every
+     corner, where the old judgement passes it.
+Q2   A loop at 40% of the planned pump and oscillator gain a low loop gain  Not adopted. The remaining blind spot of the  None on transistors. The model's bandwidth row (1.4 MHz to
+     rings with a 2.9 µs period. On the 0.5 µs window it   passes the lock  judged microsecond is left open.              2.6 MHz at every corner) judges the loop gain that the
+     passes (halves 0.3 to 0.5 ps) while 15 ps from its    rows                                                           blocks measure.
+     final value. The judged microsecond fails it, but
+     with C1 also 10% larger it passes with 5.6 ps left at
+     the step.
+Q3   At 2.5 µs the tail still biases the pre-step mean by  model_agreement  Not adopted, as Q1.                           loop bench (row model_agreement).
+     about -1.1 ps and the undershoot by ±2.7% to ±3.0%,   margin spent
+     against ±0.6% at 3.0 µs.                              unseen
+Q4   settle_offset moves 0.15 ps at ss on the shorter      none             None needed.                                  loop bench (row settle_offset).
+     window.
+Q5   Straight-line drift and ringing: both judgements      none             None needed.                                  tests/test_loop.py.
+     accept 4 ps/µs, and loops of 1.5 to 4 times the gain
+     read at most 0.82 ps deviation.
+Q6   The saving is 145 CPU s a corner, about 2.8 minutes   none             Not adopted. The loop bench starts 5 to 7     README table of CPU minutes.
+     of the loop bench's wall time, and leaves the spec                     minutes into the spec check, because signoff
+     check at 24 to 27 minutes.                                             queues benches in the order of the locked
+                                                                            rows.
+Q7   A 0.5 µs window holds 62.5 reference cycles, so its   none for the     Not adopted. paprika/loop.py splits a         tests/test_loop.py reads the halves of a straight drift.
+     halves are unequal.                                   change           window's samples at its middle time.
 ==== ===================================================== ================ ============================================= ===========================================================

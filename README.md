@@ -91,17 +91,17 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit ddca0d5, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit 9c2eace, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 7.8 | 7.478 | 7.496 | 7.425 | vco bench, schematic | met |
-| vco_high (GHz) | ≥ 8.2 | 8.793 | 8.976 | 8.562 | vco bench, schematic | met |
-| vco_overlap (band) | ≥ 0.3333 | 0.507 | 0.455 | 0.564 | vco bench, schematic | met |
+| vco_low (GHz) | ≤ 7.8 | 7.477 | 7.496 | 7.424 | vco bench, schematic | met |
+| vco_high (GHz) | ≥ 8.2 | 8.793 | 8.976 | 8.561 | vco bench, schematic | met |
+| vco_overlap (band) | ≥ 0.3333 | 0.505 | 0.454 | 0.564 | vco bench, schematic | met |
 | divider_low (GHz) | ≤ 6.5 | 5.285 | 5.148 | 5.477 | divider bench, schematic | met (not yet on the extracted divider) |
 | divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 9.031 | 11.0 (search bound) | divider bench, schematic | met (not yet on the extracted divider) |
-| spur (dBc) | ≤ -42 | -88.5 | -88.9 | -88.1 | pfdcp bench, schematic | met |
-| phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.5 | 15.4 | pfdcp bench, schematic, mismatch | met |
+| spur (dBc) | ≤ -42 | -88.7 | -88.9 | -88.1 | pfdcp bench, schematic | met |
+| phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.7 | 15.4 | pfdcp bench, schematic, mismatch | met |
 | bandwidth (MHz) | 1.4 to 2.6 | 2.151 | 2.172 | 2.355 | model bench, model | met (see pfd_linearity below) |
 | phase_margin (°) | ≥ 55 | 60.90 | 60.02 | 60.97 | model bench, model | met |
 | lock_time (µs) | ≤ 30 | 21.08 | 21.08 | 21.08 | model bench, model cold start with the logic | met |
@@ -123,10 +123,10 @@ The project's own rows, from the same run, are below.
 | divider_headroom (mV) | ≥ 100 | 113.2 | 115.4 | 126.5 | met |
 | chain_low, chain_high | 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
-| vco_gain_spread (%) | ≤ 15 | 4.7 | 7.7 | 1.6 | met |
+| vco_gain_spread (%) | ≤ 15 | 4.7 | 7.8 | 1.6 | met |
 | outbuf_swing (Vppd) | ≥ 0.5 | 0.947 | 0.892 | 0.933 | met |
 | startup_time (ns) | ≤ 100 | 71.7 | 79.2 | 48.1 | met |
-| startup_divides (fb over tank period) | 31.9 to 32.1 | 31.995 | 32.034 | 31.996 | met |
+| startup_divides (oscillator cycles in each of the last eight feedback periods) | 31.9 to 32.1 | 32.000 | 32.000 | 32.000 | met |
 | settle_offset (ps) | -20 to 20 | -6.91 | -16.01 | -2.00 | met |
 | drift_low (V) | ≥ 0.35 | 0.1 (search bound) | 0.1 (search bound) | 0.1 (search bound) | pending |
 | drift_high (V) | ≤ 0.80 | 1.1 (search bound) | 1.1 (search bound) | 1.1 (search bound) | pending |
@@ -139,23 +139,23 @@ The loop bench's transistor run puts every block on transistors for ten referenc
 
 The start-up run to a tenth of a count (`make startup-settling`, outside CI) settles in 0.190 µs at tt, 0.205 µs at ss and 0.144 µs at ff, well inside the sequencer's 4 µs wait (doc/startup.rst).
 
-doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. The oscillator is unchanged since, and the settling run has since moved its step from 3.5 µs to 3.0 µs.
+doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. The oscillator is unchanged since. The vco bench now reads each point 1.0 ns to 2.5 ns after the kick in place of 1.5 ns to 4.0 ns, which moves a band's frequencies by 0.2 MHz to 1.6 MHz, and the settling run has moved its step from 3.5 µs to 3.0 µs.
 
-The CPU minutes of each bench at each corner in the run of ddca0d5 are below, one core a run with eight runs at once. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
+The CPU minutes of each bench at each corner in the run of 9c2eace are below, one core a run with eight runs at once. The loop and model figures are their own CPU time; the others are the wall time of a run that holds one core, so they rise with the machine's load. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 9.1 | 8.7 | 8.8 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider | 3.9 | 3.6 | 4.1 | divider_low, divider_high, divider_margin, divider_headroom |
-| chain | 1.8 | 1.9 | 1.9 | chain_low, chain_high, chain_headroom |
-| pfdcp, with its 10 mismatch samples | 11.2 | 10.8 | 13.0 | spur, phase_offset |
-| startup | 11.0 | 9.9 | 9.6 | startup_time, startup_divides |
-| drift | 20.1 | 13.3 | 13.5 | drift_low, drift_high |
-| model | 6.3 | 6.2 | 5.8 | bandwidth, phase_margin, lock_time |
-| loop | 23.6 | 22.7 | 23.8 | lock_typical, lock, model_agreement, power, settle_offset |
-| logic (no corner) | 0.3 | | | logic_bench, logic_cases, logic_reset |
+| vco | 4.7 | 4.5 | 4.9 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider | 4.1 | 3.6 | 4.0 | divider_low, divider_high, divider_margin, divider_headroom |
+| chain | 2.0 | 2.0 | 2.0 | chain_low, chain_high, chain_headroom |
+| pfdcp, with its 10 mismatch samples | 8.8 | 8.5 | 9.9 | spur, phase_offset |
+| startup | 11.5 | 10.3 | 10.3 | startup_time, startup_divides |
+| drift | 15.2 | 10.7 | 10.6 | drift_low, drift_high |
+| model | 6.5 | 6.2 | 5.5 | bandwidth, phase_margin, lock_time |
+| loop | 25.2 | 23.9 | 25.5 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
 
-The whole of .ci/run took 42.5 minutes on 8 cores, against the 30 minutes planned for CI and 48.7 minutes in the run of 590f3d1. The spec check took 33.0 minutes and the fault run 8.2 minutes. The loop bench took 21 minutes of wall time a corner, and signoff starts it about 9 minutes in, after the vco, divider and pfdcp runs that the specification's rows list first. The drift bench, which calibrates at four ends with the search residual, made 77 oscillator runs at tt in 20.1 minutes. In the run before, its 20-minute allowance stopped it at tt, and it now has 45 minutes (doc/failures.rst, section 16). The divider fault stops the loop bench after its transistor run, the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores. Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 37.5 minutes on 8 cores, against the 30 minutes planned for CI and 42.5 minutes in the run of ddca0d5. The spec check took 29.4 minutes, the fault run 7.7 minutes, and the tests (62 s) ran beside the spec check. The loop bench took 22 to 23 minutes of wall time a corner, and signoff starts it 6.6 minutes in, after the vco, divider and pfdcp runs with their 30 mismatch samples and the model bench, in the order of the specification's rows. Its settling run costs 290 CPU seconds for each microsecond simulated and alone takes 17 to 18 CPU minutes a corner (doc/failures.rst, section 18). Two shorter settling runs were reviewed and not adopted (doc/design_review.rst, section 5). The divider fault now stops the loop bench after its open run (1.7 minutes), the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores, two corners and then the third (7.6 minutes). Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -163,6 +163,6 @@ The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its vara
 
 The PFD's reset gate adds about 1 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times the static current that the loop equations take. The loop's small-signal bandwidth is then estimated at 2.6 MHz at tt and 3.1 MHz at ff, against the model's 2.15 MHz and 2.36 MHz and the 2.6 MHz limit. A buffered reset gate removes the extra charge but shows the pump's offset charge, which puts the static phase error at ss at 24.4 ps, so it is not in this release (doc/failures.rst, section 14). The model's undershoot after a reference step is 34% larger than the transistors' at ff, with or without that change, so model_agreement stays pending.
 
-At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 109.5 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.5 ps against 20 ps.
+At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 109.5 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.7 ps against 20 ps.
 
-The pump has no gain input, so the cp_gain register does not change the loop. The whole signoff run takes longer than the 30 minutes planned for CI. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The pump has no gain input, so the cp_gain register does not change the loop. The whole signoff run takes 37.5 minutes against the 30 minutes planned for CI, because the loop bench's settling run alone takes 17 to 18 CPU minutes a corner and starts 6.6 minutes into the spec check. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
