@@ -128,8 +128,12 @@ L2   The first landing took 27.5 minutes on an idle        CI over 30       Not 
 L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Not mended in this release. A buffered reset  loop bench (row model_agreement, pending); pending item
      39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% gate makes the charge follow the skew but     pfd_linearity; doc/failures.rst section 14.
      reset gate adds about 1 fC near zero skew, so the     at ff            shows the pump's offset charge (24.4 ps
-     pump's gain at small errors is 1.2 to 1.3 times the                    static phase error at ss), and it leaves the
-     static current that the loop equations take.                           model's undershoot unchanged.
+     pump's gain at small errors is 1.2 to 1.4 times the                    static phase error at ss). A model pump with
+     static current that the loop equations take.                           the extra charge fitted agrees within 12.8%
+                                                                            at every corner, but its slope at zero puts
+                                                                            the bandwidth at 2.75 MHz to 3.27 MHz, over
+                                                                            the 2.6 MHz row, so the PFD must be mended
+                                                                            first.
 ==== ===================================================== ================ ============================================= ===========================================================
 
 5. Reviews of a shorter settling run

@@ -161,7 +161,7 @@ The whole of .ci/run took 37.5 minutes on 8 cores, against the 30 minutes planne
 
 The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd. A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms unless the band is searched again. Eight recorded attempts at the source cut the temperature term to at most 0.15 MHz/°C but leave about 1 V/V of supply term, and are not in this release (doc/failures.rst, section 12). The plan's digital tracking path, which the drift now calls for, is not built.
 
-The PFD's reset gate adds about 1 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times the static current that the loop equations take. The loop's small-signal bandwidth is then estimated at 2.6 MHz at tt and 3.1 MHz at ff, against the model's 2.15 MHz and 2.36 MHz and the 2.6 MHz limit. A buffered reset gate removes the extra charge but shows the pump's offset charge, which puts the static phase error at ss at 24.4 ps, so it is not in this release (doc/failures.rst, section 14). The model's undershoot after a reference step is 34% larger than the transistors' at ff, with or without that change, so model_agreement stays pending.
+The PFD's reset gate adds about 1 fC of charge near zero skew, so the pump's gain at small phase errors is 1.3 to 1.4 times the static current that the loop equations take (the fitted slope at zero skew). The loop's small-signal bandwidth is then estimated at 2.75 MHz at tt, 2.80 MHz at ss and 3.27 MHz at ff from the fitted slope at zero skew, against the model's 2.15 MHz to 2.36 MHz from the static current and the 2.6 MHz limit. A buffered reset gate removes the extra charge but shows the pump's offset charge, which puts the static phase error at ss at 24.4 ps, so it is not in this release (doc/failures.rst, section 14). The model's undershoot after a reference step is 34% larger than the transistors' at ff, and a run on a separate branch traced the whole difference to this charge: a model pump with the charge fitted agrees within 12.8% at every corner, but its slope at zero puts the loop's bandwidth at 2.75 MHz to 3.27 MHz, over the 2.6 MHz row, so it waits for the PFD to be mended and model_agreement stays pending.
 
 At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 109.5 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.7 ps against 20 ps.
 
