@@ -87,7 +87,7 @@ signoff: build
 # The tests take one core for about a minute, so they run beside the sign-off
 # run and their log follows its verdict.
 check: build
-	@mkdir -p build; status=0; \
+	@status=0; \
 	$(PYTHON) -m pytest -q tests > build/test.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || status=1; \

@@ -210,7 +210,7 @@ The loop equations take the pump's static current, so the model's bandwidth (2.1
 
 **Attempt 3, a PFD whose charge follows the skew.** The reset gate was given its own inverters and a NAND with two stacks in swapped order, and the pump's output gate a wider PMOS. The net charge then follows the skew within -3.7% to 0% at tt, -5.4% to -2.3% at ss and -2.6% to 4.5% at ff of the static current, from 5 ps to 250 ps. At ff the loop bench then read 37.8% (undershoot 29.3 ps against 40.4 ps), so the remaining difference is not the pump's gain near zero and is not found yet. The same change shows the pump's offset charge, which the old curve had pulled toward zero skew. The pfdcp bench's static phase error with its ten mismatch samples rose from 18.5 ps to 24.4 ps at ss, three samples over the 20 ps row, and the ota at four times its area still gave 23.0 ps. The change is not in this release, because it breaks a met row, and the pump's offset charge must be cut first.
 
-**Attempt 4, the cause.** Hand decks at ff made from the loop bench's settling deck, with the step at 1.2 µs, were run on branch agree. The ota replaced by an ideal buffer moved the undershoot by 0.3 ps, so the dummy node is not the cause. The XSPICE PFD and the model pump inside the transistor deck (rppd and cap_cmim filter, fitted oscillator, the divider's output stage) followed the model's own deck within about 1 ps, so the filter, the oscillator gain and the edges are not the cause either. The transistor pump driven by the XSPICE PFD added no charge. In the loop the transistor PFD and pump deliver 0.6 fC to 0.75 fC a cycle more than the static current times the error, of the error's sign, and fed into a sampled linear loop that residue moves the undershoot from 36.6 ps to 29.4 ps. The whole difference is therefore the PFD's extra charge near zero skew. A model pump term q(1 - exp(-w/sx)) for each lone pulse, fitted from a run at 16 skews with vctrl held at the lock point and the loop's own edges (1.03 fC and 1.00 fC over 39.9 ps at ff), brought the loop bench to 12.8% at ff, 3.8% at tt and 4.1% at ss. Its slope at zero skew (89.1 µA at ff, 67.2 µA at tt, 56.5 µA at ss) puts the loop's bandwidth at 3.27 MHz, 2.75 MHz and 2.80 MHz, over the 2.6 MHz row at every corner, so a model that agrees with the transistors shows that the loop is too fast at small errors. The term is not in this release, because the bandwidth row must then take the same slope. The PFD's charge must be mended first (pending item pfd_linearity). The charge run also cost about 115 CPU seconds in each model and loop bench run. Pulse widths read at vdd/2 misread the charge, because the PFD's output inverters cross unevenly (162 ps up against 206 ps down at zero net charge), so the charge was integrated from the pump's output current, and 20 ps steps read the switching charge up to 19% low, so the run took 10 ps. A first trial with the new parameters ran on an OSDI compiled before them and gave the old figure, because ngspice only warns of an unknown .model parameter.
+**Attempt 4, the cause.** Hand decks at ff made from the loop bench's settling deck, with the step at 1.2 µs, were run on branch agree. The ota replaced by an ideal buffer moved the undershoot by 0.3 ps, so the dummy node is not the cause. The XSPICE PFD and the model pump inside the transistor deck (rppd and cap_cmim filter, fitted oscillator, the divider's output stage) followed the model's own deck within about 1 ps, so the filter, the oscillator gain and the edges are not the cause either. The transistor pump driven by the XSPICE PFD added no charge. In the loop the transistor PFD and pump deliver 0.6 fC to 0.75 fC a cycle more than the static current times the error, of the error's sign, and fed into a sampled linear loop that residue moves the undershoot from 36.6 ps to 29.4 ps. The whole difference is therefore the PFD's extra charge near zero skew. A model pump term q(1 - exp(-w/sx)) for each lone pulse, fitted from a run at 16 skews with vctrl held at the lock point and the loop's own edges (1.03 fC and 1.00 fC over 39.9 ps at ff), brought the loop bench to 12.8% at ff, 3.8% at tt and 4.1% at ss. Its slope at zero skew (89.1 µA at ff, 67.2 µA at tt, 56.5 µA at ss) puts the loop's bandwidth at 3.27 MHz, 2.75 MHz and 2.80 MHz, over the 2.6 MHz row at every corner, so a model that agrees with the transistors shows that the loop is too fast at small errors. The term is not in this release, because the bandwidth row must then take the same slope. The PFD's charge must be mended first (pending item pfd_linearity). The charge run also cost about 115 CPU seconds in each model and loop bench run. Pulse widths read at vdd/2 misread the charge, because the PFD's output inverters cross unevenly (162 ps up against 206 ps down at zero net charge), so the charge was integrated from the pump's output current, and 20 ps steps read the switching charge up to 19% low, so the run took 10 ps. A first trial with the new parameters ran on an OSDI compiled before them and gave the old figure, because ngspice only warns of an unknown .model parameter. The model's own undershoot also moved by about ±1.2 ps with its time steps without the term, and by 0.3 ps with it, which is small against the 10 ps difference.
 
 The loop bench's mean after the step (settle_after_mean_ps, 22.8 ps at tt against -6.9 ps before it) is taken 0.25 µs to 0.5 µs after the step, while the loop is still in its slow tail, so it is not a second static offset. A settling run at tt with the step at 2.0 µs and more nodes saved, run by hand, shows the filter's C1 node still 1.3 mV below vctrl 0.7 µs after the step. The same run shows the dummy node that the ota holds at vctrl 2.5 mV above it 1 µs after the start, 1.1 mV above it just before the step, 7.9 mV above it in the 100 ns after the step and 0.8 mV below it 300 ns later, while vmid, the pump reference and the servo's gate line stay within 1 mV. The charge that the steering switches share between dummy and the output at each edge follows that difference, and is the next lead for the rest of the model's disagreement.
 

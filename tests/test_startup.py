@@ -174,6 +174,9 @@ def test_divide_ratio_needs_clean_edges():
         divide_ratio(tank[::32][::-1], tank)
 
 
+# ------------------------------------------------------------------------------
+# Settling to a tenth of a count
+# ------------------------------------------------------------------------------
 
 def creeping(tau, offset=0.01, count=1500):
     """Periods that start OFFSET away from PERIOD and close on it with time constant TAU."""
