@@ -122,9 +122,9 @@ L2   The first landing took 27.5 minutes on an idle        CI over 30       Not 
                                                                             bench reads one cycle at each skew, the
                                                                             start-up bench ends at 150 ns, and the tests
                                                                             run beside the sign-off run. The run of
-                                                                            9c2eace took 37.5 minutes, because the
+                                                                            bdb2a03 took 38.2 minutes, because the
                                                                             settling run takes 17 to 18 CPU minutes a
-                                                                            corner and starts 6.6 minutes in.
+                                                                            corner and starts about 7 minutes in.
 L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Not mended in this release. A buffered reset  loop bench (row model_agreement, pending); pending item
      39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% gate makes the charge follow the skew but     pfd_linearity; doc/failures.rst section 14.
      reset gate adds about 1 fC near zero skew, so the     at ff            shows the pump's offset charge (24.4 ps

@@ -233,4 +233,4 @@ The start-up bench took the final feedback period from the last quarter of its p
 18. Sign-off run time
 ---------------------
 
-The whole clean-clone run took 42.5 minutes for ddca0d5, against 30 minutes. The loop bench's settling run costs 290 CPU seconds for each microsecond simulated, 91% of it in the evaluation of the 165 PSP transistors of the PFD, pump, ota, bias and feedback stage. On 0.3 µs of the run at tt, a larger maximum step, KLU, Gear integration and looser tolerances (reltol, vntol, abstol, trtol, chgtol) saved at most 26%, and Gear and KLU were slower. Every setting that saved more than 6% moved the phase error by 2 ps to 13 ps, so none was taken. The loop bench runs 21 minutes of wall time a corner under full load, and signoff queues it 5 to 7 minutes into the spec check, after the oscillator, divider and pump benches with their 30 mismatch samples and the model bench, in the order of the locked rows. The shorter settling runs of doc/design_review.rst section 5 each lose a case that the judged microsecond holds, so the time was cut elsewhere: the oscillator bench runs every point of a band in one ngspice run of 2.5 ns, the drift bench's runs are 2.5 ns long, the PFD and pump bench measures one cycle at each skew, the start-up bench ends at 150 ns, a chain that gives too many feedback edges in the open run skips the closed run, and the tests run beside the sign-off run. The clean-clone run of 9c2eace then took 37.5 minutes, with the spec check at 29.4 minutes and the fault run at 7.7 minutes, so the run time stays over 30 minutes. The loop bench started 6.6 minutes in and took 22 to 23 minutes of wall time, and the loop filter fault's model bench ran in two waves on its two cores.
+The whole clean-clone run took 42.5 minutes for ddca0d5, against 30 minutes. The loop bench's settling run costs 290 CPU seconds for each microsecond simulated, 91% of it in the evaluation of the 165 PSP transistors of the PFD, pump, ota, bias and feedback stage. On 0.3 µs of the run at tt, a larger maximum step, KLU, Gear integration and looser tolerances (reltol, vntol, abstol, trtol, chgtol) saved at most 26%, and Gear and KLU were slower. Every setting that saved more than 6% moved the phase error by 2 ps to 13 ps, so none was taken. The loop bench runs 21 minutes of wall time a corner under full load, and signoff queues it 5 to 7 minutes into the spec check, after the oscillator, divider and pump benches with their 30 mismatch samples and the model bench, in the order of the locked rows. The shorter settling runs of doc/design_review.rst section 5 each lose a case that the judged microsecond holds, so the time was cut elsewhere: the oscillator bench runs every point of a band in one ngspice run of 2.5 ns, the drift bench's runs are 2.5 ns long, the PFD and pump bench measures one cycle at each skew, the start-up bench ends at 150 ns, a chain that gives too many feedback edges in the open run skips the closed run, and the tests run beside the sign-off run. The clean-clone runs of 9c2eace and bdb2a03 then took 37.5 and 38.2 minutes, with the spec check at 29.4 and 29.2 minutes and the fault run at 7.7 and 8.6 minutes, so the run time stays over 30 minutes. The loop bench started 6.6 to 7.3 minutes in and took 22 to 23 minutes of wall time, and the loop filter fault's model bench ran in two waves on its two cores.

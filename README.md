@@ -91,7 +91,7 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit 9c2eace, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit bdb2a03, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -141,21 +141,21 @@ The start-up run to a tenth of a count (`make startup-settling`, outside CI) set
 
 doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. The oscillator is unchanged since. The vco bench now reads each point 1.0 ns to 2.5 ns after the kick in place of 1.5 ns to 4.0 ns, which moves a band's frequencies by 0.2 MHz to 1.6 MHz, and the settling run has moved its step from 3.5 µs to 3.0 µs.
 
-The CPU minutes of each bench at each corner in the run of 9c2eace are below, one core a run with eight runs at once. The loop and model figures are their own CPU time; the others are the wall time of a run that holds one core, so they rise with the machine's load. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
+The CPU minutes of each bench at each corner in the run of bdb2a03 are below, one core a run with eight runs at once. The loop and model figures are their own CPU time; the others are the wall time of a run that holds one core, so they rise with the machine's load. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 4.7 | 4.5 | 4.9 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider | 4.1 | 3.6 | 4.0 | divider_low, divider_high, divider_margin, divider_headroom |
-| chain | 2.0 | 2.0 | 2.0 | chain_low, chain_high, chain_headroom |
-| pfdcp, with its 10 mismatch samples | 8.8 | 8.5 | 9.9 | spur, phase_offset |
-| startup | 11.5 | 10.3 | 10.3 | startup_time, startup_divides |
-| drift | 15.2 | 10.7 | 10.6 | drift_low, drift_high |
-| model | 6.5 | 6.2 | 5.5 | bandwidth, phase_margin, lock_time |
-| loop | 25.2 | 23.9 | 25.5 | lock_typical, lock, model_agreement, power, settle_offset |
-| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
+| vco | 5.1 | 4.9 | 5.1 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider | 4.4 | 4.0 | 4.5 | divider_low, divider_high, divider_margin, divider_headroom |
+| chain | 1.9 | 1.9 | 1.9 | chain_low, chain_high, chain_headroom |
+| pfdcp, with its 10 mismatch samples | 9.4 | 8.9 | 10.5 | spur, phase_offset |
+| startup | 11.1 | 10.0 | 9.9 | startup_time, startup_divides |
+| drift | 15.0 | 10.4 | 10.1 | drift_low, drift_high |
+| model | 6.6 | 6.4 | 6.2 | bandwidth, phase_margin, lock_time |
+| loop | 24.7 | 23.3 | 25.1 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.3 | | | logic_bench, logic_cases, logic_reset |
 
-The whole of .ci/run took 37.5 minutes on 8 cores, against the 30 minutes planned for CI and 42.5 minutes in the run of ddca0d5. The spec check took 29.4 minutes, the fault run 7.7 minutes, and the tests (62 s) ran beside the spec check. The loop bench took 22 to 23 minutes of wall time a corner, and signoff starts it 6.6 minutes in, after the vco, divider and pfdcp runs with their 30 mismatch samples and the model bench, in the order of the specification's rows. Its settling run costs 290 CPU seconds for each microsecond simulated and alone takes 17 to 18 CPU minutes a corner (doc/failures.rst, section 18). Two shorter settling runs were reviewed and not adopted (doc/design_review.rst, section 5). The divider fault now stops the loop bench after its open run (1.7 minutes), the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores, two corners and then the third (7.6 minutes). Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 38.2 minutes on 8 cores, against the 30 minutes planned for CI and 42.5 minutes in the run of ddca0d5 (37.5 minutes in the run of 9c2eace, whose figures were the same). The spec check took 29.2 minutes, the fault run 8.6 minutes, and the tests (64 s) ran beside the spec check. The loop bench took 21 to 22 minutes of wall time a corner, and signoff starts it about 7 minutes in, after the vco, divider and pfdcp runs with their 30 mismatch samples and the model bench, in the order of the specification's rows. Its settling run costs 290 CPU seconds for each microsecond simulated and alone takes 17 to 18 CPU minutes a corner (doc/failures.rst, section 18). Two shorter settling runs were reviewed and not adopted (doc/design_review.rst, section 5). The divider fault stops the loop bench after its open run (1.8 minutes), the logic fault reruns the logic bench, and the loop filter fault reruns the model bench at every corner on two cores, two corners and then the third (8.6 minutes). Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -165,4 +165,4 @@ The PFD's reset gate adds about 1 fC of charge near zero skew, so the pump's gai
 
 At two corner crossings the Miller divider stops dividing the oscillator: at ss devices with bcs passives it divides only up to 8.07 GHz against a 9.07 GHz oscillator top, and at ff devices at 125 °C and 1.14 V it divides at no frequency. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps, the oscillator's gain spread 19% and the start-up 109.5 ns. doc/crossings.rst gives every crossing figure, and each miss stands on signoff/pending. On the locked corners the Miller divider's margin above the oscillator's top at ss is 56 MHz and the static phase error's worst sample at ss is 18.7 ps against 20 ps.
 
-The pump has no gain input, so the cp_gain register does not change the loop. The whole signoff run takes 37.5 minutes against the 30 minutes planned for CI, because the loop bench's settling run alone takes 17 to 18 CPU minutes a corner and starts 6.6 minutes into the spec check. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The pump has no gain input, so the cp_gain register does not change the loop. The whole signoff run takes 38.2 minutes against the 30 minutes planned for CI, because the loop bench's settling run alone takes 17 to 18 CPU minutes a corner and starts about 7 minutes into the spec check. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
