@@ -6,8 +6,10 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIG  := signoff/paprika.toml
 OSDI    := build/osdi/vcodiv.osdi
+GDS     := build/layout/miller.gds
+LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all build setup tables osdi test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings startup-settling signoff check clean
+.PHONY: all build setup tables osdi gds layout test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings startup-settling signoff check clean
 
 all: build
 
@@ -15,7 +17,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: osdi tables
+build: osdi tables gds
 
 osdi: $(OSDI)
 
@@ -30,6 +32,21 @@ build/tables/delays.csv: design/tables.py design/lookup.py
 
 setup:
 	bash .ci/setup
+
+# ------------------------------------------------------------------------------
+# Layout of the Miller divider
+# ------------------------------------------------------------------------------
+
+gds: $(GDS)
+
+$(GDS): layout/miller.py layout/devices.py spice/miller.sp
+	$(PYTHON) layout/miller.py $(dir $@)
+
+# Draws, checks (DRC, LVS), extracts (capacitance only) and pictures the block
+layout: $(GDS)
+	signoff run signoff/miller.toml --only drc,lvs
+	signoff extract signoff/miller.toml miller
+	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd lyp=$(LYP) -rd out=doc/miller_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests of the measurement code

@@ -95,6 +95,10 @@ def run(corner, fin, amplitude, tag):
 
 def main():
     corner = spice.Corner()
+    # The drawn divider's configuration hands over the divider alone; the
+    # oscillator and the loads around it come from their schematics.
+    if "--schematic" in sys.argv:
+        spice.join_schematics(corner, sys.argv[sys.argv.index("--schematic") + 1].split(","))
     runs = {}
 
     # Oscillator at both ends of its range, same corner

@@ -107,23 +107,30 @@ MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
 
 
 def tail_nodes(netlist_text, cell="miller", ground="vss"):
-    """Drains of the tail devices of CELL in a netlist: every MOS whose source is
-    GROUND and whose drain is the common source of two or more other devices."""
+    """Tail nodes of CELL in a netlist: the far channel end of every MOS with one
+    channel end at GROUND, where that node is a channel end of two or more
+    devices that do not touch GROUND. Drain and source may come in either order
+    and fingers as separate devices (same channel ends and gate, counted once),
+    as an extracted netlist gives them."""
     found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.S | re.M | re.I)
     if not found:
         raise MeasureError(f"{cell} is not in the netlist")
-    devices = []
+    channels = []
     for line in found.group(0).splitlines()[1:-1]:
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*") or not any(MOS.match(word) for word in words):
             continue
         if len(words) < 6 or not MOS.match(words[5]):
             raise MeasureError(f"unreadable device line in {cell}: {line.strip()}")
-        devices.append(words[1:4])
-    sources = {}
-    for _, _, source in devices:
-        sources[source] = sources.get(source, 0) + 1
-    tails = sorted({drain for drain, _, source in devices if source == ground and sources.get(drain, 0) >= 2})
+        channels.append((words[1], words[3], words[2]))
+    touching = {}
+    for ends in {(frozenset(c[:2]), c[2]) for c in channels}:            # fingers count once
+        ends = tuple(ends[0])
+        if ground not in ends:
+            for node in ends:
+                touching[node] = touching.get(node, 0) + 1
+    tails = sorted({a if b == ground else b for a, b, _ in channels
+                    if ground in (a, b) and a != b and touching.get(a if b == ground else b, 0) >= 2})
     if not tails:
         raise MeasureError(f"{cell} has no tail device")
     return tails

@@ -50,6 +50,27 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
+def join_schematics(corner, names, folder=None):
+    """Points CORNER's netlist at a copy that also holds the schematics
+    spice/NAME.sp of NAMES, for a configuration that hands over only some
+    blocks (the drawn divider's). A name the netlist already defines fails."""
+    root = Path(__file__).resolve().parent.parent
+    text = corner.netlist.read_text(errors="replace")
+    defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+    parts = [text]
+    for name in names:
+        if name.lower() in defined:
+            raise SimulationError(f"{name} is in the netlist already")
+        path = root / "spice" / f"{name}.sp"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+        parts.append(path.read_text())
+    joined = Path(folder or corner.folder) / "netlist_joined.sp"
+    joined.write_text("\n".join(parts))
+    corner.netlist = joined
+    return corner
+
+
 class Run:
     """One ngspice process on NAME.sp in FOLDER, started at once."""
 

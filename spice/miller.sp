@@ -85,13 +85,13 @@ xcbias  ibias vss   cap_cmim w=12u l=12u
 * ------------------------------------------------------------------------------
 
 * Input coupling from the tank
-xcinp   inp   grfp  cap_cmim w=22u l=22u                        $ 0.7 pF, most of the tank swing reaches the gates
-xcinn   inn   grfn  cap_cmim w=22u l=22u
+xcinp   inp   grfp  cap_cmim w=16u l=16u                        $ 0.38 pF, ten times the RF gates, light on the tank
+xcinn   inn   grfn  cap_cmim w=16u l=16u
 xrinp   grfp  vbrf  vss   rppd w=0.5u l=10u   b=0
 xrinn   grfn  vbrf  vss   rppd w=0.5u l=10u   b=0
 
 * Tail, 2.4 mA
-xmtail  tail  vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12  $ wide, so the triode tail still gives the current at ss
+xmtail  tail  vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=6   $ wide, so the triode tail still gives the current at ss
 
 * RF pair
 xmrfp   sp    grfp  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6  $ 50 uA/um, switched by the tank swing
@@ -111,11 +111,11 @@ xrln    vdd   mixn  vss   rppd w=2u   l=1.6u  b=0
 * The cross-coupled gates are coupled through cap_cmim, so the pair has no
 * loop gain at dc. With no input it runs as a slow astable (0.2 GHz at tt),
 * and the tank swing takes it over.
-xmxt    xtail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
+xmxt    xtail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=6
 xmxp    mixp  gcrossp xtail vss sg13_lv_nmos w=13u l=0.13u ng=4  $ small, its capacitance sets the top frequency
 xmxn    mixn  gcrossn xtail vss sg13_lv_nmos w=13u l=0.13u ng=4
-xcxp    mixn  gcrossp cap_cmim w=24u l=24u
-xcxn    mixp  gcrossn cap_cmim w=24u l=24u
+xcxp    mixn  gcrossp cap_cmim w=12u l=12u                      $ 0.22 pF, ten times the cross gates
+xcxn    mixp  gcrossn cap_cmim w=12u l=12u
 xrxp    gcrossp vbcross vss rppd w=0.5u l=20u b=0
 xrxn    gcrossn vbcross vss rppd w=0.5u l=20u b=0
 
@@ -124,8 +124,8 @@ xrxn    gcrossn vbcross vss rppd w=0.5u l=20u b=0
 * ------------------------------------------------------------------------------
 
 * Input coupling
-xcap    mixp  gap   cap_cmim w=20u l=20u
-xcan    mixn  gan   cap_cmim w=20u l=20u
+xcap    mixp  gap   cap_cmim w=12u l=12u                        $ 0.22 pF, eight times the gain-stage gates
+xcan    mixn  gan   cap_cmim w=12u l=12u
 xrap    gap   vbcross vss rppd w=0.5u l=20u b=0
 xran    gan   vbcross vss rppd w=0.5u l=20u b=0
 
@@ -143,8 +143,8 @@ xrfp    vdd   fbp   vss   rppd w=2u   l=4.3u  b=0
 xrfn    vdd   fbn   vss   rppd w=2u   l=4.3u  b=0
 
 * Coupling into the quad
-xcfbp   fbp   glop  cap_cmim w=60u l=60u                        $ 5.4 pF, large against the quad gates
-xcfbn   fbn   glon  cap_cmim w=60u l=60u
+xcfbp   glop  fbp   cap_cmim w=30u l=30u                        $ 1.35 pF, 15 times the quad gates; Metal5 plate on fbp
+xcfbn   glon  fbn   cap_cmim w=30u l=30u
 xrlop   glop  vbq   vss   rppd w=0.5u l=10u   b=0
 xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 
@@ -166,32 +166,5 @@ xmln    outp  glimn ltail vss sg13_lv_nmos w=8u    l=0.13u ng=2
 * Loads, 1.2 kOhm
 xrop    vdd   outp  vss   rppd w=2u   l=9u    b=0
 xron    vdd   outn  vss   rppd w=2u   l=9u    b=0
-
-* ------------------------------------------------------------------------------
-* Wire load estimate
-* ------------------------------------------------------------------------------
-
-cwmixp  mixp    vss   3f
-cwmixn  mixn    vss   3f
-cwsp    sp      vss   3f
-cwsn    sn      vss   3f
-cwglop  glop    vss   4f
-cwglon  glon    vss   4f
-cwgxp   gcrossp vss   2f
-cwgxn   gcrossn vss   2f
-cwgap   gap     vss   2f
-cwgan   gan     vss   2f
-cwfbp   fbp     vss   4f
-cwfbn   fbn     vss   4f
-cwvtl   vtl     vss   5f
-cwoutp  outp    vss   5f
-cwoutn  outn    vss   5f
-
-* Coupling capacitor bottom plates
-* The Metal5 plate under each 5.4 pF cap_cmim (its MINUS pin, on glop and
-* glon) is about 61 um square: 6.5 to 7.8 aF/um2 over 3700 um2 and 25 to
-* 30 aF/um over its edge, from the kit's extraction rules.
-cbplp   glop    vss   33f
-cbpln   glon    vss   33f
 
 .ends miller

@@ -148,6 +148,21 @@ def test_the_divider_has_five_tails():
     assert tail_nodes(text) == ["atail", "ltail", "net", "tail", "xtail"]
 
 
+def test_tails_of_an_extracted_netlist_with_ends_swapped_and_fingers_split():
+    text = "\n".join([".subckt pairs a b ibias vss",
+                      "X0 vss ibias t1 vss sg13_lv_nmos w=4u l=0.5u",
+                      "X1 t1 ibias vss vss sg13_lv_nmos w=4u l=0.5u",
+                      "X2 a ga t1 vss sg13_lv_nmos w=2u l=0.13u",
+                      "X3 t1 gb b vss sg13_lv_nmos w=2u l=0.13u",
+                      "X4 vss ibias ibias vss sg13_lv_nmos w=1u l=0.5u",
+                      "X5 ibias ibias vdd vdd sg13_lv_pmos w=1u l=0.5u",
+                      "X6 vss ibias m vss sg13_lv_nmos w=1u l=0.5u",
+                      "X7 m gm vdd vdd sg13_lv_pmos w=1u l=0.5u",
+                      "X8 vdd gm m vdd sg13_lv_pmos w=1u l=0.5u",
+                      ".ends pairs"])
+    assert tail_nodes(text, "pairs") == ["t1"]
+
+
 def test_missing_cell_or_garbled_device_fails():
     with pytest.raises(MeasureError):
         tail_nodes(PAIRS, "miller")
