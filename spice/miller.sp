@@ -91,7 +91,7 @@ xrinp   grfp  vbrf  vss   rppd w=0.5u l=10u   b=0
 xrinn   grfn  vbrf  vss   rppd w=0.5u l=10u   b=0
 
 * Tail, 2.4 mA
-xmtail  tail  vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=6   $ wide, so the triode tail still gives the current at ss
+xmtail  tail  vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12  $ wide, so the triode tail still gives the current at ss
 
 * RF pair
 xmrfp   sp    grfp  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6  $ 50 uA/um, switched by the tank swing
@@ -111,7 +111,7 @@ xrln    vdd   mixn  vss   rppd w=2u   l=1.6u  b=0
 * The cross-coupled gates are coupled through cap_cmim, so the pair has no
 * loop gain at dc. With no input it runs as a slow astable (0.2 GHz at tt),
 * and the tank swing takes it over.
-xmxt    xtail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=6
+xmxt    xtail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
 xmxp    mixp  gcrossp xtail vss sg13_lv_nmos w=13u l=0.13u ng=4  $ small, its capacitance sets the top frequency
 xmxn    mixn  gcrossn xtail vss sg13_lv_nmos w=13u l=0.13u ng=4
 xcxp    mixn  gcrossp cap_cmim w=12u l=12u                      $ 0.22 pF, ten times the cross gates

@@ -228,3 +228,32 @@ def test_flat_output_has_no_trend():
     flat = output_waves(lambda t: np.zeros_like(t))
     with pytest.raises(MeasureError):
         swing_trend(flat)
+
+
+# ------------------------------------------------------------------------------
+# Netlist of a configuration that hands over the divider alone
+# ------------------------------------------------------------------------------
+
+class _Corner:
+    def __init__(self, netlist, folder):
+        self.netlist, self.folder = netlist, folder
+
+
+def test_schematics_join_the_netlist(tmp_path):
+    from paprika import spice
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt miller inp inn ibias outp outn vdd vss\n.ends miller\n")
+    corner = spice.join_schematics(_Corner(netlist, tmp_path), ["cmldiv2", "bias"])
+    text = corner.netlist.read_text()
+    assert corner.netlist != netlist
+    assert text.count(".subckt") == 3 and ".subckt cmldiv2" in text and ".subckt bias" in text
+
+
+def test_joining_a_defined_or_missing_block_fails(tmp_path):
+    from paprika import spice
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt miller inp inn ibias outp outn vdd vss\n.ends miller\n")
+    with pytest.raises(spice.SimulationError):
+        spice.join_schematics(_Corner(netlist, tmp_path), ["miller"])
+    with pytest.raises(spice.SimulationError):
+        spice.join_schematics(_Corner(netlist, tmp_path), ["nosuchblock"])
