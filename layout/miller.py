@@ -62,7 +62,7 @@ SECTIONS = [
     ("core",
      ["xcfbn", "xcxp", "xcxn", "xcap", "xcan", "xcfbp", "xclimp", "xclimn"],
      ["xmtail", "ptap", "xmat", "xrlimp", "xmlp", "ptap", "xrfp", "xman", "xran", "ptap", "xrxp", "xmxp", "xrlp", "xrlop",
-      "xmrfp", "xmq2", "xmq3", "ptap", "xmq1", "xmq4", "xmrfn", "xrlon", "xrln", "ptap", "xmxn", "xrxn", "xrap",
+      "ptap", "xmrfp", "xmq2", "xmq3", "ptap", "xmq1", "xmq4", "xmrfn", "ptap", "xrlon", "xrln", "ptap", "xmxn", "xrxn", "xrap",
       "xmap", "xrfn", "ptap", "xmln", "xrlimn", "xmlt", "ptap", "xmxt", "ptap", "xrop", "xron"]),
 ]
 
