@@ -130,8 +130,8 @@ xcan    mixn  gan   cap_cmim w=32u l=32u
 xrap    gap   vbcross vss rppd w=0.5u l=20u b=0
 xran    gan   vbcross vss rppd w=0.5u l=20u b=0
 
-* Pair, 2.4 mA from the ibias line
-xmat    atail ibias vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
+* Pair, 2.4 mA from the supply-ratio line
+xmat    atail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12  $ on the supply-ratio line, so its loads drop a fixed share of vdd
 xmap    fbn   gap   atail vss sg13_lv_nmos w=40u   l=0.13u ng=10 $ 30 uA/um at balance
 xman    fbp   gan   atail vss sg13_lv_nmos w=40u   l=0.13u ng=10
 
