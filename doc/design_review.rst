@@ -63,10 +63,11 @@ S3   Band 0 is never counted, so a chip whose right band   cal_fail on a    Fixe
 S4   The model agreement figure misses a factor of two in  a wrong model    Fixed. The first term is the undershoot after tests/test_loop.py (half C1 reads 54%); loop bench prints
      C1, since the peak error after a step is the step     passes the 20%   the step about the pre-step mean.             loop.model_error_undershoot_pct.
      itself.                                               row
-S5   The divider range rows can pass on the schematic      divider_high on  Not built yet. A configuration of kind analog The layout is not drawn yet (pending items layout and
-     while the extracted divider misses.                   the wrong        for the Miller divider holds DRC, LVS and     miller). Until then divider_low and divider_high are judged
-                                                           netlist          both range rows on the extracted netlist,     on the schematic, and every figure says so.
-                                                                            which then goes into the loop.
+S5   The divider range rows can pass on the schematic      divider_high on  Covered. signoff/miller.toml holds DRC, LVS   signoff/miller.toml: drc, lvs and the divider bench on the
+     while the extracted divider misses.                   the wrong        and both range rows on the extracted netlist. extracted netlist at every corner (rows divider_low and
+                                                           netlist          The extracted divider misses divider_high at  divider_high); divider_high and miller_in_loop stand on
+                                                                            ss (6.50 GHz against 8.4 GHz), so the loop    signoff/pending.
+                                                                            still runs the schematic.
 ==== ===================================================== ================ ============================================= ===========================================================
 
 3. Review of the drift change

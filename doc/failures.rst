@@ -268,3 +268,24 @@ The clean-clone run of dfe18c4 then took 18.6 minutes in all (spec check 14.1, f
 ------------------------------------------------
 
 With the mended Miller divider the start-up bench at tt stopped at 90 ns, once ten feedback periods had settled and the Miller divider's output swung 0.3 V, but one of the last eight periods held 31 tank cycles, so startup_divides read 31.875 and the clean-clone run of bf12ce8 failed that row. The same deck run to 150 ns divides by exactly 32 (settle_ns 56.5 ns). The early stop now also waits until each of the last eight periods holds exactly 32 tank cycles, and at tt it stops at 100 ns with 32.000. Its settle_ns reads 48.66 ns there against 56.5 ns on the full run, because the settling tolerance is taken about the last periods of the run. At ss and ff the stop and the figures are unchanged (145 ns and 95 ns).
+
+20. Drawn Miller divider
+------------------------
+
+The divider was drawn with layout/miller.py (doc/layout.rst) and its extracted netlist run on the divider bench of signoff/miller.toml. Each step below was made at ss, where the divider is slowest and the oscillator fastest, with the band search of the bench (extracted netlist, Magic, capacitance only).
+
+**Wire of a single channel.** The first drawing placed every device in one row with one Metal3 track a net above it, and kept the schematic's capacitors (5.4 pF into the quad, 0.86 pF into the cross gates, 0.6 pF into the gain stage). The tracks of the loop's nodes ran 60 µm to 175 µm, and extraction put 43 fF to 79 fF (ground and coupling together) on mixp, mixn, glop and glon against the schematic's 3 fF to 37 fF estimates. No trial from 6.0 GHz to 9.0 GHz divided at ss. With every extracted capacitor removed the same netlist divided at 7.5 GHz, and with the capacitors of any one group of nets removed (mixer output, quad gates, gain stage, sources, gates, tails) it still did not, so the wire of every node of the loop counts.
+
+**Smaller couplings and two channels.** The coupling capacitors were cut to ten to fifteen times the gates that they drive (1.35 pF, 0.22 pF, 0.22 pF, and 0.38 pF from the tank), so that the drawing shrank. Fast nets got a channel above the row with their capacitors above it, and the bias nets, tails and supplies a channel below with theirs. The band at ss was 4.0 GHz (the search's bound) to 6.08 GHz.
+
+**Devices hung from the row's edge.** With every device hung from the row's upper edge, drains and gates lie next to the fast channel, and folded resistors take an odd number of segments with the fast end up. The top at ss rose to 6.57 GHz. Capacitors placed by least squares over their devices, and the large ones split between the two rows, gave 6.39 GHz, and all coupling capacitors above gave a top between 6.5 GHz and 7.0 GHz (single runs).
+
+**Tails in six fingers.** To shorten the row, the mixer and cross-pair tails were drawn as six 16 µm fingers in place of twelve 8 µm ones, at the same 96 µm. The schematic then divided at no frequency from 6.0 GHz to 9.0 GHz at ff, and at tt its low end rose from 4.1 GHz to 5.8 GHz, while the old schematic with the six-finger tails failed at ff in the same way and with twelve fingers divided. The cause inside the device model was not isolated. The tails are twelve fingers again.
+
+**Mirrored core.** The core was redrawn as two mirrored halves about the quad, with the tails at its ends, which took the longest fast tracks from 95 µm to about 40 µm. With the twelve-finger tails the extracted band was 4.08 GHz to 9.03 GHz at tt, 4.85 GHz to 9.25 GHz at ff, and 4.0 GHz to 6.68 GHz at ss.
+
+**Sizing for the wire.** On the extracted netlist, edited device by device, the loop's gain at fin/2 was too low at ss, and the mixer output through the 0.22 pF coupling into the gain stage (a divider of about 0.86) and the weak gain stage (about 1.1 from gap to fbp) were the limits. Smaller or larger capacitance on the quad's gates alone changed little. The sizing that did best on those edits (quad 36 µm, mixer tail 3.2 mA into 170 Ω, gain stage 2.4 mA into 390 Ω with a 40 µm pair, 1.5 pF into the gain stage, 0.43 pF into the cross gates, 2.0 pF into the quad) was drawn. Its extracted band is 5.15 GHz to 10.84 GHz at tt, 4.63 GHz to 11.0 GHz (the search's bound) at ff, and 4.49 GHz to 7.66 GHz at ss, below the 8.4 GHz row and the oscillator's top there. The larger devices and capacitors added wire, so the drawn top at ss is lower than the 8.43 GHz of the edited netlist.
+
+**Gain stage at ff, 125 °C and 1.14 V.** With the gain stage's 2.4 mA taken from the constant-gm line, its loads pulled fbp to 0.51 V at ff devices, 125 °C and 1.14 V, which left the pair in triode, and the schematic divided at no trial. With its tail on the supply-ratio line, whose loads drop a fixed share of vdd, the same case divides from 7.53 GHz to 11.0 GHz.
+
+**Schematic low end at ff.** Every sizing from the smaller couplings on raised the schematic's low end at ff devices and -40 °C above the 6.5 GHz row, which signoff/paprika.toml holds on the schematic: 6.57 GHz with the smaller couplings alone, and 6.71 GHz with the sizing for the wire. Old capacitors with the new devices, a longer mixer load, or any one of the old couplings did not bring it under 6.5 GHz (single runs at 6.2 GHz and 6.3 GHz). The first sizing without its wire loads divides from 5.86 GHz to 11.0 GHz at ff, from 6.27 GHz to 10.97 GHz at ff with 125 °C and 1.14 V, and from 4.90 GHz to 10.67 GHz at ss, and its drawing divides from 4.0 GHz to 6.50 GHz at ss. The drawn block therefore keeps the first sizing, the loop keeps simulating its schematic (pending item miller_in_loop), and divider_high of signoff/miller.toml stands on signoff/pending with its extracted figure. A divider that holds its top against the drawn wire at ss needs more than resizing, for example a faster gain stage than resistor loads allow or a core laid out without channels.

@@ -85,38 +85,37 @@ xcbias  ibias vss   cap_cmim w=12u l=12u
 * ------------------------------------------------------------------------------
 
 * Input coupling from the tank
-xcinp   inp   grfp  cap_cmim w=16u l=16u                        $ 0.38 pF, ten times the RF gates, light on the tank
-xcinn   inn   grfn  cap_cmim w=16u l=16u
+xcinp   inp   grfp  cap_cmim w=22u l=22u                        $ 0.7 pF, most of the tank swing reaches the gates
+xcinn   inn   grfn  cap_cmim w=22u l=22u
 xrinp   grfp  vbrf  vss   rppd w=0.5u l=10u   b=0
 xrinn   grfn  vbrf  vss   rppd w=0.5u l=10u   b=0
 
-* Tail, 3.2 mA
-xmtail  tail  vtl   vss   vss sg13_lv_nmos w=128u  l=0.5u  ng=16  $ wide, so the triode tail still gives the current at ss
+* Tail, 2.4 mA
+xmtail  tail  vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12  $ wide, so the triode tail still gives the current at ss
 
 * RF pair
 xmrfp   sp    grfp  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6  $ 50 uA/um, switched by the tank swing
 xmrfn   sn    grfn  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6
 
 * Switching quad
-xmq1    mixn  glop  sp    vss sg13_lv_nmos w=36u   l=0.13u ng=12 $ 1.5 times wider lifted the top, twice lowered it
-xmq2    mixp  glon  sp    vss sg13_lv_nmos w=36u   l=0.13u ng=12
-xmq3    mixp  glop  sn    vss sg13_lv_nmos w=36u   l=0.13u ng=12
-xmq4    mixn  glon  sn    vss sg13_lv_nmos w=36u   l=0.13u ng=12
+xmq1    mixn  glop  sp    vss sg13_lv_nmos w=24u   l=0.13u ng=8
+xmq2    mixp  glon  sp    vss sg13_lv_nmos w=24u   l=0.13u ng=8
+xmq3    mixp  glop  sn    vss sg13_lv_nmos w=24u   l=0.13u ng=8
+xmq4    mixn  glon  sn    vss sg13_lv_nmos w=24u   l=0.13u ng=8
 
-* Loads, 170 Ohm
-* At 0.8 of this the low end dies at ff, and at 0.9 no band is left there.
-xrlp    vdd   mixp  vss   rppd w=2u   l=1.12u b=0
-xrln    vdd   mixn  vss   rppd w=2u   l=1.12u b=0
+* Loads, 240 Ohm
+xrlp    vdd   mixp  vss   rppd w=2u   l=1.6u  b=0
+xrln    vdd   mixn  vss   rppd w=2u   l=1.6u  b=0
 
 * Negative conductance, 2.4 mA
 * The cross-coupled gates are coupled through cap_cmim, so the pair has no
-* loop gain at dc. With no input it runs as a slow astable, and the tank
-* swing takes it over.
+* loop gain at dc. With no input it runs as a slow astable (0.2 GHz at tt),
+* and the tank swing takes it over.
 xmxt    xtail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
 xmxp    mixp  gcrossp xtail vss sg13_lv_nmos w=13u l=0.13u ng=4  $ small, its capacitance sets the top frequency
 xmxn    mixn  gcrossn xtail vss sg13_lv_nmos w=13u l=0.13u ng=4
-xcxp    mixn  gcrossp cap_cmim w=17u l=17u                      $ 0.43 pF, twenty times the cross gates
-xcxn    mixp  gcrossn cap_cmim w=17u l=17u
+xcxp    mixn  gcrossp cap_cmim w=24u l=24u
+xcxn    mixp  gcrossn cap_cmim w=24u l=24u
 xrxp    gcrossp vbcross vss rppd w=0.5u l=20u b=0
 xrxn    gcrossn vbcross vss rppd w=0.5u l=20u b=0
 
@@ -125,26 +124,27 @@ xrxn    gcrossn vbcross vss rppd w=0.5u l=20u b=0
 * ------------------------------------------------------------------------------
 
 * Input coupling
-xcap    mixp  gap   cap_cmim w=32u l=32u                        $ 1.5 pF; at 0.22 pF this divider cost a fifth of the loop gain
-xcan    mixn  gan   cap_cmim w=32u l=32u
+xcap    mixp  gap   cap_cmim w=20u l=20u
+xcan    mixn  gan   cap_cmim w=20u l=20u
 xrap    gap   vbcross vss rppd w=0.5u l=20u b=0
 xran    gan   vbcross vss rppd w=0.5u l=20u b=0
 
-* Pair, 2.4 mA from the supply-ratio line
-xmat    atail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12  $ on the supply-ratio line, so its loads drop a fixed share of vdd
-xmap    fbn   gap   atail vss sg13_lv_nmos w=40u   l=0.13u ng=10 $ 30 uA/um at balance
-xman    fbp   gan   atail vss sg13_lv_nmos w=40u   l=0.13u ng=10
+* Pair, 1 mA from the ibias line
+xmat    atail ibias vss   vss sg13_lv_nmos w=40u   l=0.5u  ng=5
+xmap    fbn   gap   atail vss sg13_lv_nmos w=16u   l=0.13u ng=4  $ 31 uA/um, light on the mixer node
+xman    fbp   gan   atail vss sg13_lv_nmos w=16u   l=0.13u ng=4
 
-* Loads, 390 Ohm
-* The drawn node holds the quad gates, a Metal5 plate and about 20 fF of
-* wire, so the loads are lower and the current higher than in the first cut
-* (600 Ohm at 1 mA), which no longer regenerated above 6.7 GHz at ss.
-xrfp    vdd   fbp   vss   rppd w=2u   l=2.8u  b=0
-xrfn    vdd   fbn   vss   rppd w=2u   l=2.8u  b=0
+* Loads, 600 Ohm
+* The node holds about 100 fF with the quad gates and the coupling capacitors'
+* bottom plates, a pole near 2.6 GHz at tt. 300 Ohm
+* loads at 1.6 mA gave less gain at fin/2 and let more 3fin/2 through, and
+* the loop stalled.
+xrfp    vdd   fbp   vss   rppd w=2u   l=4.3u  b=0
+xrfn    vdd   fbn   vss   rppd w=2u   l=4.3u  b=0
 
 * Coupling into the quad
-xcfbp   glop  fbp   cap_cmim w=37u l=37u                        $ 2.0 pF, 20 times the quad gates; Metal5 plate on fbp
-xcfbn   glon  fbn   cap_cmim w=37u l=37u
+xcfbp   fbp   glop  cap_cmim w=60u l=60u                        $ 5.4 pF, large against the quad gates
+xcfbn   fbn   glon  cap_cmim w=60u l=60u
 xrlop   glop  vbq   vss   rppd w=0.5u l=10u   b=0
 xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 
