@@ -286,6 +286,8 @@ The divider was drawn with layout/miller.py (doc/layout.rst) and its extracted n
 
 **Sizing for the wire.** On the extracted netlist, edited device by device, the loop's gain at fin/2 was too low at ss, and the mixer output through the 0.22 pF coupling into the gain stage (a divider of about 0.86) and the weak gain stage (about 1.1 from gap to fbp) were the limits. Smaller or larger capacitance on the quad's gates alone changed little. The sizing that did best on those edits (quad 36 µm, mixer tail 3.2 mA into 170 Ω, gain stage 2.4 mA into 390 Ω with a 40 µm pair, 1.5 pF into the gain stage, 0.43 pF into the cross gates, 2.0 pF into the quad) was drawn. Its extracted band is 5.15 GHz to 10.84 GHz at tt, 4.63 GHz to 11.0 GHz (the search's bound) at ff, and 4.49 GHz to 7.66 GHz at ss, below the 8.4 GHz row and the oscillator's top there. The larger devices and capacitors added wire, so the drawn top at ss is lower than the 8.43 GHz of the edited netlist.
 
+**Bias for ss.** On that drawn sizing's extracted netlist, edited device by device (added fingers carry no new wire, so the figures are optimistic), the mixer and cross-pair tails on the constant-gm line, the quad's gates biased at 0.61 of vdd less the RF replica in place of 0.38, a 45 µm quad and a 3 mA gain stage lifted the top at ss to 8.29 GHz and kept 11.0 GHz at tt and ff. A stronger cross pair on top of that reached 8.40 GHz at ss, but the top at ff fell to 8.38 GHz, as the divider then free-runs near 4.3 GHz there and does not lock. Halving the wire capacitance of the mixer output or of the gain stage's input did more than any one of these changes.
+
 **Gain stage at ff, 125 °C and 1.14 V.** With the gain stage's 2.4 mA taken from the constant-gm line, its loads pulled fbp to 0.51 V at ff devices, 125 °C and 1.14 V, which left the pair in triode, and the schematic divided at no trial. With its tail on the supply-ratio line, whose loads drop a fixed share of vdd, the same case divides from 7.53 GHz to 11.0 GHz.
 
 **Schematic low end at ff.** Every sizing from the smaller couplings on raised the schematic's low end at ff devices and -40 °C above the 6.5 GHz row, which signoff/paprika.toml holds on the schematic: 6.57 GHz with the smaller couplings alone, and 6.71 GHz with the sizing for the wire. Old capacitors with the new devices, a longer mixer load, or any one of the old couplings did not bring it under 6.5 GHz (single runs at 6.2 GHz and 6.3 GHz). The first sizing without its wire loads divides from 5.86 GHz to 11.0 GHz at ff, from 6.27 GHz to 10.97 GHz at ff with 125 °C and 1.14 V, and from 4.90 GHz to 10.67 GHz at ss, and its drawing divides from 4.0 GHz to 6.50 GHz at ss. The drawn block therefore keeps the first sizing, the loop keeps simulating its schematic (pending item miller_in_loop), and divider_high of signoff/miller.toml stands on signoff/pending with its extracted figure. A divider that holds its top against the drawn wire at ss needs more than resizing, for example a faster gain stage than resistor loads allow or a core laid out without channels.

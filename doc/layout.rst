@@ -29,4 +29,16 @@ Ports (Metal3)                         inp inn ibias outp outn vdd vss
 3. Extracted divider
 --------------------
 
-The wire of the drawn block lowers the divider's top at ss (1.14 V, 125 °C, wcs passives) far below the schematic's. The range rows and the attempts to close them are in the README's results and in doc/failures.rst, section 20. Until the extracted divider divides above the oscillator's top at every corner, signoff/paprika.toml simulates the divider's schematic, which carries no wire loads.
+The wire of the drawn block lowers the divider's top at ss (1.14 V, 125 °C, wcs passives) far below the schematic's. The table below gives the divider bench of signoff/miller.toml on the extracted netlist, from the clean-clone run of commit 19d4720, beside the schematic without wire loads from the same run. The margin is the top less the oscillator's highest frequency at that corner.
+
+=========================== ============ ============ ============ ============ ============ ============
+Figure                      tt extracted ss extracted ff extracted tt schematic ss schematic ff schematic
+=========================== ============ ============ ============ ============ ============ ============
+Lowest input (GHz)          4.0          4.0          4.027        5.148        4.902        5.859
+Highest input (GHz)         8.512        6.500        9.004        11.0         10.672       11.0
+Margin (GHz)                -0.060       -2.245       0.647        2.221        1.699        2.463
+Tail headroom (mV)          159.9        153.8        178.5        157.0        151.3        174.7
+Power (mW)                  8.26         6.33         10.39
+=========================== ============ ============ ============ ============ ============ ============
+
+4.0 GHz and 11.0 GHz are the band search's bounds. divider_high stands on signoff/pending at ss, and the attempts to close it are in doc/failures.rst, section 20. Until the extracted divider divides above the oscillator's top at every corner, signoff/paprika.toml simulates the divider's schematic, which carries no wire loads.

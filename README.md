@@ -11,11 +11,11 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
                └─► /2 ─► clk_logic 125M ─► logic (sequencer, registers, band search, lock)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic in rtl/ brings the loop up, searches the band and watches lock, and the behavioural loop model in model/ runs it through d_cosim. The noise budget, the OpenROAD flow of the logic, the layout of the Miller divider and the datasheet are not built yet, and the transistor benches tie the band and enable pins to preset levels.
+The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic in rtl/ brings the loop up, searches the band and watches lock, and the behavioural loop model in model/ runs it through d_cosim. The Miller divider is drawn by layout/miller.py and checked in a configuration of its own, signoff/miller.toml (doc/layout.rst). The noise budget, the OpenROAD flow of the logic and the datasheet are not built yet, and the transistor benches tie the band and enable pins to preset levels.
 
 ## Use
 
-The project needs ngspice, OpenVAF and the sign-off command `signoff`, which is installed on the design machines, with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs ngspice, OpenVAF, KLayout, the Python package gdstk and the sign-off command `signoff`, which is installed on the design machines, with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ```
 make setup     # apt and pip packages
@@ -32,10 +32,11 @@ One bench at one corner while designing:
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
 | `make startup-settling CORNER=ss` | the start-up bench's deck run on for 1 µs, to a tenth of a count, outside CI (doc/startup.rst) |
 | `make crossings` | the block benches at the corner crossings, outside CI, one run at a time, with a summary in build/crossings (doc/crossings.rst) |
+| `make layout` | the Miller divider's GDS into build/layout, its DRC and LVS, its extracted netlist (capacitance only) and doc/miller_layout.png |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
 
-`signoff` is the project's sign-off and is not part of this repository. It runs every bench of signoff/paprika.toml at the three locked corners (tt; ss at 1.14 V and 125 °C with wcs passives; ff at 1.26 V and -40 °C with bcs passives), with ten fixed-seed mismatch samples at each corner for the static phase error, and holds each figure to the locked limits in signoff/paprika.limits.toml.
+`signoff` is the project's sign-off and is not part of this repository. It runs every bench of signoff/paprika.toml at the three locked corners (tt; ss at 1.14 V and 125 °C with wcs passives; ff at 1.26 V and -40 °C with bcs passives), with ten fixed-seed mismatch samples at each corner for the static phase error, and holds each figure to the locked limits in signoff/paprika.limits.toml. It also runs signoff/miller.toml, which holds the drawn Miller divider to the kit's DRC deck and to LVS, and runs the divider bench on its extracted netlist at the same corners against signoff/miller.limits.toml.
 
 ## Blocks
 
@@ -57,6 +58,10 @@ Each block below is one flat subcircuit of kit devices. The coil is the only mod
 | outbuf | inp inn ibias outp outn vdd vss | two CML stages into 50 fF a side |
 
 The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_lv_nmos (w=2u l=0.5u) at 50 µA, and a tail of N µA is l=0.5u with a width of N/25 µm. The Miller divider's mixer and cross-pair tails take a supply-ratio current that the block makes itself (0.55 vdd across a 13.2 kΩ rppd, held by an error amplifier), because a constant-gm tail rises with heat and put the quad in triode at ff devices and 125 °C. Its feedback returns through a CML gain stage, not through the one source follower that the specification describes, because one follower left the divider below the oscillator's top at ss (signoff/pending, miller_follower). The ota's bias is taken from ibias_cml. The pump's unused current is steered into the node dummy, which the ota holds at vctrl, so the pump has that port beyond the plan's list, and the oscillator has an ibias port for its tail.
+
+The Miller divider is the one drawn block. layout/miller.py places the kit's PCells in one row with a channel of fast nets above it and one of bias nets and supplies below, and the coupling capacitors beyond the channels (doc/layout.rst). The cell is 369.3 µm × 142.6 µm, passes the kit's DRC deck and LVS, and its extracted netlist (capacitance only) is judged in signoff/miller.toml. The loop's configuration still simulates the divider's schematic, which carries no wire loads now that the drawing exists, because the extracted divider's top at ss lies below the oscillator's (signoff/pending, miller_in_loop).
+
+![Layout of the Miller divider](doc/miller_layout.png)
 
 ## Logic
 
@@ -92,24 +97,27 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit dfe18c4, on the schematic with estimated wire loads (nothing is extracted yet). Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit 19d4720. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
 | vco_low (GHz) | ≤ 7.8 | 7.468 | 7.492 | 7.407 | vco bench, schematic | met |
 | vco_high (GHz) | ≥ 8.2 | 8.778 | 8.969 | 8.535 | vco bench, schematic | met |
 | vco_overlap (band) | ≥ 0.3333 | 0.506 | 0.454 | 0.564 | vco bench, schematic | met |
-| divider_low (GHz) | ≤ 6.5 | 4.137 | 4.0 (search bound) | 4.875 | divider bench, schematic | met (not yet on the extracted divider) |
-| divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 9.277 | 11.0 (search bound) | divider bench, schematic | met (not yet on the extracted divider) |
-| spur (dBc) | ≤ -42 | -91.6 | -91.7 | -91.0 | pfdcp bench, schematic | met |
+| divider_low (GHz) | ≤ 6.5 | 5.148 | 4.902 | 5.859 | divider bench, schematic without wire loads | met |
+| divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 10.672 | 11.0 (search bound) | divider bench, schematic without wire loads | met |
+| divider_low (GHz), miller | ≤ 6.5 | 4.0 (search bound) | 4.0 (search bound) | 4.027 | divider bench of signoff/miller.toml, extracted | met |
+| divider_high (GHz), miller | ≥ 8.4 | 8.512 | 6.500 | 9.004 | divider bench of signoff/miller.toml, extracted | pending (ss) |
+| DRC, LVS of the drawn divider | 0 errors, match | pass, 71 devices and 7 ports | | | signoff/miller.toml | met |
+| spur (dBc) | ≤ -42 | -91.5 | -91.7 | -91.0 | pfdcp bench, schematic | met |
 | phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.7 | 15.4 | pfdcp bench, schematic, mismatch | met |
-| bandwidth (MHz) | 1.4 to 2.6 | 1.848 | 1.957 | 2.138 | model bench, model with the fitted pump charge | met |
+| bandwidth (MHz) | 1.4 to 2.6 | 1.852 | 1.957 | 2.140 | model bench, model with the fitted pump charge | met |
 | phase_margin (°) | ≥ 55 | 60.96 | 60.58 | 60.81 | model bench, model | met |
 | lock_time (µs) | ≤ 30 | 21.08 | 21.08 | 21.08 | model bench, model cold start with the logic | met |
 | jitter (ps) | ≤ 1.5 | | | | noise budget not built | pending |
 | lock_typical | 1 | 1 | | | loop bench, schematic | met |
 | lock | 1 | 1 | 1 | 1 | loop bench, schematic | met |
-| model_agreement (%) | ≤ 20 | 5.5 | 1.4 | 5.7 | loop bench, model against schematic | met |
+| model_agreement (%) | ≤ 20 | 8.8 | 1.6 | 6.4 | loop bench, model against schematic | met |
 | power (mW) | ≤ 35 | 19.16 | | | loop bench, transistor run, schematic | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench, Icarus | met |
 | logic_cases | ≥ 2 | 30 | | | logic bench, Icarus | met |
@@ -120,44 +128,46 @@ The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| divider_margin (GHz) | ≥ 0 | 2.223 | 0.308 | 2.464 | met |
-| divider_headroom (mV) | ≥ 100 | 155.8 | 150.5 | 173.4 | met |
-| divider_margin_hot, divider_headroom_hot (ff devices, 125 °C, 1.14 V) | ≥ 0 GHz, ≥ 100 mV | | | 0.915, 181.1 | met |
+| divider_margin (GHz), schematic without wire loads | ≥ 0 | 2.221 | 1.699 | 2.463 | met |
+| divider margin (GHz), extracted (printed by the divider bench of signoff/miller.toml, no row there) | | -0.060 | -2.245 | 0.647 | not held |
+| divider_headroom (mV) | ≥ 100 | 157.0 | 151.3 | 174.7 | met |
+| divider_margin_hot, divider_headroom_hot (ff devices, 125 °C, 1.14 V) | ≥ 0 GHz, ≥ 100 mV | | | 2.391, 182.0 | met |
 | chain_low, chain_high | 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
 | vco_gain_spread (%) | ≤ 15 | 4.7 | 7.8 | 1.6 | met |
 | outbuf_swing (Vppd) | ≥ 0.5 | 0.941 | 0.890 | 0.923 | met |
-| startup_time (ns) | ≤ 100 | 48.66 | 99.06 | 49.66 | met, thin at ss |
+| startup_time (ns) | ≤ 100 | 43.64 | 57.82 | 49.91 | met |
 | startup_divides (oscillator cycles in each of the last eight feedback periods) | 31.9 to 32.1 | 32.000 | 32.000 | 32.000 | met |
-| settle_offset (ps) | -20 to 20 | -5.14 | -14.98 | -2.62 | met |
+| settle_offset (ps) | -20 to 20 | -6.83 | -14.99 | -2.54 | met |
 | drift_low (V) | ≥ 0.35 | 0.1 (search bound) | 0.122 | 0.1 (search bound) | pending |
 | drift_high (V) | ≤ 0.80 | 1.1 (search bound) | 1.1 (search bound) | 1.1 (search bound) | pending |
 
-Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic at every corner (9.277 GHz at ss). Jitter is not estimated yet.
+Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic without wire loads at every corner (10.672 GHz at ss). On the extracted netlist the low end is met (4.027 GHz at worst, ff) and the top is missed at tt and ss (8.512 GHz and 6.500 GHz). Jitter is not estimated yet.
 
-The model bench fits the model at each corner. The transistor PFD and pump's net charge, fitted at the lock point, gives a pump gain at zero skew of 63.4 µA at tt, 54.4 µA at ss and 82.2 µA at ff, against static currents of 52.2 µA, 43.1 µA and 63.6 µA. With that gain the open-loop crossover is 1.199 MHz at tt (1.239 MHz at ss, 1.395 MHz at ff) with 1.70 dB of peaking (1.44 dB, 1.78 dB). Its run from reset with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back to lock at every corner.
+The model bench fits the model at each corner. The transistor PFD and pump's net charge, fitted at the lock point, gives a pump gain at zero skew of 63.4 µA at tt, 54.4 µA at ss and 82.2 µA at ff, against static currents of 52.2 µA, 43.1 µA and 63.6 µA. With that gain the open-loop crossover is 1.201 MHz at tt (1.239 MHz at ss, 1.396 MHz at ff) with 1.70 dB of peaking (1.44 dB, 1.78 dB). Its run from reset with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back to lock at every corner.
 
-The loop bench's transistor run puts every block on transistors for ten reference cycles, started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 1.48 mV at tt, 1.23 mV at ss and 1.93 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) runs beside it. From a preset error of about 1.1 ns it settles to a mean of -5.1 ps at tt (-15.0 ps at ss, -2.6 ps at ff), with at most 0.54 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.3 µs the phase error undershoots by 39.0 ps at tt (34.2 ps at ss, 36.2 ps at ff) and falls to 10% of the step in 202 ns (201 ns, 184 ns). The model gives 36.8 ps, 34.4 ps and 38.3 ps, and 200 ns, 198 ns and 178 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 19.16 mW at tt (15.90 mW at ss, 22.67 mW at ff), of which the Miller divider takes about 8.2 mW against 3.6 mW in the plan's budget.
+The loop bench's transistor run puts every block on transistors for ten reference cycles, started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 1.51 mV at tt, 1.24 mV at ss and 1.97 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) runs beside it. From a preset error of about 1.1 ns it settles to a mean of -6.8 ps at tt (-15.0 ps at ss, -2.5 ps at ff), with at most 0.60 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.3 µs the phase error undershoots by 40.5 ps at tt (34.2 ps at ss, 36.0 ps at ff) and falls to 10% of the step in 199 ns (202 ns, 184 ns). The model gives 36.9 ps, 34.3 ps and 38.3 ps, and 200 ns, 198 ns and 178 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 19.16 mW at tt (15.95 mW at ss, 22.67 mW at ff), of which the Miller divider takes about 8.3 mW against 3.6 mW in the plan's budget.
 
 The start-up run to a tenth of a count (`make startup-settling`, outside CI) settles in 0.190 µs at tt, 0.205 µs at ss and 0.144 µs at ff, well inside the sequencer's 4 µs wait (doc/startup.rst). It was made on the first Miller divider and was not run again on the reworked one.
 
 doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. They were not redrawn for this run, so the settling plot shows the earlier loop filter and its step at 3.5 µs, and the bands differ from this run's by a few MHz.
 
-The CPU minutes of each bench at each corner in the run of dfe18c4 are below, one core a run with up to eight runs at once on an otherwise idle machine. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
+The CPU minutes of each bench at each corner in the run of 19d4720 are below, one core a run with up to eight runs at once. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 2.6 | 2.6 | 2.6 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider | 2.4 | 2.3 | 2.4, and 1.7 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
-| chain | 0.7 | 0.7 | 0.7 | chain_low, chain_high, chain_headroom |
-| pfdcp, and its 10 mismatch samples | 1.2 + 3.5 | 1.1 + 3.4 | 1.1 + 3.9 | spur, phase_offset |
-| startup | 2.4 | 3.1 | 2.3 | startup_time, startup_divides |
-| drift | 5.8 | 3.7 | 3.3 | drift_low, drift_high |
-| model | 3.4 | 3.8 | 3.6 | bandwidth, phase_margin, lock_time |
-| loop | 12.1 | 11.4 | 12.1 | lock_typical, lock, model_agreement, power, settle_offset |
-| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
+| vco | 2.5 | 2.5 | 2.4 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider (schematic) | 2.2 | 2.1 | 2.3, and 2.5 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
+| divider of signoff/miller.toml (extracted) | 6.3 | 6.6 | 5.9 | divider_low, divider_high and their stretch rows |
+| chain | 0.9 | 0.9 | 1.0 | chain_low, chain_high, chain_headroom |
+| pfdcp, and its 10 mismatch samples | 1.0 + 3.3 | 1.0 + 3.0 | 1.1 + 3.4 | spur, phase_offset |
+| startup | 3.0 | 3.0 | 2.9 | startup_time, startup_divides |
+| drift | 7.0 | 4.7 | 4.4 | drift_low, drift_high |
+| model | 3.6 | 3.6 | 3.9 | bandwidth, phase_margin, lock_time |
+| loop | 14.6 | 14.1 | 15.1 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.3 | | | logic_bench, logic_cases, logic_reset |
 
-The whole of .ci/run took 18.6 minutes on 8 cores, within the 30 minutes planned for CI: the spec check took 14.1 minutes, the fault run 4.3 minutes, and the tests (72 s) ran beside the spec check. Its processes used 106 CPU minutes in all. The machine was otherwise idle. Earlier clean-clone runs, made while other work loaded the machine, took 37.5 to 42.5 minutes and counted up to twice the CPU time for the same benches, because the settling run's CPU time per simulated microsecond rises under load (290 s against about 125 s here). Every fault failed its row (faults: 3 of 3 passed). The last line was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 28.8 minutes on 8 cores, within the 30 minutes planned for CI, while a design study held three more cores for its first 14 minutes. signoff/miller.toml runs first and took about 7 minutes (its DRC 14 s, LVS and extraction 2 s, the divider bench's spec check 6.7 minutes, its fault 5 s). The spec check of signoff/paprika.toml then took 16.2 minutes and its fault run 5.2 minutes, and the tests (81 s) ran beside the sign-off runs. The run of dfe18c4 on an idle machine took 18.6 minutes without the drawn divider. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -165,6 +175,8 @@ The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its vara
 
 The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times its static current. The model carries that charge and the loop filter is sized for it, which puts the bandwidth at 1.88 MHz to 2.19 MHz. The spread between the corners is wider than the static current alone would give, and a PFD whose charge follows the skew was tried and raised the static phase error at ss to 24.4 ps (doc/failures.rst, section 14), so it is not in this release.
 
-The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). With the wire and plate loads now estimated on the quad's gates, its top at ss is 0.308 GHz above the oscillator's, and the start-up at ss reads 99.06 ns against 100 ns. The crossings of doc/crossings.rst hold every divider row. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps and the oscillator's gain spread 19%, both on signoff/pending. On the locked corners the static phase error's worst sample at ss is 18.7 ps against 20 ps.
+The drawn Miller divider divides on its extracted netlist from 4.0 GHz (the search's bound) to 8.512 GHz at tt, 6.500 GHz at ss and 9.004 GHz at ff, so its top lies below the oscillator's at tt (by 0.060 GHz) and at ss (by 2.245 GHz), and below the 8.4 GHz row at ss. The wire of its layout costs that much because the loop's nodes are driven through 240 Ω and 600 Ω loads and the top at ss already rests on the slowest devices. Six layout attempts and two resizings for the wire are recorded in doc/failures.rst, section 20, and the best reached 7.66 GHz at ss but raised the schematic's low end at ff above 6.5 GHz. The loop's configuration therefore still simulates the divider's schematic, which carries no wire loads and divides to 10.672 GHz at ss, so the loop's figures hold for the schematic divider only. A loop with the drawn divider would not lock at ss. divider_high of signoff/miller.toml and the loop with the drawn divider (miller_in_loop) stand on signoff/pending.
 
-The whole signoff run took 18.6 minutes on an idle 8-core machine, and 37.5 to 42.5 minutes in earlier runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run on the schematic with wire estimates, before the drawing. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps and the oscillator's gain spread 19%, both on signoff/pending. On the locked corners the static phase error's worst sample at ss is 18.7 ps against 20 ps.
+
+The whole signoff run took 28.8 minutes with the drawn divider's configuration, against 18.6 minutes without it on an idle machine and 37.5 to 42.5 minutes in earlier runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
