@@ -10,15 +10,17 @@
 # cells are placed and wired here with gdstk.
 #
 # Floorplan, bottom to top:
-#   device row    transistors, rppd resistors and substrate ties, each terminal
-#                 on a Metal1 bar with a Metal2 riser going up
-#   channel       one Metal3 track a net; risers land from below (Via2),
-#                 capacitor drops from above (Metal4, Via3)
-#   capacitor row the cap_cmim devices, each plate dropped from its lower edge
-#                 at the column nearest that net's devices
-# Devices are grouped in sections under the capacitors they meet, so that the
-# divide-by-2 loop's nodes (mixp, mixn, glop, glon, fbp, fbn) stay short.
-# The coil and the tank stay outside; the tank's coupling capacitors are here.
+#   lower capacitors  bias and input cap_cmim, each plate dropped on Metal4
+#   lower channel     a Metal3 track for each bias net, tail and supply
+#   device row        transistors, rppd resistors and substrate ties, hung from
+#                     the row's upper edge, each terminal on a Metal1 bar with
+#                     a Metal2 riser to its net's channel
+#   upper channel     a Metal3 track for each net of the divide-by-2 loop
+#   upper capacitors  the loop's coupling cap_cmim
+# Each capacitor is centred on the devices that it meets, and each plate drops
+# at the column nearest its net's devices, so that the loop's nodes (mixp,
+# mixn, glop, glon, fbp, fbn) stay short. The coil and the tank stay outside;
+# the tank's coupling capacitors are here.
 
 import json
 import math
@@ -464,7 +466,6 @@ def build(folder):
     for net, xs in ends.items():
         w = POWER_W if net in POWER_NETS else TRACK_W
         rect(top, METAL3, min(xs) - 0.8, track_y[net] - w / 2, max(xs) + 0.8, track_y[net] + w / 2)
-    order = fast + quiet
 
     # Ports, labelled on their Metal3 tracks
     for net in PORTS:
@@ -481,7 +482,7 @@ def build(folder):
     library.write_gds(str(out))
     (x_lo, y_lo), (x_hi, y_hi) = top.bounding_box()
     print(f"miller.py: {out}, {x_hi - x_lo:.1f} um x {y_hi - y_lo:.1f} um, {len(risers)} risers, "
-          f"{len(order)} tracks")
+          f"{len(track_y)} tracks")
     return out
 
 

@@ -124,8 +124,7 @@ def tail_nodes(netlist_text, cell="miller", ground="vss"):
             raise MeasureError(f"unreadable device line in {cell}: {line.strip()}")
         channels.append((words[1], words[3], words[2]))
     touching = {}
-    for ends in {(frozenset(c[:2]), c[2]) for c in channels}:            # fingers count once
-        ends = tuple(ends[0])
+    for ends, _ in {(frozenset(c[:2]), c[2]) for c in channels}:         # fingers count once
         if ground not in ends:
             for node in ends:
                 touching[node] = touching.get(node, 0) + 1

@@ -50,7 +50,7 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
-def join_schematics(corner, names, folder=None):
+def join_schematics(corner, names):
     """Points CORNER's netlist at a copy that also holds the schematics
     spice/NAME.sp of NAMES, for a configuration that hands over only some
     blocks (the drawn divider's). A name the netlist already defines fails."""
@@ -65,7 +65,7 @@ def join_schematics(corner, names, folder=None):
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
         parts.append(path.read_text())
-    joined = Path(folder or corner.folder) / "netlist_joined.sp"
+    joined = corner.folder / "netlist_joined.sp"
     joined.write_text("\n".join(parts))
     corner.netlist = joined
     return corner
