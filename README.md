@@ -97,7 +97,7 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit 19d4720. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit c660bcb, and the run of 19d4720 read the same. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -152,22 +152,22 @@ The start-up run to a tenth of a count (`make startup-settling`, outside CI) set
 
 doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. They were not redrawn for this run, so the settling plot shows the earlier loop filter and its step at 3.5 µs, and the bands differ from this run's by a few MHz.
 
-The CPU minutes of each bench at each corner in the run of 19d4720 are below, one core a run with up to eight runs at once. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
+The CPU minutes of each bench at each corner in the run of c660bcb are below, one core a run with up to eight runs at once on an otherwise idle machine. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 2.5 | 2.5 | 2.4 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider (schematic) | 2.2 | 2.1 | 2.3, and 2.5 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
-| divider of signoff/miller.toml (extracted) | 6.3 | 6.6 | 5.9 | divider_low, divider_high and their stretch rows |
-| chain | 0.9 | 0.9 | 1.0 | chain_low, chain_high, chain_headroom |
-| pfdcp, and its 10 mismatch samples | 1.0 + 3.3 | 1.0 + 3.0 | 1.1 + 3.4 | spur, phase_offset |
-| startup | 3.0 | 3.0 | 2.9 | startup_time, startup_divides |
-| drift | 7.0 | 4.7 | 4.4 | drift_low, drift_high |
-| model | 3.6 | 3.6 | 3.9 | bandwidth, phase_margin, lock_time |
-| loop | 14.6 | 14.1 | 15.1 | lock_typical, lock, model_agreement, power, settle_offset |
-| logic (no corner) | 0.3 | | | logic_bench, logic_cases, logic_reset |
+| vco | 2.0 | 2.0 | 2.0 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider (schematic) | 1.8 | 1.7 | 1.9, and 1.7 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
+| divider of signoff/miller.toml (extracted) | 4.5 | 4.6 | 4.1 | divider_low, divider_high and their stretch rows |
+| chain | 0.7 | 0.7 | 0.7 | chain_low, chain_high, chain_headroom |
+| pfdcp, and its 10 mismatch samples | 0.8 + 2.7 | 0.8 + 2.6 | 0.8 + 3.1 | spur, phase_offset |
+| startup | 1.8 | 1.8 | 2.0 | startup_time, startup_divides |
+| drift | 4.8 | 3.2 | 2.9 | drift_low, drift_high |
+| model | 2.9 | 2.8 | 3.0 | bandwidth, phase_margin, lock_time |
+| loop | 10.6 | 10.0 | 10.7 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
 
-The whole of .ci/run took 28.8 minutes on 8 cores, within the 30 minutes planned for CI, while a design study held three more cores for its first 14 minutes. signoff/miller.toml runs first and took about 7 minutes (its DRC 14 s, LVS and extraction 2 s, the divider bench's spec check 6.7 minutes, its fault 5 s). The spec check of signoff/paprika.toml then took 16.2 minutes and its fault run 5.2 minutes, and the tests (81 s) ran beside the sign-off runs. The run of dfe18c4 on an idle machine took 18.6 minutes without the drawn divider. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 21.6 minutes on 8 cores, within the 30 minutes planned for CI. signoff/miller.toml runs first and took about 5 minutes (its DRC 14 s, LVS and extraction 2 s, the divider bench's spec check 4.7 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 12.2 minutes and its fault run 4.4 minutes, and the tests (63 s) ran beside the sign-off runs. The run of 19d4720, made while a design study held three more cores for its first 14 minutes, took 28.8 minutes. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -179,4 +179,4 @@ The drawn Miller divider divides on its extracted netlist from 4.0 GHz (the sear
 
 The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run on the schematic with wire estimates, before the drawing. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps and the oscillator's gain spread 19%, both on signoff/pending. On the locked corners the static phase error's worst sample at ss is 18.7 ps against 20 ps.
 
-The whole signoff run took 28.8 minutes with the drawn divider's configuration, against 18.6 minutes without it on an idle machine and 37.5 to 42.5 minutes in earlier runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The whole signoff run took 21.6 minutes with the drawn divider's configuration on an idle machine, against 18.6 minutes without it, and 28.8 to 42.5 minutes in runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
