@@ -208,7 +208,7 @@ def mos_slot(top, kit, device, x0):
     """Fingers from the PCell; source and drain bars, gate strap and risers added."""
     active = max(boxes(kit, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     h = active[3]
-    strips = [b for b in boxes(kit, METAL1)]
+    strips = boxes(kit, METAL1)
     fingers = boxes(kit, GATPOLY)
     left = min(b[0] for b in strips)
     s_riser = left - 0.55
@@ -245,7 +245,10 @@ def mos_slot(top, kit, device, x0):
 
 
 def resistor_slot(top, kit, device, segments, x0):
-    """Folded rppd: segments side by side, joined top and bottom in turn."""
+    """Folded rppd: an odd number of segments side by side, joined top and
+    bottom in turn, so that the ends lie at opposite edges."""
+    if segments % 2 == 0:
+        raise ValueError(f"miller.py: {segments} segments leave both ends of a resistor at one edge")
     pads = boxes(kit, METAL1)
     bottom, upper = pads[0], pads[-1]
     if bottom[1] > upper[1]:
@@ -265,12 +268,9 @@ def resistor_slot(top, kit, device, segments, x0):
     y_bottom = (bottom[1] + bottom[3]) / 2
     rect(top, METAL1, shift - 0.75, bottom[1], shift + bottom[2], bottom[3])
     terminals = [(a, shift - 0.60, y_bottom)]
+    # Second end: upper pad of the last segment
     last = shift + (segments - 1) * pitch
-    if segments % 2 == 1:
-        terminals.append((b, last + (upper[0] + upper[2]) / 2, (upper[1] + upper[3]) / 2))
-    else:
-        rect(top, METAL1, last + bottom[0], bottom[1], last + body_w + 0.75, bottom[3])
-        terminals.append((b, last + body_w + 0.60, y_bottom))
+    terminals.append((b, last + (upper[0] + upper[2]) / 2, (upper[1] + upper[3]) / 2))
     width = 0.80 + (segments - 1) * pitch + body_w + 0.80
     return width, terminals
 
