@@ -29,7 +29,7 @@ Ports (Metal3)                         inp inn ibias outp outn vdd vss
 3. Extracted divider
 --------------------
 
-The wire of the drawn block lowers the divider's top at ss (1.14 V, 125 °C, wcs passives) far below the schematic's. The table below gives the divider bench of signoff/miller.toml on the extracted netlist, from the clean-clone runs of commits 19d4720 and c660bcb (which read the same), beside the schematic without wire loads from the same runs. The margin is the top less the oscillator's highest frequency at that corner.
+The wire of the drawn block lowers the divider's top at ss (1.14 V, 125 °C, wcs passives) far below the schematic's. The table below gives the divider bench of signoff/miller.toml on the extracted netlist, from the clean-clone runs of commits 19d4720, c660bcb and deb744c (which read the same), beside the schematic without wire loads from the same runs. The margin is the top less the oscillator's highest frequency at that corner.
 
 =========================== ============ ============ ============ ============ ============ ============
 Figure                      tt extracted ss extracted ff extracted tt schematic ss schematic ff schematic

@@ -97,7 +97,7 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit c660bcb, and the run of 19d4720 read the same. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit deb744c, and the runs of 19d4720 and c660bcb read the same. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The CPU minutes of each bench at each corner in the run of c660bcb are below, on
 | loop | 10.6 | 10.0 | 10.7 | lock_typical, lock, model_agreement, power, settle_offset |
 | logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
 
-The whole of .ci/run took 21.6 minutes on 8 cores, within the 30 minutes planned for CI. signoff/miller.toml runs first and took about 5 minutes (its DRC 14 s, LVS and extraction 2 s, the divider bench's spec check 4.7 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 12.2 minutes and its fault run 4.4 minutes, and the tests (63 s) ran beside the sign-off runs. The run of 19d4720, made while a design study held three more cores for its first 14 minutes, took 28.8 minutes. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 21.6 minutes on 8 cores, within the 30 minutes planned for CI. signoff/miller.toml runs first and took about 5 minutes (its DRC 14 s, LVS and extraction 2 s, the divider bench's spec check 4.7 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 12.2 minutes and its fault run 4.4 minutes, and the tests (63 s) ran beside the sign-off runs. The last run, of deb744c, took 19.7 minutes with the same figures. The run of 19d4720, made while a design study held three more cores for its first 14 minutes, took 28.8 minutes. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -179,4 +179,4 @@ The drawn Miller divider divides on its extracted netlist from 4.0 GHz (the sear
 
 The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run on the schematic with wire estimates, before the drawing. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps and the oscillator's gain spread 19%, both on signoff/pending. On the locked corners the static phase error's worst sample at ss is 18.7 ps against 20 ps.
 
-The whole signoff run took 21.6 minutes with the drawn divider's configuration on an idle machine, against 18.6 minutes without it, and 28.8 to 42.5 minutes in runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The whole signoff run took 19.7 to 21.6 minutes with the drawn divider's configuration on an idle machine, against 18.6 minutes without it, and 28.8 to 42.5 minutes in runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
