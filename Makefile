@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all build setup tables osdi gds layout test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings startup-settling signoff check clean
+.PHONY: all build setup tables osdi gds layout test loop model divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling signoff check clean
 
 all: build
 
@@ -74,6 +74,10 @@ vco chain pfdcp startup drift:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# Stock OpenROAD flow of the logic, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module paprika_logic rtl/*.sv
