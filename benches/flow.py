@@ -27,11 +27,11 @@ def main():
 
     # Flow and timing
     start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
+    with open(folder / "script.log", "w") as log:
         done = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT, stdout=log,
                               stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        tail = (folder / "run.log").read_text(errors="replace").strip().splitlines()[-5:]
+        tail = (folder / "script.log").read_text(errors="replace").strip().splitlines()[-5:]
         raise FlowError(f"flow/run.sh exited {done.returncode}: " + " | ".join(tail))
     wall = (time.monotonic() - start) / 60
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
