@@ -126,15 +126,14 @@ L2   The first landing took 27.5 minutes on an idle        CI over 30       Not 
                                                                             bdb2a03 took 38.2 minutes, because the
                                                                             settling run takes 17 to 18 CPU minutes a
                                                                             corner and starts about 7 minutes in.
-L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Not mended in this release. A buffered reset  loop bench (row model_agreement, pending); pending item
-     39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% gate makes the charge follow the skew but     pfd_linearity; doc/failures.rst section 14.
-     reset gate adds about 1 fC near zero skew, so the     at ff            shows the pump's offset charge (24.4 ps
-     pump's gain at small errors is 1.2 to 1.4 times the                    static phase error at ss). A model pump with
-     static current that the loop equations take.                           the extra charge fitted agrees within 12.8%
-                                                                            at every corner, but its slope at zero puts
-                                                                            the bandwidth at 2.75 MHz to 3.27 MHz, over
-                                                                            the 2.6 MHz row, so the PFD must be mended
-                                                                            first.
+L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Mended in the model. The model pump adds the  loop bench row model_agreement (8.8%, 1.6% and 6.4% at tt,
+     39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% fitted charge qx tanh(w/sx) to each lone      ss and ff in the clean-clone run of deb744c); model bench
+     reset gate adds about 1 fC near zero skew, so the     at ff            pulse, and the loop filter is sized for the   rows bandwidth and phase_margin; doc/failures.rst section
+     pump's gain at small errors is 1.2 to 1.4 times the                    pump gain at zero skew, so the bandwidth is   14.
+     static current that the loop equations take.                           1.85 MHz to 2.14 MHz. A buffered reset gate
+                                                                            that makes the charge follow the skew raised
+                                                                            the static phase error at ss to 24.4 ps and
+                                                                            is not used.
 ==== ===================================================== ================ ============================================= ===========================================================
 
 5. Reviews of a shorter settling run
@@ -312,17 +311,18 @@ The reworked Miller divider was reviewed against the specification and its netli
 ==== ===================================================== ================ ============================================= ===========================================================
 Case Failing case                                          Severity         Fix                                           Test or run
 ==== ===================================================== ================ ============================================= ===========================================================
-M1   The divider's top at ss devices and -40 °C is 9.797   met without      Partly. Wire estimates on the quad's gates,   rows divider_high and divider_margin at every corner, the
-     GHz against a 9.085 GHz oscillator top (7.8%), and    margin, a risk   the mixer's sources and the cross pair's      divider bench at ss_cold and ss_bcs (doc/crossings.rst
-     about 6.7% with rppd high and cap_cmim low. The gain  to the extracted gates, and the 33 fF bottom plates of the     section 5); the extracted divider's rows wait for the
-     stage's node (600 Ω, 86 fF) sets the top, and the     divider          coupling capacitors, are now in the           layout (pending items layout and miller).
-     schematic carries no wire or bottom-plate estimate on                  schematic. The top at ss devices and -40 °C
-     the quad gates, the mixer sources, the cross-pair                      is 9.469 GHz, 0.391 GHz above the
-     gates or the 5.4 pF coupling capacitors, so about 30                   oscillator's top (commit 86f9fa3), and 9.277
-     fF more could take the top to 8.44 GHz or below.                       GHz at ss (0.308 GHz, clean-clone run of
-                                                                            dfe18c4). Smaller coupling capacitors were
-                                                                            not tried. The extracted divider will judge
-                                                                            the rest.
+M1   The divider's top at ss devices and -40 °C is 9.797   met without      Partly. Wire estimates on the quad's gates,   rows divider_high and divider_margin at every corner on the
+     GHz against a 9.085 GHz oscillator top (7.8%), and    margin, a risk   the mixer's sources and the cross pair's      schematic; the divider bench at the four crossings
+     about 6.7% with rppd high and cap_cmim low. The gain  to the extracted gates, and the 33 fF bottom plates of the     (doc/crossings.rst section 5); the divider bench of
+     stage's node (600 Ω, 86 fF) sets the top, and the     divider          coupling capacitors, were put in the          signoff/miller.toml on the extracted netlist, whose top at
+     schematic carries no wire or bottom-plate estimate on                  schematic, and the top at ss reached 9.277    ss stands on signoff/pending, as does the loop with the
+     the quad gates, the mixer sources, the cross-pair                      GHz (clean-clone run of dfe18c4). The drawn   drawn divider (miller_in_loop).
+     gates or the 5.4 pF coupling capacitors, so about 30                   block then replaced the estimates with its
+     fF more could take the top to 8.44 GHz or below.                       own wire, and its extracted netlist divides
+                                                                            only to 6.50 GHz at ss (doc/layout.rst), so
+                                                                            the risk came true. Six layout attempts and
+                                                                            two resizings are recorded in
+                                                                            doc/failures.rst section 20.
 M2   The RF-pair replica ran at 23.8 µA/µm against the RF  met without      Fixed. The replica runs at the pair's density row divider_headroom at every corner and
      pair's 50 µA/µm, so the mixer tail sat 79 mV below    margin           (1 µm at 50 µA). The mixer tail keeps 115.1   divider_headroom_hot; the divider bench at ss_cold. No
      the replica's 0.2 V at ss devices and -40 °C and kept                  mV at ss devices and -40 °C, and the quad     mismatch run of the divider is made.

@@ -205,11 +205,11 @@ The crossings of doc/crossings.rst found the misses below. Each stands on signof
 
 **Miller cross-pair tail at ss devices and -40 °C.** Its tail kept 85 mV against 100 mV, because the gates were biased from a resistor string and the source fell as the cold gate-source voltage grew. Mended by the cross-pair replica, which gives 108.7 mV.
 
-**Oscillator gain spread at ss devices and -40 °C.** Bands 0 to 4 depart more than 15% from their mean gain over vmid ±0.2 V, 19% in band 0.
+**Oscillator gain spread at ss devices and -40 °C.** Bands 0 to 5 depart more than 15% from their mean gain over vmid ±0.2 V, 18.79% in band 0 (crossings run of 134e04e).
 
-**Start-up at ss devices and -40 °C.** The bias line takes 31 ns and the pump reference 57 ns to reach 90%, and with the first Miller divider the divided clock was steady only at 112.6 ns against 100 ns. With the reworked divider it is steady at 82.4 ns.
+**Start-up at ss devices and -40 °C.** The bias line takes 31 ns and the pump reference 57 ns to reach 90%, and with the first Miller divider the divided clock was steady only at 112.6 ns against 100 ns. With the reworked divider it is steady at 82.4 ns, and at 74.95 ns in the crossings run of 134e04e.
 
-**Static phase error at ss devices and -40 °C.** One of ten mismatch samples reads 21.9 ps against 20 ps, where the reset overlap is longest (0.284 ns) and the pump current lowest (43.4 µA).
+**Static phase error at ss devices and -40 °C.** One of ten mismatch samples reads 21.82 ps against 20 ps (crossings run of 134e04e), where the reset overlap is longest (0.284 ns) and the pump current lowest (43.4 µA).
 
 **The start-up bench could pass on a divider that does not divide.** At ss devices with bcs passives its feedback clock came from the free-running CML divider (3.37 ns to 3.43 ns against 3.79 ns from the oscillator), and it still reported 97.85 ns. The bench now saves the tank and prints the final feedback period over the tank's mean period, and the project row startup_divides holds it within 31.9 to 32.1. Rerun at that crossing it reads 28.10 and fails.
 
