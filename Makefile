@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all build setup tables osdi gds layout test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings startup-settling signoff check clean
+.PHONY: all build setup tables osdi gds layout test loop model divider vco chain pfdcp startup drift logic rtl-lint crossings startup-settling phasenoise signoff check clean
 
 all: build
 
@@ -89,6 +89,10 @@ crossings:
 # Start-up to a tenth of a count, about an hour of CPU
 startup-settling:
 	signoff sim design/settling.toml settling --corner $(CORNER)
+
+# Oscillator phase noise at the lock point, about 2.5 CPU minutes
+phasenoise:
+	signoff sim design/phasenoise.toml phasenoise --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Signoff

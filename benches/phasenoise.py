@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import blocks, spice                 # noqa: E402
-from paprika.phasenoise import KICK_CHARGE, oscillator_noise    # noqa: E402
+from paprika.phasenoise import KICK_CHARGE, oscillator_noise, tail_push    # noqa: E402
 
 OFFSETS = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
 NAMES   = ("10k", "100k", "1m", "10m", "100m")
@@ -42,6 +42,12 @@ def main():
     spice.report("kick_share_pct", 100 * result["kick_share"], "{:.3f}")
     spice.report("charge_swing_fc", result["charge_swing"] * 1e15, "{:.1f}")
     spice.report("cpu_s", result["cpu"], "{:.1f}")
+
+    # PUSH_CHECK=1 adds the tail pushing check
+    if os.environ.get("PUSH_CHECK") == "1":
+        measured, predicted = tail_push(corner, found["band"], found["lock"]["v0"], result)
+        spice.report("push_measured_mhz", measured / 1e6, "{:.3f}")
+        spice.report("push_predicted_mhz", predicted / 1e6, "{:.3f}")
     for device, share in result["flicker_leading"]:
         print(f"# flicker {device} {100 * share:.1f} %")
     for node, table in result["isf"].items():

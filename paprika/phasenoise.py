@@ -379,16 +379,18 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
     cycle reaches the phase. This leaves out: noise that is not white across
     the harmonics, flicker that moves the frequency other than by charge into
     the tank (such as the tail's through the varactor's nonlinearity), the
-    phase that the varactor gate's RC (about 10 ns) still moves after a
-    kick's reading, and the state of nodes that the held tank does not fix,
-    which follow the bias points.
+    phase that slower paths (the tank's common mode and the varactor gate's
+    RC, about 10 ns) still move after a kick's reading, and the state of
+    nodes that the held tank does not fix, which follow the bias points.
 
     Keys: offsets (Hz), ssb_dbc, white_dbc and flicker_dbc (dBc/Hz), s_phi
     (rad^2/Hz), frequency (Hz), kicks, kick_charge (C), kick_share and
     charge_swing (C), isf ({node: {phase, sensitivity}} in rad and rad/C),
     isf_rms and isf_dc (normalised, both nodes) and isf_nodes, noise_phases,
-    white_psd and flicker_amplitude at each phase, flicker_devices and
-    flicker_leading, l_1mhz, white_1mhz, flicker_1mhz and cpu (s)."""
+    white_psd and flicker_amplitude at each phase, flicker_into_p and
+    flicker_into_n (A^2 at 1 Hz, devices x phases), weight_p and weight_n
+    (rad/C at each phase), flicker_devices and flicker_leading, l_1mhz,
+    white_1mhz, flicker_1mhz and cpu (s)."""
     started = _cpu()
     offsets = np.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
@@ -471,6 +473,10 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
         "noise_phases": phases,
         "white_psd": white,
         "flicker_amplitude": flicker,
+        "flicker_into_p": into["p"],
+        "flicker_into_n": into["n"],
+        "weight_p": weight_p,
+        "weight_n": weight_n,
         "flicker_devices": devices,
         "flicker_leading": leading,
         "l_1mhz": float(at_1mhz["ssb_dbc"][0]),
@@ -478,3 +484,80 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
         "flicker_1mhz": float(at_1mhz["flicker_dbc"][0]),
         "cpu": _cpu() - started,
     }
+
+
+# ------------------------------------------------------------------------------
+# Tail pushing check
+# ------------------------------------------------------------------------------
+
+# The flicker weighting is checked against a transient: a steady extra current
+# drawn from the tail node (a bench source) must move the frequency as the
+# sensitivity and the tail device's share of its noise into each node predict.
+TAIL_DEVICE    = "xvco.xtail."
+PUSH_CURRENT   = 20e-6
+PUSH_WINDOW_NS = (2.0, 8.0)
+PUSH_STEP_PS   = 2.5
+
+
+def predicted_push(into_p, into_n, weight_p, weight_n, current):
+    """Frequency shift (Hz) for CURRENT drawn from the tail, the tail current
+    taken to divide between the nodes as its own noise does at each phase."""
+    root_p, root_n = (np.sqrt(np.asarray(array, dtype=float)) for array in (into_p, into_n))
+    weight_p, weight_n = (np.asarray(array, dtype=float) for array in (weight_p, weight_n))
+    if not (root_p.shape == root_n.shape == weight_p.shape == weight_n.shape) or root_p.ndim != 1:
+        raise MeasureError("tail shares and weights do not match in size")
+    total = root_p + root_n
+    if not (np.all(np.isfinite(total)) and np.all(total > 0) and np.all(np.isfinite(weight_p + weight_n))):
+        raise MeasureError("the tail carries no noise at some phase, or a value is not finite")
+    drawn = -(weight_p * root_p + weight_n * root_n) / total
+    return float(np.mean(drawn) * current / (2 * np.pi))
+
+
+def push_deck(corner, band, vctrl, current, name):
+    """The oscillator run twice in one process, without and with CURRENT
+    drawn from the tail node."""
+    present = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
+    body = oscillator.deck(band, vctrl, name=name, blocks=present)
+    if ".option method=trap" not in body:
+        raise spice.SimulationError("the oscillator deck has changed its control lines")
+    body = body[:body.index(".option method=trap")]
+    step = PUSH_STEP_PS * 1e-12
+    stop = PUSH_WINDOW_NS[1] * 1e-9 + 0.2e-9
+    return "\n".join([
+        body.rstrip(),
+        "",
+        "* Extra tail current (bench source)",
+        ".param drawn=0",
+        "ipush  xvco.tail 0 {drawn}",
+        "",
+        ".option method=trap klu",
+        ".control",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        f"wrdata {name}_0.txt v(tankp) v(tankn)",
+        f"alterparam drawn={current:.6e}",
+        "reset",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        f"wrdata {name}_1.txt v(tankp) v(tankn)",
+        ".endc",
+    ])
+
+
+def tail_push(corner, band, vctrl, result, current=PUSH_CURRENT, tag="pn"):
+    """Measured and predicted frequency shift (Hz) for CURRENT drawn from the
+    tail, the prediction from RESULT of oscillator_noise."""
+    devices = [k for k, device in enumerate(result["flicker_devices"]) if TAIL_DEVICE in device]
+    if len(devices) != 1:
+        raise MeasureError(f"{len(devices)} devices match the tail {TAIL_DEVICE}")
+    k = devices[0]
+    predicted = predicted_push(result["flicker_into_p"][k], result["flicker_into_n"][k],
+                               result["weight_p"], result["weight_n"], current)
+
+    name = f"{tag}_push"
+    spice.run(corner, name, push_deck(corner, band, vctrl, current, name))
+    start, stop = (ns * 1e-9 for ns in PUSH_WINDOW_NS)
+    freqs = []
+    for index in range(2):
+        waves = spice.read_wrdata(corner.folder / f"{name}_{index}.txt", ["tankp", "tankn"])
+        window = (waves["time"] >= start) & (waves["time"] <= stop)
+        freqs.append(oscillator.settled_frequency({key: value[window] for key, value in waves.items()}, start))
+    return freqs[1] - freqs[0], predicted

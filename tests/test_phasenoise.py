@@ -11,7 +11,7 @@ from paprika import spice
 from paprika.measure import MeasureError
 from paprika.phasenoise import (KICK_CHARGE, SLOT_CYCLES, device_flicker, flicker_amplitudes, fourier_fit,
                                 fourier_value, isf_summary, kick_deck, kick_plan, noise_deck, phase_noise,
-                                phase_shift, sensitivities, spectrum_file)
+                                phase_shift, predicted_push, push_deck, sensitivities, spectrum_file)
 
 PERIOD = 125e-12
 
@@ -350,3 +350,43 @@ def test_noise_deck_holds_the_tank_and_keeps_the_default_solver(corner):
     assert text.count("noise v(weighted) vhp lin 1 10000 10000 1") == 6
     assert "alter hp gain=1.000000e+12" in text and "alter hn gain=-1.000000e+12" in text
     assert "alter vhp dc=0.500000" in text
+
+
+# ------------------------------------------------------------------------------
+# Tail pushing check
+# ------------------------------------------------------------------------------
+
+def test_predicted_push_weights_each_node_by_its_share():
+    # Tail current all into tankp for the first half, all into tankn after
+    half = np.r_[np.ones(8), np.zeros(8)]
+    into_p, into_n = 1e-16 * half, 1e-16 * (1 - half)
+    weight_p = np.r_[np.full(8, 2e12), np.full(8, -7e12)]
+    weight_n = np.r_[np.full(8, 5e12), np.full(8, 1e12)]
+    # Drawn current takes charge out: -(8 * 2e12 + 8 * 1e12) / 16 per ampere
+    expected = -1.5e12 * 20e-6 / (2 * np.pi)
+    assert predicted_push(into_p, into_n, weight_p, weight_n, 20e-6) == pytest.approx(expected, rel=1e-12)
+    swapped = predicted_push(into_n, into_p, weight_p, weight_n, 20e-6)
+    assert swapped == pytest.approx(-(-7e12 * 8 + 5e12 * 8) / 16 * 20e-6 / (2 * np.pi), rel=1e-12)
+
+
+@pytest.mark.parametrize("change", ["size", "silent", "nan"])
+def test_predicted_push_fails_on_garbled_shares(change):
+    into, weight = np.full(16, 1e-16), np.ones(16)
+    arguments = [into, into.copy(), weight, weight.copy()]
+    if change == "size":
+        arguments[1] = np.full(15, 1e-16)
+    elif change == "silent":
+        arguments[0] = np.r_[np.zeros(1), into[1:]]
+        arguments[1] = np.r_[np.zeros(1), into[1:]]
+    elif change == "nan":
+        arguments[2] = np.r_[np.nan, weight[1:]]
+    with pytest.raises(MeasureError):
+        predicted_push(*arguments, 20e-6)
+
+
+def test_push_deck_draws_the_current_only_in_the_second_run(corner):
+    text = push_deck(corner, 3, 0.59, 20e-6, "pn")
+    lines = text.split("\n")
+    assert "ipush  xvco.tail 0 {drawn}" in lines and ".param drawn=0" in lines
+    assert lines.index("alterparam drawn=2.000000e-05") > lines.index("wrdata pn_0.txt v(tankp) v(tankn)")
+    assert sum(line.startswith("tran ") for line in lines) == 2
