@@ -41,8 +41,10 @@ NOISE_PHASES   = 32
 FLICKER_HZ     = 1e4
 FLICKER_TAGS   = ("_flicker", "_1overf")
 
-# A kick must have settled for this many cycles before it is read
+# A kick must have settled for this many cycles before it is read, and a
+# node's kicks must leave no wider gap in the cycle than WIDEST_GAP (rad)
 LEAST_CYCLES   = 4
+WIDEST_GAP     = np.pi / 2
 
 
 def _cpu():
@@ -100,6 +102,10 @@ def fourier_fit(phases, values, harmonics=HARMONICS):
         raise MeasureError(f"{phases.size} points cannot fit {harmonics} harmonics")
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
         raise MeasureError("a sensitivity point is not finite")
+    ordered = np.sort(np.mod(phases, 2 * np.pi))
+    gap = np.max(np.diff(np.r_[ordered, ordered[0] + 2 * np.pi]))
+    if gap > WIDEST_GAP:
+        raise MeasureError(f"the points leave a gap of {gap:.2f} rad in the cycle")
     return np.linalg.lstsq(_basis(phases, harmonics), values, rcond=None)[0]
 
 

@@ -116,9 +116,19 @@ def test_kick_plan_alternates_nodes_and_walks_the_phase():
 # ------------------------------------------------------------------------------
 
 def test_fourier_fit_recovers_its_coefficients():
-    phases = np.sort(np.random.default_rng(3).uniform(0, 2 * np.pi, 12))
+    phases = 2 * np.pi * (np.arange(12) + np.random.default_rng(3).uniform(-0.3, 0.3, 12)) / 12
     truth = np.array([0.1, -1.2, 0.4, 0.05, 0.2, 0.0, -0.03, 0.01, 0.02])
     assert fourier_fit(phases, fourier_value(truth, phases)) == pytest.approx(truth, abs=1e-9)
+
+
+def test_fourier_fit_fails_on_a_gap_in_the_cycle():
+    # Twelve points crowded into two thirds of the cycle
+    phases = np.linspace(0, 4.0, 12)
+    with pytest.raises(MeasureError):
+        fourier_fit(phases, np.cos(phases))
+    # The same points spread round it, wrapped past 2 pi, fit
+    spread = np.mod(1.0 + 2 * np.pi * np.arange(12) / 12, 2 * np.pi) + np.where(np.arange(12) < 3, 2 * np.pi, 0)
+    assert fourier_fit(spread, np.cos(spread))[1] == pytest.approx(1.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("phases, values", [
@@ -168,11 +178,15 @@ def test_a_differential_device_takes_the_weight_difference():
 
 
 def test_the_harder_driven_node_keeps_its_sign():
-    # Twice the current into tankn as into tankp, opposite in sign
-    into_p, into_n = np.full((1, 16), 1e-16), np.full((1, 16), 4e-16)
-    both = into_p + into_n - 2 * np.sqrt(into_p * into_n)
-    amplitude = flicker_amplitudes(into_p, into_n, both, np.full(16, 1e12), np.full(16, 1e12))
-    assert amplitude[0] == pytest.approx(np.full(16, 1e12 * (2e-8 - 1e-8)))
+    # Twice the current into one node as into the other, opposite in sign,
+    # under weights of 1e12 and 3e12 rad/C
+    weak, strong = np.full((1, 16), 1e-16), np.full((1, 16), 4e-16)
+    both = weak + strong - 2 * np.sqrt(weak * strong)
+    weight_p, weight_n = np.full(16, 1e12), np.full(16, 3e12)
+    amplitude = flicker_amplitudes(weak, strong, both, weight_p, weight_n)
+    assert amplitude[0] == pytest.approx(np.full(16, 3e12 * 2e-8 - 1e12 * 1e-8))
+    amplitude = flicker_amplitudes(strong, weak, both, weight_p, weight_n)
+    assert amplitude[0] == pytest.approx(np.full(16, 1e12 * 2e-8 - 3e12 * 1e-8))
 
 
 @pytest.mark.parametrize("change", ["rows", "weights", "nan", "negative"])
