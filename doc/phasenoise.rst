@@ -79,7 +79,7 @@ The plan allots about -112 dBc/Hz at 1 MHz to the oscillator. The white part alo
 4. Checks
 ---------
 
-The checks below were run on the method itself. The step study and the common-mode kick were development runs at tt with one kick each, against a kick-free run in the same process, and are not repeated by the bench. The linearity and pushing checks are repeated by the bench with KICK_SCALE and PUSH_CHECK set.
+The checks below were run on the method itself. The step study and the common-mode kick were development runs at tt with one kick each, against a kick-free run in the same process, and the kick count check was a development run of oscillator_noise with 48 kicks. None of these is repeated by the bench. The linearity and pushing checks are repeated by the bench with KICK_SCALE and PUSH_CHECK set.
 
 Step. A kick of 4.5 fC into tankp at 3 ns read a crossing delay nine cycles later of 101.26 fs with trap at a fixed 0.25 ps, 101.75 fs at 0.5 ps, 102.77 fs at 0.75 ps and 104.2 fs at 1 ps, so the 1 ps step reads kicks about 3% high (0.25 dB in L). In a run kicked at 4 ns a 2.5 ps step read 24% above a 0.5 ps step, and fine steps near a kick alone gave readings that moved by several per cent with the span of the fine region.
 
@@ -92,6 +92,8 @@ ISF rms, both nodes             0.4006       0.4005       0.3998
 ISF DC, both nodes              0.0651       0.0624       0.0571
 L at 1 MHz (dBc/Hz)             -92.52       -92.65       -92.89
 =============================== ============ ============ ============
+
+Kick count. With 48 kicks at tt (224 s of CPU) the ISF rms of both nodes reads 0.3956 and its DC value 0.0646, against 0.4005 and 0.0624 with 24 kicks, and L at 1 MHz reads -92.49 dBc/Hz (white part -110.18, flicker part -92.56), within 0.2 dB of the 24-kick figures. Fits of three to five harmonics to the 24-kick points at tt give ISF rms figures within 0.5% of each other.
 
 Tail pushing. A steady 20 µA drawn from the tail node by a bench source moves the frequency over 2 ns to 8 ns of a run, against a run without it in the same process. The sensitivities and the tail device's share of its own flicker into each node predict that shift, through the same weighting as the flicker part. The table below compares the two.
 
