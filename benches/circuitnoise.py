@@ -55,10 +55,17 @@ def main():
     for block, found in stages.items():
         for stage, figures in found:
             spice.report(f"{block}_{stage}_sigma_v_mv", figures["sigma_v"] * 1e3, "{:.4f}")
+            spice.report(f"{block}_{stage}_slow_share", figures["slow_share"], "{:.3f}")
             spice.report(f"{block}_{stage}_slew_v_per_ns", figures["slew"] * 1e-9, "{:.3f}")
             spice.report(f"{block}_{stage}_sigma_t_fs", figures["sigma_t"] * 1e15, "{:.2f}")
     for block, sigma in circuitnoise.block_jitter(stages).items():
         spice.report(f"{block}_sigma_t_fs", sigma * 1e15, "{:.2f}")
+
+    # The same without the noise below 100 MHz, which sees each held stage's full gain
+    fast = {block: [(stage, {"sigma_t": figures["sigma_t"] * np.sqrt(1 - figures["slow_share"])})
+                    for stage, figures in found] for block, found in stages.items()}
+    for block, sigma in circuitnoise.block_jitter(fast).items():
+        spice.report(f"{block}_fast_sigma_t_fs", sigma * 1e15, "{:.2f}")
     spice.report("edge_cpu_s", cpu_seconds() - started, "{:.1f}")
 
 

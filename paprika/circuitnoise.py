@@ -14,6 +14,7 @@ from paprika.measure import MeasureError, crossings
 # ------------------------------------------------------------------------------
 
 # Pump and filter spectra, interpolated to the frequencies asked for
+VMID           = 0.575        # the pfdcp bench's vmid, where no lock point is given
 PER_DECADE     = 20
 HOLD_HENRY     = 1e6          # open above a few Hz against the filter's 190 kOhm at 10 kHz
 
@@ -24,6 +25,7 @@ HOLD_HENRY     = 1e6          # open above a few Hz against the filter's 190 kOh
 EDGE_SPAN      = (1e4, 2e11)
 EDGE_DECADE    = 5
 ROLL_OFF       = 10
+SLOW_EDGE      = 1e8          # noise below it is reported apart, as it sees the held stage's full gain
 
 # Crossing servo for the operating point of the held decks. The chains gain
 # 1e3 to 1e6 besides, so the output settles within a few mV of its crossing.
@@ -32,13 +34,12 @@ SERVO_SPAN     = 0.3          # of vdd, about the middle of a CMOS gate's input
 LATCH_SPAN     = 0.2          # V, about the held latch's common mode
 SERVO_HENRY    = 1e6
 SERVO_FARAD    = 1.0
-CROSS_TOLERANCE = 0.05         # share of vdd
+CROSS_TOLERANCE = 0.05        # share of vdd
 
 # Oscillator run for the slews, band 4 at vmid (8.14 GHz at tt). The feedback
 # divider starts one clock before its rising edge, so the run holds two
 # 1 GHz clocks once the CML divider runs.
 SLEW_BAND      = 4
-SLEW_VCTRL     = 0.575
 SLEW_STOP_NS   = 4.5
 SLEW_FROM_NS   = 2.0
 SLEW_STEP      = 1e-12
@@ -50,6 +51,9 @@ PFD_STEP       = 1e-12
 PFD_LONGEST    = 10e-12
 DUTY_CYCLES    = 4
 DUTY_SKIP      = 1
+
+# ngspice runs side by side
+AT_ONCE        = 2
 
 # Noise vector of each kit device, from the kit's own subcircuits
 KIT_NOISE = {
@@ -412,6 +416,19 @@ def read_duty(corner, run):
     return both_high_share(wave["time"], wave["up"], wave["dn"], corner.vdd / 2, start, stop)
 
 
+def weighted_psd(on, off, duty):
+    """Pump PSD averaged over a period: ON for the share DUTY, OFF for the rest."""
+    on = _finite_array(on, "on")
+    off = _finite_array(off, "off")
+    if on.shape != off.shape:
+        raise MeasureError("the on and off spectra differ in length")
+    if np.any(on < 0) or np.any(off < 0):
+        raise MeasureError("a noise density is negative")
+    if isinstance(duty, bool) or not isinstance(duty, (int, float, np.floating)) or not 0 < duty < 1:
+        raise MeasureError(f"both branches conduct for {duty!r} of the period")
+    return duty * on + (1 - duty) * off
+
+
 def pump_noise(corner, vlock, frequencies):
     """Current noise into vctrl held at VLOCK (A^2/Hz) with both branches on
     and with both off, the share of the reference period in which both
@@ -433,10 +450,8 @@ def pump_noise(corner, vlock, frequencies):
         duty = read_duty(corner, duty_run)
     finally:
         duty_run.stop()
-    if not 0 < duty < 1:
-        raise MeasureError(f"both branches conduct for {duty:.3g} of the period")
     result["duty"] = float(duty)
-    result["psd"] = duty * result["on"] + (1 - duty) * result["off"]
+    result["psd"] = weighted_psd(result["on"], result["off"], duty)
     return result
 
 
@@ -481,7 +496,7 @@ wrdata circuitnoise_filter_ac.txt real(y) imag(y)
 """
 
 
-def filter_noise(corner, frequencies, level=SLEW_VCTRL):
+def filter_noise(corner, frequencies, level=VMID):
     """Open-circuit noise voltage at vctrl (V^2/Hz) from the loop filter's own
     devices (psd), and from everything on the node (node), with the pump off
     and the ota input on vctrl held at LEVEL; and the filter's r, c1 and c2."""
@@ -597,11 +612,11 @@ def probe_names(block, place):
 # ------------------------------------------------------------------------------
 
 def oscillator_deck(corner, name, probes):
-    """The oscillator deck of the vco bench, band SLEW_BAND at SLEW_VCTRL, with
+    """The oscillator deck of the vco bench, band SLEW_BAND at VMID, with
     the TSPC and CMOS dividers, the count divider and the PFD's fb input on the
     CML divider's clock in place of its load estimate."""
     blocks_present = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
-    lines = oscillator.deck(SLEW_BAND, SLEW_VCTRL, stop_ns=SLEW_STOP_NS, name=name,
+    lines = oscillator.deck(SLEW_BAND, VMID, stop_ns=SLEW_STOP_NS, name=name,
                             blocks=blocks_present).split("\n")
     loads = [k for k, line in enumerate(lines) if line.startswith("cclk2g ")]
     writes = [k for k, line in enumerate(lines) if line.startswith(f"wrdata {name}.txt")]
@@ -656,7 +671,7 @@ def slew_runs(corner):
                             + probe_names("pfd_fb", SLEW_PLACES["pfd_fb"])))
     osc_name, pfd_name = "circuitnoise_slew_osc", "circuitnoise_slew_pfd"
     runs = [spice.start(corner, osc_name, oscillator_deck(corner, osc_name, osc_probes)),
-            spice.start(corner, pfd_name, pfd_deck(corner, SLEW_VCTRL, PFD_CYCLES, pfd_probes, pfd_name,
+            spice.start(corner, pfd_name, pfd_deck(corner, VMID, PFD_CYCLES, pfd_probes, pfd_name,
                                                    step=(PFD_STEP, PFD_LONGEST)))]
     try:
         for run in runs:
@@ -818,7 +833,7 @@ vdq    xpfd.dq   0   0
 vrstb  xpfd.rstb 0   {{vdd}}
 xcp    up upb dn dnb hold vmid iref dummy vctrl vdd 0 chargepump
 xota   vctrl dummy dummy ibias vdd 0 ota
-vctl   vctrl  0      {SLEW_VCTRL}
+vctl   vctrl  0      {VMID}
 cw_up  up     0      3f
 cw_dn  dn     0      3f
 """
@@ -853,6 +868,19 @@ def rolled_off(frequency, psd, factor=ROLL_OFF):
     return bool(psd[-1] * factor <= decade_below)
 
 
+def run_all(corner, jobs, at_once=AT_ONCE):
+    """Logs of the ngspice runs JOBS, (name, deck) each, AT_ONCE at a time."""
+    logs = []
+    for first in range(0, len(jobs), at_once):
+        runs = [spice.start(corner, name, text) for name, text in jobs[first:first + at_once]]
+        try:
+            logs += [run.wait() for run in runs]
+        finally:
+            for run in runs:
+                run.stop()
+    return logs
+
+
 def held_results(corner, tag, blocks_of_run, log, servos):
     """Per stage of each block, its own rms noise over the edge span, once
     the servoed outputs have been checked."""
@@ -866,7 +894,9 @@ def held_results(corner, tag, blocks_of_run, log, servos):
             inside = frequency <= EDGE_SPAN[1] * (1 + 1e-9)
             if not rolled_off(frequency[inside], part[inside]):
                 raise MeasureError(f"{block} {stage}: the noise has not rolled off by {EDGE_SPAN[1]:.3g} Hz")
-            result[block].append(band_rms(frequency, part, *EDGE_SPAN))
+            variance = band_variance(frequency, part, *EDGE_SPAN)
+            slow = band_variance(frequency, part, EDGE_SPAN[0], SLOW_EDGE)
+            result[block].append((float(np.sqrt(variance)), slow / variance if variance > 0 else 0.0))
     return result
 
 
@@ -876,8 +906,9 @@ def held_results(corner, tag, blocks_of_run, log, servos):
 
 def stage_jitter(corner):
     """Every stage of the feedback path and the output buffer: its own rms
-    noise at the crossing (sigma_v), the slew at the crossing in the slew runs,
-    and the sampled-noise estimate sigma_t = sigma_v / |slew|, as
+    noise at the crossing (sigma_v) and the share of its variance below
+    SLOW_EDGE (slow_share), the slew at the crossing in the slew runs, and the
+    sampled-noise estimate sigma_t = sigma_v / |slew|, as
     {block: [(stage, figures), ...]}."""
     netlist_text = corner.netlist.read_text(errors="replace")
     vdd = corner.vdd
@@ -890,27 +921,20 @@ def stage_jitter(corner):
     # point, which takes the kit's models 0.4 s from cold, so the first run
     # finds the point once and the second starts each from it.
     decks = held_decks(netlist_text, vdd, levels)
-    logs = {}
-    for name, (netlist, _), _, _ in decks:
-        logs[name] = spice.start(corner, f"{tag}_{name}_op", f"{netlist}\n.control\nop\nprint all\n.endc\n")
+    points = run_all(corner, [(f"{tag}_{name}_op", f"{netlist}\n.control\nop\nprint all\n.endc\n")
+                              for name, (netlist, _), _, _ in decks])
+    logs = run_all(corner, [(f"{tag}_{name}", "\n".join([netlist, nodeset_lines(point), ".control", *control,
+                                                          ".endc", ""]))
+                            for (name, (netlist, control), _, _), point in zip(decks, points)])
     noise = {}
-    runs = []
-    try:
-        for name, (netlist, control), held, servos in decks:
-            start = nodeset_lines(logs[name].wait())
-            runs.append((spice.start(corner, f"{tag}_{name}", "\n".join([netlist, start, ".control", *control,
-                                                                          ".endc", ""])), held, servos))
-        for run, held, servos in runs:
-            noise.update(held_results(corner, tag, held, run.wait(), servos))
-    finally:
-        for run in [*logs.values(), *(run for run, _, _ in runs)]:
-            run.stop()
+    for (_, _, held, servos), log in zip(decks, logs):
+        noise.update(held_results(corner, tag, held, log, servos))
 
     result = {}
     for block in STAGES:
         result[block] = []
-        for (stage, *_), sigma_v, edge_slew in zip(STAGES[block], noise[block], slew[block]):
-            result[block].append((stage, {"sigma_v": sigma_v, "slew": edge_slew,
+        for (stage, *_), (sigma_v, slow), edge_slew in zip(STAGES[block], noise[block], slew[block]):
+            result[block].append((stage, {"sigma_v": sigma_v, "slow_share": slow, "slew": edge_slew,
                                           "sigma_t": edge_sigma(sigma_v, edge_slew)}))
     return result
 
@@ -920,6 +944,8 @@ def block_jitter(stages):
     output buffer, the stages of each taken in quadrature. The PFD's figure
     takes its reference and feedback paths together."""
     def total(block):
+        if block not in stages or not stages[block]:
+            raise MeasureError(f"no stage of {block}")
         return quadrature(figures["sigma_t"] for _, figures in stages[block])
 
     result = {block: total(block) for block in ("miller", "cmldiv2", "tspcdiv2", "cmosdiv4")}
