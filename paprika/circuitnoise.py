@@ -895,8 +895,10 @@ def held_results(corner, tag, blocks_of_run, log, servos):
             if not rolled_off(frequency[inside], part[inside]):
                 raise MeasureError(f"{block} {stage}: the noise has not rolled off by {EDGE_SPAN[1]:.3g} Hz")
             variance = band_variance(frequency, part, *EDGE_SPAN)
+            if variance <= 0:
+                raise MeasureError(f"{block} {stage}: the stage's own devices give no noise")
             slow = band_variance(frequency, part, EDGE_SPAN[0], SLOW_EDGE)
-            result[block].append((float(np.sqrt(variance)), slow / variance if variance > 0 else 0.0))
+            result[block].append((float(np.sqrt(variance)), slow / variance))
     return result
 
 
