@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all build setup tables osdi gds layout test loop model divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise signoff check clean
+.PHONY: all build setup tables osdi gds layout test loop model budget divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
 
 all: build
 
@@ -68,6 +68,15 @@ divider:
 vco chain pfdcp startup drift:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The budget by source; its table is on the bench's log
+budget: osdi
+	signoff sim design/noise.toml budget --corner $(CORNER)
+	@cat build/signoff/noise.sim.budget/spec/budget/$(CORNER)/command.log
+
+# The oscillator's phase noise, or the pump, filter and edge noise, alone
+phasenoise circuitnoise:
+	signoff sim design/noise.toml $@ --corner $(CORNER)
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -94,16 +103,16 @@ crossings:
 startup-settling:
 	signoff sim design/settling.toml settling --corner $(CORNER)
 
-# Oscillator phase noise at the lock point, about 2.5 CPU minutes
-phasenoise:
-	signoff sim design/phasenoise.toml phasenoise --corner $(CORNER)
-
 # ------------------------------------------------------------------------------
 # Signoff
 # ------------------------------------------------------------------------------
 
-# Every configuration but the locked limits; the verdict is the exit status
+# Every configuration but the locked limits; the verdict is the exit status.
+# run.txt names the commit for the datasheet.
 signoff: build
+	@mkdir -p build/signoff
+	@git rev-parse --short HEAD > build/signoff/run.txt 2>/dev/null || echo "outside git" > build/signoff/run.txt
+	@git diff --quiet HEAD 2>/dev/null || sed -i 's/$$/ with changes/' build/signoff/run.txt
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || status=1; \
@@ -117,6 +126,15 @@ check: build
 	$(MAKE) --no-print-directory signoff || status=1; \
 	wait $$tests || status=1; \
 	echo; echo "Tests:"; cat build/test.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# doc/datasheet.rst and its plots from the last signoff run in build/signoff
+datasheet: $(GDS)
+	$(PYTHON) doc/datasheet.py
+	klayout -zz -r layout/picture.py -rd gds=$(GDS) -rd lyp=$(LYP) -rd out=doc/miller_layout.png
 
 clean:
 	rm -rf build

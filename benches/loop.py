@@ -12,12 +12,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from paprika import oscillator, spice                                  # noqa: E402
 from paprika.loop import (cubic_gain, cubic_voltage, first_correction, is_settled,  # noqa: E402
                           model_error, output_stage, phase_errors, secant_gain, settling,
                           step_figures)
 from paprika.measure import MeasureError, crossings, cycles_between    # noqa: E402
+import budget                                                          # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Loop plan
@@ -352,6 +354,11 @@ def model_bench(corner):
         spice.report("lock_time_us", cold["lock_time"] * 1e6)
     spice.report("runaway_lost", int(bool(runaway["lost"])))
     spice.report("runaway_relocked", int(bool(runaway["relocked"])))
+
+    # Noise budget, an estimate from sensitivities and device noise
+    with timed("noise budget"):
+        noise = budget.measure(corner, params)
+    budget.report(noise, corner.folder)
 
 
 def loop_bench(corner):

@@ -68,7 +68,7 @@ A held stage sees its full gain at the crossing, also for noise far slower than 
 3. Figures
 ----------
 
-The figures below are estimates from the schematic with its estimated wire loads. They were made at commit 077fe04 by ``signoff sim CONFIG circuitnoise --corner tt,ss,ff -j 1``, where CONFIG includes signoff/paprika.toml and adds benches/circuitnoise.py as bench circuitnoise with the model bench's cells. The bench finds the lock point as the model bench does (blocks.measure with its lock part) and prints the figures.
+The figures below are estimates from the schematic with its estimated wire loads. They were made at commit 077fe04 by ``signoff sim CONFIG circuitnoise --corner tt,ss,ff -j 1``, where CONFIG included signoff/paprika.toml and added benches/circuitnoise.py as bench circuitnoise with the model bench's cells. The same bench is now held by design/noise.toml and run by ``make circuitnoise``. The bench finds the lock point as the model bench does (blocks.measure with its lock part) and prints the figures.
 
 ====================================== ============ ============ ============
 Figure                                 tt           ss           ff

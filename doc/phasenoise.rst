@@ -72,7 +72,7 @@ xbias.xm4                       9.3          10.3         8.7
 xbias.xm2                       7.7          7.4          7.4
 =============================== ============ ============ ============
 
-The figures are from ``PUSH_CHECK=1 signoff sim design/phasenoise.toml phasenoise --corner tt`` (and ss, ff) on commit 6f1b5c1, the same bench as ``make phasenoise``. The shares are printed by the same bench in its log, and were read from runs of the same commit without PUSH_CHECK, whose figures are identical. The CPU time is that of the estimate alone (one kick process and one noise process) on a machine shared by other runs. The bench's lock fit adds about 18 s and the pushing check about 20 s.
+The figures are from ``PUSH_CHECK=1 signoff sim design/phasenoise.toml phasenoise --corner tt`` (and ss, ff) on commit 6f1b5c1. That configuration's bench is now held by design/noise.toml and run by ``make phasenoise``. The shares are printed by the same bench in its log, and were read from runs of the same commit without PUSH_CHECK, whose figures are identical. The CPU time is that of the estimate alone (one kick process and one noise process) on a machine shared by other runs. The bench's lock fit adds about 18 s and the pushing check about 20 s.
 
 The plan allots about -112 dBc/Hz at 1 MHz to the oscillator. The white part alone is 1.8 dB above that at tt, and the flicker part is 19 dB above it at tt and 23 dB above it at ff.
 

@@ -497,6 +497,7 @@ stop when v({until}) > {vdd / 2:.4f}
 tran 20p {stop:.6e} 0 200p
 let vctrl_end = v(vctrl)[length(time) - 1]
 print vctrl_end
+wrdata {name}.txt v(vctrl) v(tune)
 meas tran vctrl_top max v(vctrl)
 meas tran tune_top max v(tune)
 print vctrl_top

@@ -11,11 +11,11 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
                └─► /2 ─► clk_logic 125M ─► logic (sequencer, registers, band search, lock)
 ```
 
-The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic in rtl/ brings the loop up, searches the band and watches lock, and the behavioural loop model in model/ runs it through d_cosim. The Miller divider is drawn by layout/miller.py and checked in a configuration of its own, signoff/miller.toml (doc/layout.rst). The noise budget, the OpenROAD flow of the logic and the datasheet are not built yet, and the transistor benches tie the band and enable pins to preset levels.
+The analog blocks are hand-written SPICE subcircuits in spice/, one block a file, with the reason for each size beside the device. spice/paprika.sp connects them. The logic in rtl/ brings the loop up, searches the band and watches lock, and the behavioural loop model in model/ runs it through d_cosim. The Miller divider is drawn by layout/miller.py and checked in a configuration of its own, signoff/miller.toml (doc/layout.rst). The logic goes through the kit's stock OpenROAD flow (doc/flow.rst), the noise budget in model/budget.py estimates the jitter by source (doc/phasenoise.rst, doc/circuitnoise.rst), and doc/datasheet.rst is written from the last signoff run. The transistor benches tie the band and enable pins to preset levels.
 
 ## Use
 
-The project needs ngspice, OpenVAF, KLayout, the Python package gdstk and the sign-off command `signoff`, which is installed on the design machines, with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs ngspice, OpenVAF, Icarus Verilog, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, the Python packages of requirements.txt and the sign-off command `signoff`, which is installed on the design machines, with the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 ```
 make setup     # apt and pip packages
@@ -27,11 +27,14 @@ One bench at one corner while designing:
 | Command | Runs |
 |---|---|
 | `make loop CORNER=tt` | block values for the loop, the model's response to a 200 ps reference step, ten reference cycles on transistors started in lock, the settling run (fitted behavioural oscillator through a copy of cmosdiv4's output stage) with the same step once settled, and the model's agreement with the transistors |
-| `make model CORNER=ff` | every block value, the loop equations, the model's cold start with the logic and its runaway case |
+| `make model CORNER=ff` | every block value, the loop equations, the model's cold start with the logic and its runaway case, and the noise budget's jitter |
+| `make budget CORNER=ss` | the noise budget by source at one corner, an estimate (model/budget.py) |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
 | `make startup-settling CORNER=ss` | the start-up bench's deck run on for 1 µs, to a tenth of a count, outside CI (doc/startup.rst) |
 | `make crossings` | the block benches at the corner crossings, outside CI, one run at a time, with a summary in build/crossings (doc/crossings.rst) |
+| `make flow` | the logic of rtl/ through the stock OpenROAD flow, with its slack at the slow and fast corners and its violations (doc/flow.rst) |
+| `make datasheet` | doc/datasheet.rst and its plots from the last `make signoff` or `make check` in build/signoff |
 | `make layout` | the Miller divider's GDS into build/layout, its DRC and LVS, its extracted netlist (capacitance only) and doc/miller_layout.png |
 | `make tables` | gm/ID and delay tables of sg13_lv MOS into build/tables |
 | `make test` | the tests of the measurement code |
