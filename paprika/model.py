@@ -48,6 +48,7 @@ OUTPUTS      = ["rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rda
 
 # Cold start and runaway
 COLD_SPAN    = 30e-6
+PLOT_STEP    = 5e-9          # vctrl and frequency written for the datasheet's plot
 RELOCK_SPAN  = 30e-6
 PUSH_MARGIN  = 0.05
 
@@ -497,12 +498,19 @@ stop when v({until}) > {vdd / 2:.4f}
 tran 20p {stop:.6e} 0 200p
 let vctrl_end = v(vctrl)[length(time) - 1]
 print vctrl_end
-wrdata {name}.txt v(vctrl) v(tune)
 meas tran vctrl_top max v(vctrl)
 meas tran tune_top max v(tune)
 print vctrl_top
 print tune_top
 eprvcd {' '.join(OUTPUTS)} > {name}.vcd
+let end_time = time[length(time) - 1]
+set end_text = "$&end_time"
+setplot new
+compose coarse start=0 stop=$end_text step={PLOT_STEP:.3e}
+setscale coarse
+let vctrl = interpolate(tran1.v(vctrl))
+let tune = interpolate(tran1.v(tune))
+wrdata {name}.txt vctrl tune
 ''')}
 .end
 """
