@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import blocks, spice                 # noqa: E402
-from paprika.phasenoise import KICK_CHARGE, oscillator_noise, tail_push    # noqa: E402
+from paprika.phasenoise import FLICKER_HZ, KICK_CHARGE, oscillator_noise, tail_push    # noqa: E402
 
 OFFSETS = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
 NAMES   = ("10k", "100k", "1m", "10m", "100m")
@@ -24,7 +24,12 @@ def main():
 
     # KICK_SCALE (default 1) scales the kicks for a linearity check
     scale = float(os.environ.get("KICK_SCALE", "1"))
-    result = oscillator_noise(corner, found["band"], found["lock"]["v0"], OFFSETS, charge=scale * KICK_CHARGE)
+
+    # FLICKER_HZ (default 1e4) moves the flicker point above a line filter's
+    # corner. The flicker part then holds at that offset only.
+    flicker_hz = float(os.environ.get("FLICKER_HZ", FLICKER_HZ))
+    result = oscillator_noise(corner, found["band"], found["lock"]["v0"], OFFSETS,
+                              charge=scale * KICK_CHARGE, flicker_hz=flicker_hz)
 
     spice.report("band", found["band"], "{:d}")
     spice.report("vctrl_v", found["lock"]["v0"])

@@ -279,7 +279,7 @@ def sensitivities(runs, plan, charge):
 # Noise run
 # ------------------------------------------------------------------------------
 
-def noise_deck(corner, band, vctrl, points, frequency, name):
+def noise_deck(corner, band, vctrl, points, frequency, name, flicker_hz=FLICKER_HZ):
     """The oscillator with both tank nodes held at each of POINTS (vp, vn, sp, sn).
     At each point, .noise at FLICKER_HZ of the current into tankp, into tankn
     and into both, each device's entries kept, and .noise at the carrier of
@@ -307,7 +307,7 @@ def noise_deck(corner, band, vctrl, points, frequency, name):
             lines += [
                 f"alter hp gain={gain_p}",
                 f"alter hn gain={gain_n}",
-                f"noise v(weighted) vhp lin 1 {FLICKER_HZ:g} {FLICKER_HZ:g} 1",
+                f"noise v(weighted) vhp lin 1 {flicker_hz:g} {flicker_hz:g} 1",
                 "setplot noise1",
                 f"write {name}_{part}{index}.raw",
                 "destroy all",
@@ -373,7 +373,8 @@ def device_flicker(path):
 # Oscillator phase noise
 # ------------------------------------------------------------------------------
 
-def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHARGE, tag="pn"):
+def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHARGE, tag="pn",
+                     flicker_hz=FLICKER_HZ):
     """Free-running phase noise of the oscillator at BAND and VCTRL, an estimate
     from the impulse sensitivity function of one kick run and .noise at the
     bias points of one settled cycle (schematic of the corner's netlist).
@@ -388,6 +389,11 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
     phase that slower paths (the tank's common mode and the varactor gate's
     RC, about 10 ns) still move after a kick's reading, and the state of
     nodes that the held tank does not fix, which follow the bias points.
+
+    The flicker part is read at FLICKER_HZ and taken as 1/f from there. A
+    line filter below the oscillator only shows above its corner, so
+    FLICKER_HZ may be moved to the offset of interest, where the flicker
+    part then holds at that offset alone.
 
     Keys: offsets (Hz), ssb_dbc, white_dbc and flicker_dbc (dBc/Hz), s_phi
     (rad^2/Hz), frequency (Hz), kicks, kick_charge (C), kick_share and
@@ -437,7 +443,7 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
     # Noise at each bias point
     name = f"{tag}_noise"
     points = list(zip(held_p, held_n, weight_p, weight_n))
-    spice.run(corner, name, noise_deck(corner, band, vctrl, points, frequency, name))
+    spice.run(corner, name, noise_deck(corner, band, vctrl, points, frequency, name, flicker_hz))
     white, tables = [], {"p": [], "n": [], "both": []}
     for index in range(NOISE_PHASES):
         _, carrier_psd = spectrum_file(corner.folder / f"{name}_carrier{index}.txt")
@@ -450,7 +456,7 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
     for part, rows in tables.items():
         if any(sorted(row) != devices for row in rows):
             raise MeasureError(f"the {part} noise runs do not list the same devices")
-    into = {part: FLICKER_HZ * np.array([[row[device] for row in rows] for device in devices])
+    into = {part: flicker_hz * np.array([[row[device] for row in rows] for device in devices])
             for part, rows in tables.items()}
     white = np.array(white)
     flicker = flicker_amplitudes(into["p"], into["n"], into["both"], weight_p, weight_n)

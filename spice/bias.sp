@@ -37,10 +37,34 @@ xmc2  ibias_cml ibias_cml vss   vss   sg13_lv_nmos w=2u    l=0.5u  ng=1
 xmc3  ibias_cml enb       vss   vss   sg13_lv_nmos w=1u    l=0.13u
 xcc   ibias_cml vss       cap_cmim    w=36u   l=36u                       $ 1.9 pF, line of about 150 tail units
 
-xmv1  ibias_vco vp        vdd   vdd   sg13_lv_pmos w=16u   l=1u    ng=8   $ twice the core branch
-xmv2  ibias_vco ibias_vco vss   vss   sg13_lv_nmos w=2u    l=0.5u  ng=1
-xmv3  ibias_vco enb       vss   vss   sg13_lv_nmos w=1u    l=0.13u
+xmv1  vdiode    vp        vdd   vdd   sg13_lv_pmos w=16u   l=1u    ng=8   $ twice the core branch
+xmv2  vdiode    vdiode    vss   vss   sg13_lv_nmos w=2u    l=0.5u  ng=1
+xmv3  vdiode    enb       vss   vss   sg13_lv_nmos w=1u    l=0.13u
+xmv4  ibias_vco enb       vss   vss   sg13_lv_nmos w=1u    l=0.13u
+
+* Oscillator line filter
+* The core's flicker and thermal noise would reach the tail 40 times over.
+* With the tail's decoupling and gate the corner lies near 100 kHz by hand,
+* well below the 2 MHz loop. A transmission gate shorts the resistor from
+* enable until the line has settled, so the start-up does not wait on the
+* filter.
+xrf   vdiode    ibias_vco vss   rppd  w=0.5u  l=1540u  b=0                $ 780 kOhm
 xcv   ibias_vco vss       cap_cmim    w=26u   l=26u                       $ 1 pF, line of 40 tail units
+xsfn  vdiode    fast      ibias_vco vss   sg13_lv_nmos w=4u    l=0.13u ng=2  $ a few kOhm, the line charges as if unfiltered
+xsfp  vdiode    fastb     ibias_vco vdd   sg13_lv_pmos w=8u    l=0.13u ng=4
+
+* Bypass window, about 0.7 RC (125 ns at tt by hand)
+xrd   en        dly       vss   rppd  w=0.5u  l=192u   b=0                $ 100 kOhm
+xcd   dly       vss       cap_cmim    w=35u   l=35u                       $ 1.8 pF, closes after the line settles at ss
+xmdr  dly       enb       vss   vss   sg13_lv_nmos w=1u    l=0.13u        $ clears the delay while off
+xmw1  dlyb      dly       vdd   vdd   sg13_lv_pmos w=1u    l=0.13u
+xmw2  dlyb      dly       vss   vss   sg13_lv_nmos w=0.5u  l=0.13u
+xmn1  fastb     dlyb      vdd   vdd   sg13_lv_pmos w=1u    l=0.13u
+xmn2  fastb     en        vdd   vdd   sg13_lv_pmos w=1u    l=0.13u
+xmn3  fastb     en        nw    vss   sg13_lv_nmos w=1u    l=0.13u
+xmn4  nw        dlyb      vss   vss   sg13_lv_nmos w=1u    l=0.13u
+xmn5  fast      fastb     vdd   vdd   sg13_lv_pmos w=1u    l=0.13u
+xmn6  fast      fastb     vss   vss   sg13_lv_nmos w=0.5u  l=0.13u
 
 * ==============================================================================
 * Supply divider
@@ -77,6 +101,7 @@ xmo3  pc        en        vdd   vdd   sg13_lv_pmos w=1u    l=0.13u
 * Wire load estimate
 cw1   ibias_cml vss 5f
 cw2   ibias_vco vss 5f
+cw5   vdiode    vss 5f
 cw3   vmid      vss 5f
 cw4   iref_cp   vss 5f
 
