@@ -391,9 +391,10 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
     nodes that the held tank does not fix, which follow the bias points.
 
     The flicker part is read at FLICKER_HZ and taken as 1/f from there. A
-    line filter below the oscillator only shows above its corner, so
-    FLICKER_HZ may be moved to the offset of interest, where the flicker
-    part then holds at that offset alone.
+    filter on the tail's line only shows above its corner, so FLICKER_HZ may
+    be moved to the offset of interest, where the flicker part then holds at
+    that offset alone. White noise that reaches the tail at low frequency
+    (the bias line's thermal noise) is in neither part.
 
     Keys: offsets (Hz), ssb_dbc, white_dbc and flicker_dbc (dBc/Hz), s_phi
     (rad^2/Hz), frequency (Hz), kicks, kick_charge (C), kick_share and

@@ -44,11 +44,11 @@ xmv4  ibias_vco enb       vss   vss   sg13_lv_nmos w=1u    l=0.13u
 
 * Oscillator line filter
 * The core's flicker and thermal noise would reach the tail 40 times over.
-* With the tail's decoupling and gate the corner lies near 100 kHz by hand,
+* With the tail's decoupling and gate the corner lies near 50 kHz by hand,
 * well below the 2 MHz loop. A transmission gate shorts the resistor from
 * enable until the line has settled, so the start-up does not wait on the
 * filter.
-xrf   vdiode    ibias_vco vss   rppd  w=0.5u  l=1540u  b=0                $ 780 kOhm
+xrf   vdiode    ibias_vco vss   rppd  w=0.5u  l=3080u  b=0                $ 1.56 MOhm, its own noise falls as R rises
 xcv   ibias_vco vss       cap_cmim    w=26u   l=26u                       $ 1 pF, line of 40 tail units
 xsfn  vdiode    fast      ibias_vco vss   sg13_lv_nmos w=4u    l=0.13u ng=2  $ a few kOhm, the line charges as if unfiltered
 xsfp  vdiode    fastb     ibias_vco vdd   sg13_lv_pmos w=8u    l=0.13u ng=4
