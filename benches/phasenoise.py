@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from paprika import blocks, spice                 # noqa: E402
-from paprika.phasenoise import FLICKER_HZ, KICK_CHARGE, oscillator_noise, tail_push    # noqa: E402
+from paprika.phasenoise import KICK_CHARGE, oscillator_noise, tail_push    # noqa: E402
 
 OFFSETS = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
 NAMES   = ("10k", "100k", "1m", "10m", "100m")
@@ -25,19 +25,15 @@ def main():
     # KICK_SCALE (default 1) scales the kicks for a linearity check
     scale = float(os.environ.get("KICK_SCALE", "1"))
 
-    # FLICKER_HZ (default 1e4) moves the flicker point above a line filter's
-    # corner. The flicker part then holds at that offset only.
-    flicker_hz = float(os.environ.get("FLICKER_HZ", FLICKER_HZ))
-    result = oscillator_noise(corner, found["band"], found["lock"]["v0"], OFFSETS,
-                              charge=scale * KICK_CHARGE, flicker_hz=flicker_hz)
+    result = oscillator_noise(corner, found["band"], found["lock"]["v0"], OFFSETS, charge=scale * KICK_CHARGE)
 
     spice.report("band", found["band"], "{:d}")
     spice.report("vctrl_v", found["lock"]["v0"])
     spice.report("frequency_ghz", result["frequency"] / 1e9)
-    for name, total, white, flicker in zip(NAMES, result["ssb_dbc"], result["white_dbc"], result["flicker_dbc"]):
+    for name, total, white, baseband in zip(NAMES, result["ssb_dbc"], result["white_dbc"], result["baseband_dbc"]):
         spice.report(f"l_{name}_dbc", total, "{:.2f}")
         spice.report(f"white_{name}_dbc", white, "{:.2f}")
-        spice.report(f"flicker_{name}_dbc", flicker, "{:.2f}")
+        spice.report(f"baseband_{name}_dbc", baseband, "{:.2f}")
     spice.report("isf_rms", result["isf_rms"], "{:.4f}")
     spice.report("isf_dc", result["isf_dc"], "{:.4f}")
     for node, figures in result["isf_nodes"].items():
@@ -53,8 +49,8 @@ def main():
         measured, predicted = tail_push(corner, found["band"], found["lock"]["v0"], result)
         spice.report("push_measured_mhz", measured / 1e6, "{:.3f}")
         spice.report("push_predicted_mhz", predicted / 1e6, "{:.3f}")
-    for device, share in result["flicker_leading"]:
-        print(f"# flicker {device} {100 * share:.1f} %")
+    for device, share in result["baseband_leading"]:
+        print(f"# baseband at 1 MHz {device} {100 * share:.1f} %")
     for node, table in result["isf"].items():
         for phase, value in zip(table["phase"], table["sensitivity"]):
             print(f"# isf {node} {phase:.4f} rad {value:.5e} rad/C")

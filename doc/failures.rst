@@ -291,3 +291,14 @@ The divider was drawn with layout/miller.py (doc/layout.rst) and its extracted n
 **Gain stage at ff, 125 °C and 1.14 V.** With the gain stage's 2.4 mA taken from the constant-gm line, its loads pulled fbp to 0.51 V at ff devices, 125 °C and 1.14 V, which left the pair in triode, and the schematic divided at no trial. With its tail on the supply-ratio line, whose loads drop a fixed share of vdd, the same case divides from 7.53 GHz to 11.0 GHz.
 
 **Schematic low end at ff.** Every sizing from the smaller couplings on raised the schematic's low end at ff devices and -40 °C above the 6.5 GHz row, which signoff/paprika.toml holds on the schematic: 6.57 GHz with the smaller couplings alone, and 6.71 GHz with the sizing for the wire. Old capacitors with the new devices, a longer mixer load, or any one of the old couplings did not bring it under 6.5 GHz (single runs at 6.2 GHz and 6.3 GHz). The first sizing without its wire loads divides from 5.86 GHz to 11.0 GHz at ff, from 6.27 GHz to 10.97 GHz at ff with 125 °C and 1.14 V, and from 4.90 GHz to 10.67 GHz at ss, and its drawing divides from 4.0 GHz to 6.50 GHz at ss. The drawn block therefore keeps the first sizing, the loop keeps simulating its schematic (pending item miller_in_loop), and divider_high of signoff/miller.toml stands on signoff/pending with its extracted figure. A divider that holds its top against the drawn wire at ss needs more than resizing, for example a faster gain stage than resistor loads allow or a core laid out without channels.
+
+21. Oscillator noise from the bias line
+---------------------------------------
+
+**Bias flicker in the tail.** The first phase-noise estimate of the oscillator (paprika/phasenoise.py, schematic, commit 6f1b5c1) gave -92.65 dBc/Hz at 1 MHz at tt and -88.77 dBc/Hz at ff, against about -112 dBc/Hz in the plan. The white part alone was -110.2 dBc/Hz. About 95% of the rest was flicker of the bias block's core (xm1, xm3, xm4, xm2) and of the line's diode xmv2, which the tail mirrors 40 times over. The 1 pF on ibias_vco filters nothing at these offsets. The noise budget then put the oscillator's share of the jitter at 847 fs at tt and 1129 fs at ff against 300 fs planned, and the total at 1.15 ps at ff (model bench and `make budget`, commit c7aa503).
+
+**Larger core devices.** The core devices were made three times wider and longer, with xmv1, xmc1 and xmt alike and a 100 µA diode, which cut the flicker part at 1 MHz by 6.8 dB at tt. The ninefold gate load slowed the core's start, and the start-up bench at ss saw only 6 feedback periods. The change was dropped.
+
+**Filter on the tail line.** The diode xmv2 now drives ibias_vco through a rppd of 780 kΩ into the line's 1 pF and the tail's gates, and a transmission gate shorts the resistor for about 110 ns to 170 ns after enable, so the start-up does not wait on the filter. The start-up bench read 57.73 ns at ss and 50.40 ns at ff, and the vco, pfdcp and divider rows were unchanged. The estimate did not move, because it read each device's flicker at 10 kHz, below the filter's corner, and took it as 1/f from there. It also left out the bias line's thermal noise, which reaches the tail at the offset and was about as large as the flicker at 1 MHz in a test deck of the bias block and tail.
+
+**Larger resistor and an estimate that sees it.** The resistor was doubled to 1.56 MΩ, which lowers its own noise current, and the start-up bench read 58.19 ns at ss and 49.85 ns at ff. The estimate now sweeps each device's whole noise into the held tank over the offsets, 10 kHz to 100 MHz, so flicker, the bias line's thermal noise and the filter all show. At tt the free-running oscillator reads -105.41 dBc/Hz at 1 MHz (white part -110.27 dBc/Hz, baseband part -107.12 dBc/Hz, `make phasenoise`), and the filter resistor itself is now the largest baseband source (54% at 1 MHz). The budget at ff gives 298 fs for the oscillator and 0.378 ps in all (`make budget CORNER=ff`). Leakage of the off devices into the 1.56 MΩ resistor lowers the line by about 8 mV at ff devices, 125 °C and 1.26 V, which cuts the tail current by about 2.4% there, and the vco bench there still held its gain spread within 15% (9.43%).

@@ -33,13 +33,20 @@ HARMONICS      = 4
 STEP_PS        = 1.0
 
 # Noise
-# Flicker is read from each device's own flicker entry in one .noise point,
-# far enough below the carrier that the held tank is exact there. The tail
-# current moves from one side to the other within a tenth of the cycle, so
-# the cycle is sampled at 32 points.
+# The noise that reaches the tank at the offset itself (flicker, and the bias
+# line's thermal noise through the tail) is swept over the offsets, far enough
+# below the carrier that the held tank is exact there. The tail current moves
+# from one side to the other within a tenth of the cycle, so the cycle is
+# sampled at 32 points.
 NOISE_PHASES   = 32
-FLICKER_HZ     = 1e4
+BASEBAND       = (1e4, 1e8)
+PER_DECADE     = 2
 FLICKER_TAGS   = ("_flicker", "_1overf")
+
+# With both tank nodes held, the coil's series loss is a short between two
+# sources at the offset, about Q^2 times its weight near the carrier, so the
+# coil counts in the white part alone.
+HELD_ONLY      = (".xcoil.",)
 
 # A kick must have settled for this many cycles before it is read, and a
 # node's kicks must leave no wider gap in the cycle than WIDEST_GAP (rad)
@@ -192,6 +199,30 @@ def phase_noise(offsets, white, flicker):
                 "white_dbc": 10 * np.log10(white_phi / 2), "flicker_dbc": 10 * np.log10(flicker_phi / 2)}
 
 
+def baseband_noise(offsets, frequencies, amplitudes):
+    """Phase PSD (rad^2/Hz) at OFFSETS of the noise that reaches the tank at the
+    offset itself. AMPLITUDES (frequencies x sources x phases) are signed
+    amplitudes in (rad/s)/sqrt(Hz) at each of FREQUENCIES, and only each
+    source's mean over the cycle reaches the phase. The sum is interpolated in
+    log-log between the frequencies, which must span the offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("baseband frequencies must rise, two or more")
+    if amplitudes.ndim != 3 or amplitudes.shape[0] != frequencies.size:
+        raise MeasureError("baseband amplitudes must be frequencies x sources x phases")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(offsets))):
+        raise MeasureError("a baseband amplitude or offset is not finite")
+    if offsets.ndim != 1 or np.any(offsets < frequencies[0] * (1 - 1e-9)) or \
+            np.any(offsets > frequencies[-1] * (1 + 1e-9)):
+        raise MeasureError("the offsets leave the baseband sweep")
+    power = np.sum(np.mean(amplitudes, axis=2) ** 2, axis=1) / (2 * np.pi * frequencies) ** 2
+    floor = np.finfo(float).tiny
+    logs = np.interp(np.log(offsets), np.log(frequencies), np.log(np.maximum(power, floor)))
+    return np.where(logs <= np.log(floor), 0.0, np.exp(logs))
+
+
 # ------------------------------------------------------------------------------
 # Kick run
 # ------------------------------------------------------------------------------
@@ -279,11 +310,11 @@ def sensitivities(runs, plan, charge):
 # Noise run
 # ------------------------------------------------------------------------------
 
-def noise_deck(corner, band, vctrl, points, frequency, name, flicker_hz=FLICKER_HZ):
+def noise_deck(corner, band, vctrl, points, frequency, name):
     """The oscillator with both tank nodes held at each of POINTS (vp, vn, sp, sn).
-    At each point, .noise at FLICKER_HZ of the current into tankp, into tankn
-    and into both, each device's entries kept, and .noise at the carrier of
-    sp i(vhp) + sn i(vhn), the sensitivity-weighted short-circuit current."""
+    At each point, .noise over the offsets of the current into tankp, into
+    tankn and into both, each device's entries kept, and .noise at the carrier
+    of sp i(vhp) + sn i(vhn), the sensitivity-weighted short-circuit current."""
     present = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
     body = oscillator.deck(band, vctrl, name=name, blocks=present)
     if "* Kick and run" not in body:
@@ -307,7 +338,7 @@ def noise_deck(corner, band, vctrl, points, frequency, name, flicker_hz=FLICKER_
             lines += [
                 f"alter hp gain={gain_p}",
                 f"alter hn gain={gain_n}",
-                f"noise v(weighted) vhp lin 1 {flicker_hz:g} {flicker_hz:g} 1",
+                f"noise v(weighted) vhp dec {PER_DECADE} {BASEBAND[0]:g} {BASEBAND[1]:g} 1",
                 "setplot noise1",
                 f"write {name}_{part}{index}.raw",
                 "destroy all",
@@ -339,9 +370,9 @@ def spectrum_file(path):
     return table[:, 0], table[:, 1] ** 2
 
 
-def device_flicker(path):
-    """Flicker PSD of each device at the one point of an ASCII noise raw file,
-    summed over its flicker entries. ngspice writes noise densities (V/sqrt(Hz))."""
+def _raw_table(path):
+    """Names and values (points x variables) of an ASCII noise raw file.
+    ngspice writes noise densities (V/sqrt(Hz))."""
     if not path.is_file():
         raise spice.SimulationError(f"{path} is missing")
     lines = path.read_text(errors="replace").split("\n")
@@ -353,13 +384,20 @@ def device_flicker(path):
         values = [float(word) for word in " ".join(lines[lines.index("Values:") + 1:]).split()]
     except (StopIteration, ValueError, IndexError) as error:
         raise spice.SimulationError(f"{path} is garbled: {error}") from error
-    if points != 1 or len(values) != count + 1:
-        raise spice.SimulationError(f"{path} holds {len(values)} values, {count + 1} expected for one point")
-    values = values[1:]
-    if not np.all(np.isfinite(values)):
+    if points < 1 or len(values) != points * (count + 1):
+        raise spice.SimulationError(f"{path} holds {len(values)} values, {points * (count + 1)} expected")
+    table = np.array(values).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
         raise spice.SimulationError(f"{path} holds a value that is not finite")
+    return names, table
+
+
+def device_flicker(path):
+    """Flicker PSD of each device at the first point of an ASCII noise raw
+    file, summed over its flicker entries."""
+    names, table = _raw_table(path)
     found = {}
-    for key, value in zip(names, values):
+    for key, value in zip(names, table[0]):
         for tag in FLICKER_TAGS:
             if key.startswith("onoise_") and key.endswith(tag):
                 device = key[len("onoise_"):-len(tag)]
@@ -369,41 +407,53 @@ def device_flicker(path):
     return found
 
 
+def device_spectra(path):
+    """Frequencies and each device's whole noise PSD at every point of an ASCII
+    noise raw file. A device's whole entry is the one whose name its own
+    entries extend (onoise_DEVICE beside onoise_DEVICE_flicker)."""
+    names, table = _raw_table(path)
+    if "frequency" not in names:
+        raise spice.SimulationError(f"{path} has no frequency")
+    keys = [key for key in names if key.startswith("onoise_") and key != "onoise_spectrum"]
+    wholes = {key for key in keys if any(other.startswith(key + "_") for other in keys)}
+    if not wholes:
+        raise spice.SimulationError(f"{path} holds no device entries")
+    found = {key[len("onoise_"):]: table[:, names.index(key)] ** 2 for key in sorted(wholes)}
+    return table[:, names.index("frequency")], found
+
+
 # ------------------------------------------------------------------------------
 # Oscillator phase noise
 # ------------------------------------------------------------------------------
 
-def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHARGE, tag="pn",
-                     flicker_hz=FLICKER_HZ):
+def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHARGE, tag="pn"):
     """Free-running phase noise of the oscillator at BAND and VCTRL, an estimate
     from the impulse sensitivity function of one kick run and .noise at the
     bias points of one settled cycle (schematic of the corner's netlist).
 
     The white part takes the noise at the carrier, where the coil's series
     loss has its right weight, times the sensitivity's mean square. The
-    flicker part takes each device's flicker into the two tank nodes at every
-    phase, weighted by the sensitivity there, and only its mean over the
-    cycle reaches the phase. This leaves out: noise that is not white across
-    the harmonics, flicker that moves the frequency other than by charge into
-    the tank (such as the tail's through the varactor's nonlinearity), the
-    phase that slower paths (the tank's common mode and the varactor gate's
-    RC, about 10 ns) still move after a kick's reading, and the state of
-    nodes that the held tank does not fix, which follow the bias points.
+    baseband part takes each device's whole noise into the two tank nodes at
+    each offset and every phase, weighted by the sensitivity there, and only
+    its mean over the cycle reaches the phase, so flicker, the bias line's
+    thermal noise through the tail and any filter on that line all show.
+    This leaves out: noise that is not white across the harmonics, noise
+    that moves the frequency other than by charge into the tank (such as the
+    tail's through the varactor's nonlinearity), the phase that slower paths
+    (the tank's common mode and the varactor gate's RC, about 10 ns) still
+    move after a kick's reading, and the state of nodes that the held tank
+    does not fix, which follow the bias points. A device whose noise reaches
+    the tank at the carrier too counts its DC term twice, about 2% of its
+    share with the sensitivities found here.
 
-    The flicker part is read at FLICKER_HZ and taken as 1/f from there. A
-    filter on the tail's line only shows above its corner, so FLICKER_HZ may
-    be moved to the offset of interest, where the flicker part then holds at
-    that offset alone. White noise that reaches the tail at low frequency
-    (the bias line's thermal noise) is in neither part.
-
-    Keys: offsets (Hz), ssb_dbc, white_dbc and flicker_dbc (dBc/Hz), s_phi
+    Keys: offsets (Hz), ssb_dbc, white_dbc and baseband_dbc (dBc/Hz), s_phi
     (rad^2/Hz), frequency (Hz), kicks, kick_charge (C), kick_share and
     charge_swing (C), isf ({node: {phase, sensitivity}} in rad and rad/C),
     isf_rms and isf_dc (normalised, both nodes) and isf_nodes, noise_phases,
     white_psd and flicker_amplitude at each phase, flicker_into_p and
     flicker_into_n (A^2 at 1 Hz, devices x phases), weight_p and weight_n
-    (rad/C at each phase), flicker_devices and flicker_leading, l_1mhz,
-    white_1mhz, flicker_1mhz and cpu (s)."""
+    (rad/C at each phase), flicker_devices, baseband_leading (shares at
+    1 MHz), l_1mhz, white_1mhz, baseband_1mhz and cpu (s)."""
     started = _cpu()
     offsets = np.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
@@ -444,36 +494,58 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
     # Noise at each bias point
     name = f"{tag}_noise"
     points = list(zip(held_p, held_n, weight_p, weight_n))
-    spice.run(corner, name, noise_deck(corner, band, vctrl, points, frequency, name, flicker_hz))
-    white, tables = [], {"p": [], "n": [], "both": []}
+    spice.run(corner, name, noise_deck(corner, band, vctrl, points, frequency, name))
+    white, tables, spectra = [], {"p": [], "n": [], "both": []}, {"p": [], "n": [], "both": []}
     for index in range(NOISE_PHASES):
         _, carrier_psd = spectrum_file(corner.folder / f"{name}_carrier{index}.txt")
         if carrier_psd.size != 1:
             raise MeasureError(f"the carrier noise run at phase {index} has {carrier_psd.size} points")
         white.append(float(carrier_psd[0]))
         for part in tables:
-            tables[part].append(device_flicker(corner.folder / f"{name}_{part}{index}.raw"))
+            path = corner.folder / f"{name}_{part}{index}.raw"
+            tables[part].append(device_flicker(path))
+            sweep, entries = device_spectra(path)
+            spectra[part].append(entries)
     devices = sorted(tables["p"][0])
     for part, rows in tables.items():
         if any(sorted(row) != devices for row in rows):
             raise MeasureError(f"the {part} noise runs do not list the same devices")
-    into = {part: flicker_hz * np.array([[row[device] for row in rows] for device in devices])
+    into = {part: BASEBAND[0] * np.array([[row[device] for row in rows] for device in devices])
             for part, rows in tables.items()}
     white = np.array(white)
     flicker = flicker_amplitudes(into["p"], into["n"], into["both"], weight_p, weight_n)
-    shares = np.mean(flicker, axis=1) ** 2
+
+    # Baseband amplitudes, each device at each offset of the sweep
+    sources = sorted(device for device in spectra["p"][0] if not any(tag in device for tag in HELD_ONLY))
+    for part, rows in spectra.items():
+        if any(sorted(d for d in row if not any(tag in d for tag in HELD_ONLY)) != sources for row in rows):
+            raise MeasureError(f"the {part} noise sweeps do not list the same devices")
+    whole = {part: np.array([[row[device] for row in rows] for device in sources])
+             for part, rows in spectra.items()}
+    amplitudes = np.array([flicker_amplitudes(whole["p"][:, :, k], whole["n"][:, :, k], whole["both"][:, :, k],
+                                              weight_p, weight_n) for k in range(sweep.size)])
+    at = int(np.argmin(np.abs(np.log(sweep / 1e6))))
+    shares = np.mean(amplitudes[at], axis=1) ** 2
     order = np.argsort(shares)[::-1]
-    leading = [(devices[k], float(shares[k] / max(shares.sum(), 1e-300))) for k in order[:5]]
+    leading = [(sources[k], float(shares[k] / max(shares.sum(), 1e-300))) for k in order[:5]]
 
     # Phase noise
-    spectrum = phase_noise(offsets, white, flicker)
-    at_1mhz = phase_noise([1e6], white, flicker)
+    white_phi = phase_noise(offsets, white, np.zeros_like(white))["s_phi"]
+    baseband_phi = baseband_noise(offsets, sweep, amplitudes)
+    s_phi = white_phi + baseband_phi
+    white_one = phase_noise([1e6], white, np.zeros_like(white))["s_phi"][0]
+    baseband_one = baseband_noise([1e6], sweep, amplitudes)[0]
+    with np.errstate(divide="ignore"):
+        levels = {key: 10 * np.log10(np.asarray(value) / 2) for key, value in
+                  (("ssb", s_phi), ("white", white_phi), ("baseband", baseband_phi),
+                   ("ssb_one", white_one + baseband_one), ("white_one", white_one),
+                   ("baseband_one", baseband_one))}
     return {
         "offsets": offsets,
-        "ssb_dbc": spectrum["ssb_dbc"],
-        "s_phi": spectrum["s_phi"],
-        "white_dbc": spectrum["white_dbc"],
-        "flicker_dbc": spectrum["flicker_dbc"],
+        "ssb_dbc": levels["ssb"],
+        "s_phi": s_phi,
+        "white_dbc": levels["white"],
+        "baseband_dbc": levels["baseband"],
         "frequency": float(frequency),
         "kicks": int(kicks),
         "kick_charge": float(charge),
@@ -491,10 +563,10 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
         "weight_p": weight_p,
         "weight_n": weight_n,
         "flicker_devices": devices,
-        "flicker_leading": leading,
-        "l_1mhz": float(at_1mhz["ssb_dbc"][0]),
-        "white_1mhz": float(at_1mhz["white_dbc"][0]),
-        "flicker_1mhz": float(at_1mhz["flicker_dbc"][0]),
+        "baseband_leading": leading,
+        "l_1mhz": float(levels["ssb_one"]),
+        "white_1mhz": float(levels["white_one"]),
+        "baseband_1mhz": float(levels["baseband_one"]),
         "cpu": _cpu() - started,
     }
 

@@ -9,7 +9,8 @@ import pytest
 
 from paprika import spice
 from paprika.measure import MeasureError
-from paprika.phasenoise import (KICK_CHARGE, SLOT_CYCLES, device_flicker, flicker_amplitudes, fourier_fit,
+from paprika.phasenoise import (KICK_CHARGE, SLOT_CYCLES, baseband_noise, device_flicker, device_spectra,
+                                flicker_amplitudes, fourier_fit,
                                 fourier_value, isf_summary, kick_deck, kick_plan, noise_deck, phase_noise,
                                 phase_shift, predicted_push, push_deck, sensitivities, spectrum_file)
 
@@ -361,7 +362,7 @@ def test_noise_deck_holds_the_tank_and_keeps_the_default_solver(corner):
     assert "klu" not in text
     assert ".ic" not in text
     assert text.count("noise v(weighted) vhp") == 8
-    assert text.count("noise v(weighted) vhp lin 1 10000 10000 1") == 6
+    assert text.count("noise v(weighted) vhp dec 2 10000 1e+08 1") == 6
     assert "alter hp gain=1.000000e+12" in text and "alter hn gain=-1.000000e+12" in text
     assert "alter vhp dc=0.500000" in text
 
@@ -404,3 +405,104 @@ def test_push_deck_draws_the_current_only_in_the_second_run(corner):
     assert "ipush  xvco.tail 0 {drawn}" in lines and ".param drawn=0" in lines
     assert lines.index("alterparam drawn=2.000000e-05") > lines.index("wrdata pn_0.txt v(tankp) v(tankn)")
     assert sum(line.startswith("tran ") for line in lines) == 2
+
+
+# ------------------------------------------------------------------------------
+# Baseband noise
+# ------------------------------------------------------------------------------
+
+SWEEP = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+
+
+def test_baseband_noise_of_a_steady_source_falls_as_one_over_f_squared():
+    # 2e5 (rad/s)/sqrt(Hz) at every phase and offset: S = a^2 / (2 pi f)^2
+    amplitudes = np.full((SWEEP.size, 1, 16), 2e5)
+    found = baseband_noise([1e5, 1e6, 3e6], SWEEP, amplitudes)
+    assert found == pytest.approx(4e10 / (2 * np.pi * np.array([1e5, 1e6, 3e6])) ** 2, rel=1e-9)
+
+
+def test_baseband_noise_keeps_only_the_mean_over_the_cycle():
+    phases = 2 * np.pi * np.arange(16) / 16
+    swing = np.broadcast_to(1e6 * np.sin(phases), (SWEEP.size, 1, 16))
+    assert baseband_noise([1e6], SWEEP, swing)[0] == pytest.approx(0.0, abs=1e-30)
+    shifted = np.broadcast_to(2e5 + 1e6 * np.sin(phases), (SWEEP.size, 1, 16))
+    plain = np.full((SWEEP.size, 1, 16), 2e5)
+    assert baseband_noise([1e6], SWEEP, shifted) == pytest.approx(baseband_noise([1e6], SWEEP, plain))
+
+
+def test_baseband_noise_follows_a_filtered_source():
+    # A source cut by 20 dB a decade above 1e5 Hz reads 20 dB lower at 1e6 Hz
+    # than the same source unfiltered
+    gain = 1 / np.sqrt(1 + (SWEEP / 1e5) ** 2)
+    filtered = (2e5 * gain)[:, None, None] * np.ones((1, 1, 16))
+    plain = np.full((SWEEP.size, 1, 16), 2e5)
+    ratio = baseband_noise([1e6], SWEEP, filtered)[0] / baseband_noise([1e6], SWEEP, plain)[0]
+    assert 10 * np.log10(ratio) == pytest.approx(-20.04, abs=0.05)
+
+
+def test_baseband_sources_add_in_power():
+    one = np.full((SWEEP.size, 1, 16), 2e5)
+    two = np.concatenate([one, -one], axis=1)
+    assert baseband_noise([1e6], SWEEP, two)[0] == pytest.approx(2 * baseband_noise([1e6], SWEEP, one)[0])
+
+
+def test_baseband_noise_fails_on_bad_input():
+    good = np.full((SWEEP.size, 1, 16), 2e5)
+    with pytest.raises(MeasureError):
+        baseband_noise([1e3], SWEEP, good)
+    with pytest.raises(MeasureError):
+        baseband_noise([1e6], SWEEP[::-1], good)
+    with pytest.raises(MeasureError):
+        baseband_noise([1e6], SWEEP, good[:, :, 0])
+    bad = good.copy()
+    bad[2, 0, 3] = np.nan
+    with pytest.raises(MeasureError):
+        baseband_noise([1e6], SWEEP, bad)
+
+
+SWEPT = """Title: pn
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xbias.xm1.nsg13_lv_nmos\tvoltage-density
+\t3\tonoise_n.xbias.xm1.nsg13_lv_nmos_flicker\tvoltage-density
+\t4\tonoise_n.xbias.xm1.nsg13_lv_nmos_idid\tvoltage-density
+Values:
+ 0\t1.0e+04
+\t5.0e-09
+\t4.0e-09
+\t3.0e-09
+\t2.0e-09
+ 1\t1.0e+05
+\t2.0e-09
+\t1.0e-09
+\t6.0e-10
+\t8.0e-10
+"""
+
+
+def test_device_spectra_take_each_device_s_whole_entry_at_every_point(tmp_path):
+    path = tmp_path / "pn.raw"
+    path.write_text(SWEPT)
+    frequencies, found = device_spectra(path)
+    assert frequencies == pytest.approx([1e4, 1e5])
+    assert set(found) == {"n.xbias.xm1.nsg13_lv_nmos"}
+    assert found["n.xbias.xm1.nsg13_lv_nmos"] == pytest.approx([16e-18, 1e-18])
+    assert device_flicker(path) == pytest.approx({"n.xbias.xm1.nsg13_lv_nmos": 9e-18})
+
+
+@pytest.mark.parametrize("text", [
+    SWEPT.replace("No. Points: 2", "No. Points: 3"),
+    SWEPT.replace("\t8.0e-10\n", ""),
+    SWEPT.replace("6.0e-10", "inf"),
+    SWEPT.replace("_flicker", "X").replace("_idid", "Y"),
+])
+def test_device_spectra_fail_on_garbled_files(tmp_path, text):
+    path = tmp_path / "pn.raw"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        device_spectra(path)

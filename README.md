@@ -47,7 +47,7 @@ Each block below is one flat subcircuit of kit devices. The coil is the only mod
 
 | Block | Ports | Built |
 |---|---|---|
-| bias | en iref_cp ibias_cml ibias_vco vmid vdd vss | constant-gm core with start-up, 10 µA pump reference from vdd across rppd, vmid divider |
+| bias | en iref_cp ibias_cml ibias_vco vmid vdd vss | constant-gm core with start-up, 10 µA pump reference from vdd across rppd, vmid divider, oscillator tail line low-passed by 1.56 MΩ of rppd with a bypass for about 0.1 µs after enable |
 | pfd | ref fb up upb dn dnb vdd vss | tri-state, transistor flip-flops, reset overlap 0.17 ns to 0.27 ns |
 | chargepump | up upb dn dnb hold vmid iref dummy vctrl vdd vss | 50 µA current steering, up source servoed through a replica, hold to vmid |
 | ota | inp inn out iref vdd vss | unity-gain buffer holding the dummy node at vctrl |
@@ -92,11 +92,19 @@ The register port has no read strobe, so the count is copied when reg_addr moves
 
 The run of `signoff sim signoff/paprika.toml logic --corner tt` on the logic and benches of commit 2bbf657 passed all 30 cases, with no unknown output bit after reset. In its loop model the mid-band case at tt locks 21.07 µs after the band search starts (three trials and two lock windows), and the four-trial case band_zero locks in 25.31 µs. Yosys (`read_slang`, `synth -top paprika_logic`) maps the logic to 1464 generic cells, 253 of them flip-flops, with no latch.
 
+## Logic flow
+
+The logic of rtl/ goes through the kit's stock OpenROAD flow scripts for ihp-sg13g2 with no change to the installed flow (doc/flow.rst). flow/config.mk repairs the slow and fast Liberty corners together, and flow/constraint.sdc sets cfg_clk at 125 MHz and fb_count at 62.5 MHz as asynchronous clocks with a 5% derate early and late. flow/run.sh then times the routed result at each corner alone, in its own openroad session with the flow's parasitics, and reads the detailed router's and the antenna checker's violations. The flow bench (`make flow`, benches/flow.py) prints the worst setup and hold slack over both corners and the violations, for the rows flow_setup, flow_hold and flow_violations. The flow's own `make lvs` fails as installed and is not run.
+
 ## Model
 
 The behavioural loop model runs in ngspice and takes every parameter from block runs at its own corner (paprika/blocks.py): each band's curve at three control voltages, a cubic fit of the lock band in 10 mV steps, the pump's up and down currents, the net charge of the transistor PFD and pump at twelve skews with vctrl held at the lock point, the filter's R, C1 and C2 from a small-signal run, the Miller divider's range and the start-up time. Its oscillator (model/bandvco.va) integrates phase and emits the feedback and count clocks as smooth functions of that phase, and stops dividing above the Miller divider's measured range. The pump and filter are Verilog-A, the PFD is XSPICE flip-flops with every delay set, and the logic of rtl/ runs through d_cosim in Icarus (model/paprika_logic_cosim.sv). Near zero skew the transistor PFD and pump deliver about 1.5 fC more than the static current, of the skew's sign, so the charge is fitted as Q0 + I s + qx tanh(s/sx), and the model pump (model/pump.va) adds qx tanh(w/sx) to each lone pulse of width w. paprika/loopeq.py gives the closed-loop -3 dB bandwidth, the crossover and the phase margin with the pump's gain taken as the fitted slope at zero skew, I + qx/sx, which is 1.2 to 1.3 times the static current. The loop filter is sized for that gain. Every run compiles the Verilog-A into its own folder, and an unknown model parameter in a log fails the run.
 
 The model bench (`make model CORNER=ff`) runs one run from reset with the logic acting. Its first lock is the cold start, and the oscillator is then pushed to 1.05 times the divider's measured top, so that the feedback slows, lock is lost and the search brings the loop back (the runaway case). The loop bench compares the model with the transistors on the response to a 200 ps reference step.
+
+## Noise budget
+
+ngspice's devices are silent in transient, so every jitter and phase-noise figure of this project is an estimate from simulated sensitivities and device noise. model/budget.py takes the oscillator's free-running phase noise from its impulse sensitivity function (24 charge kicks in one transient at the lock point) and the device noise of .noise at 32 bias points of one cycle (paprika/phasenoise.py, doc/phasenoise.rst). The pump, the filter's resistors, the PFD, the dividers and the output buffer come from .noise at their held operating points (paprika/circuitnoise.py, doc/circuitnoise.rst). The reference is the stated input of -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a floor of -155 dBc/Hz, not a result. Each source is shaped by the loop's transfer with the model's fitted oscillator gain, pump gain and filter at the corner, and the sum is integrated from 10 kHz to 100 MHz. The model bench prints that total as model.jitter_ps and writes the spectra by source into its folder as budget.json. `make budget CORNER=ff` prints the budget by source at one corner.
 
 ## Results
 
