@@ -12,15 +12,15 @@ Kicks. After 1.5 ns of settling, 24 charge kicks of 4.5 fC each (a current trape
 
 Sensitivity. The step divided by the kick's charge is the sensitivity in rad/C. Each node's 12 points are fitted with a Fourier series of four harmonics. The normalised ISF is the sensitivity times the tank's charge swing q_max = C V_peak, where C = 1/(ω²L) with the coil's 1.0 nH and V_peak is the least differential peak before the first kick.
 
-Noise. At 32 equal steps of phase over the last whole cycle before the first kick, the bench's DC sources hold tankp and tankn at their values from the transient for the small-signal noise analysis, and every other node settles to its DC value there. Noiseless current-controlled voltage sources sense the currents of the two holding sources. At each phase, .noise at the oscillation frequency of s_p i_p + s_n i_n (the sensitivities at that phase) gives the white part, and .noise at 10 kHz of i_p, of i_n and of i_p + i_n gives each device's flicker into each node and the sign of the one against the other. The noise runs keep ngspice's default sparse solver, because KLU breaks .noise.
+Noise. At 32 equal steps of phase over the last whole cycle before the first kick, the bench's DC sources hold tankp and tankn at their values from the transient for the small-signal noise analysis, and every other node settles to its DC value there. Noiseless current-controlled voltage sources sense the currents of the two holding sources. At each phase, .noise at the oscillation frequency of s_p i_p + s_n i_n (the sensitivities at that phase) gives the white part, and .noise of i_p, of i_n and of i_p + i_n over the offsets (10 kHz to 100 MHz, two points a decade) gives each device's whole noise into each node at each offset and the sign of the one against the other. The noise runs keep ngspice's default sparse solver, because KLU breaks .noise.
 
-The white part is read at the carrier because, with both nodes held, the coil's series resistor (4.33 Ω) pushes 4kT/R into the nodes at low frequency, about Q² times its weight near the carrier. A device's flicker is one slow source whose amplitude follows the bias point, and the node that it drives harder keeps one sign over the cycle. Only the mean over the cycle of its weighted amplitude reaches the phase.
+The white part is read at the carrier because, with both nodes held, the coil's series resistor (4.33 Ω) pushes 4kT/R into the nodes at low frequency, about Q² times its weight near the carrier, so the coil is left out of the baseband part. A device's noise at the offset is one slow source whose amplitude follows the bias point, and the node that it drives harder keeps one sign over the cycle. Only the mean over the cycle of its weighted amplitude reaches the phase. Because the sweep reads each device's whole noise at each offset, the baseband part holds flicker, the bias line's thermal noise through the tail and the line's filter (spice/bias.sp) together. A device whose noise reaches the tank at the carrier as well counts its DC term twice, which adds about 2% of its share with the sensitivities found here.
 
 Phase noise. With the mean taken over the 32 phases, the single-sided phase PSD is::
 
-   S_φ(f) = [ mean(sᵀ S s) + Σ_d mean(a_d)² / f ] / (2πf)²
+   S_φ(f) = [ mean(sᵀ S s) + Σ_d mean(a_d(f))² ] / (2πf)²
 
-where sᵀ S s is the weighted white PSD at the carrier ((rad/s)²/Hz) and a_d the signed flicker amplitude of device d at 1 Hz. L(f) = S_φ(f)/2. For a constant ISF this is Hajimiri and Lee's L(Δω) = Γ_rms² (i²/Δf) / (2 q_max² Δω²), which tests/test_phasenoise.py checks.
+where sᵀ S s is the weighted white PSD at the carrier ((rad/s)²/Hz) and a_d(f) the signed amplitude of device d at the offset f ((rad/s)/√Hz), interpolated in log-log between the sweep's points. L(f) = S_φ(f)/2. For a constant ISF this is Hajimiri and Lee's L(Δω) = Γ_rms² (i²/Δf) / (2 q_max² Δω²), which tests/test_phasenoise.py checks.
 
 2. Impulse sensitivity function
 -------------------------------
@@ -30,56 +30,54 @@ The table below summarises the normalised ISF of each node at the lock point of 
 ================================= ============ ============ ============
 Figure                            tt           ss           ff
 ================================= ============ ============ ============
-Band, vctrl (V)                   3, 0.592     3, 0.476     4, 0.603
+Band, vctrl (V)                   3, 0.591     3, 0.476     4, 0.602
 Oscillation frequency (GHz)       8.0089       8.0089       8.0090
-Charge swing q_max (fC)           397.2        352.3        424.1
+Charge swing q_max (fC)           396.9        352.2        423.5
 Kick share of q_max (%)           1.13         1.28         1.06
-ISF rms, tankp                    0.4028       0.3727       0.4442
-ISF rms, tankn                    0.3981       0.3698       0.4404
-ISF DC, tankp                     0.0671       0.0038       0.1200
-ISF DC, tankn                     0.0578       -0.0008      0.1055
+ISF rms, tankp                    0.3958       0.3727       0.4396
+ISF rms, tankn                    0.3946       0.3697       0.4334
+ISF DC, tankp                     0.0611       0.0038       0.1151
+ISF DC, tankn                     0.0565       -0.0009      0.1041
 ================================= ============ ============ ============
 
 3. Phase noise
 --------------
 
-The free-running phase noise below is an estimate from the schematic. The flicker part dominates up to its 1/f³ corner, which lies at 56 MHz at tt, 5.8 MHz at ss and 147 MHz at ff. Nearly all of it is flicker of the bias block's devices, which the tail's mirror carries into the tail current. The cross pair steers that current to one tank node at a time, and because the ISF is not in quadrature with the steering, the mean of the weighted flicker over the cycle is not zero. Below about 100 kHz the figures are formal, since L = S_φ/2 holds only for small phase deviations, and the loop suppresses the oscillator there.
+The free-running phase noise below is an estimate from the schematic. The tail line's filter in the bias block (1.56 MΩ into the line's 1 pF and the tail's gates) takes the bias core's flicker and thermal noise out above about 50 kHz, so the baseband part falls below the white part near 2.3 MHz at tt and 3.9 MHz at ff, and below 1 MHz at ss. Below about 100 kHz the figures are formal, since L = S_φ/2 holds only for small phase deviations, and the loop suppresses the oscillator there.
 
 =============================== ============ ============ ============
 L(f) (dBc/Hz)                   tt           ss           ff
 =============================== ============ ============ ============
-100 kHz                         -62.72       -71.58       -58.80
-100 kHz, white part             -90.17       -89.29       -90.48
-100 kHz, flicker part           -62.72       -71.65       -58.80
-1 MHz                           -92.65       -100.96      -88.77
-1 MHz, white part               -110.17      -109.29      -110.48
-1 MHz, flicker part             -92.72       -101.65      -88.80
-10 MHz                          -122.00      -127.30      -118.52
-10 MHz, white part              -130.17      -129.29      -130.48
-10 MHz, flicker part            -122.72      -131.65      -118.80
-CPU of the estimate (s)         131.6        140.0        125.6
+100 kHz                         -66.50       -75.86       -62.52
+1 MHz                           -105.41      -106.74      -103.15
+1 MHz, white part               -110.27      -109.29      -110.62
+1 MHz, baseband part            -107.12      -110.27      -104.01
+10 MHz                          -129.16      -128.66      -129.33
+10 MHz, white part              -130.27      -129.29      -130.62
+10 MHz, baseband part           -135.61      -137.35      -135.25
+CPU of the estimate (s)         247.3        268.0        237.8
 =============================== ============ ============ ============
 
-The five largest shares of the flicker part are the same devices at every corner, as the table below shows.
+The five largest shares of the baseband part at 1 MHz are given below. The filter resistor's own thermal noise leads at tt and ff. At ss the lower line current leaves the oscillator's own devices ahead of it.
 
 =============================== ============ ============ ============
-Share of the flicker part (%)   tt           ss           ff
+Share at 1 MHz (%)              tt           ss           ff
 =============================== ============ ============ ============
-xbias.xm1                       33.0         30.3         33.2
-xbias.xm3                       30.3         30.9         30.0
-xbias.xmv2                      15.0         12.3         16.3
-xbias.xm4                       9.3          10.3         8.7
-xbias.xm2                       7.7          7.4          7.4
+xbias.xrf (filter resistor)     54.3         13.7         72.6
+xvco.xpass                      15.4         44.3         5.4
+xvco.xmp1                       12.6         20.7         7.4
+xvco.xmp2                       9.2          16.7         6.1
+xvco.xtail                      7.2          3.7          6.5
 =============================== ============ ============ ============
 
-The figures are from ``PUSH_CHECK=1 signoff sim design/phasenoise.toml phasenoise --corner tt`` (and ss, ff) on commit 6f1b5c1. That configuration's bench is now held by design/noise.toml and run by ``make phasenoise``. The shares are printed by the same bench in its log, and were read from runs of the same commit without PUSH_CHECK, whose figures are identical. The CPU time is that of the estimate alone (one kick process and one noise process) on a machine shared by other runs. The bench's lock fit adds about 18 s and the pushing check about 20 s.
+The figures are from ``make phasenoise CORNER=tt`` (and ss, ff), which runs ``signoff sim design/noise.toml phasenoise``, on the design of commit 30065f4, on a machine shared by other runs. The CPU time is that of the estimate alone (one kick process and one noise process). The bench's lock fit adds about 18 s.
 
-The plan allots about -112 dBc/Hz at 1 MHz to the oscillator. The white part alone is 1.8 dB above that at tt, and the flicker part is 19 dB above it at tt and 23 dB above it at ff.
+The plan allots about -112 dBc/Hz at 1 MHz to the oscillator. The white part alone is 1.4 dB to 2.7 dB above that, and L at 1 MHz is 5.3 dB to 8.9 dB above it. Before the filter, the bias core's flicker put L at 1 MHz at -92.65 dBc/Hz at tt and -88.77 dBc/Hz at ff (commit 6f1b5c1, doc/failures.rst section 21).
 
 4. Checks
 ---------
 
-The checks below were run on the method itself. The step study and the common-mode kick were development runs at tt with one kick each, against a kick-free run in the same process, and the kick count check was a development run of oscillator_noise with 48 kicks. None of these is repeated by the bench. The linearity and pushing checks are repeated by the bench with KICK_SCALE and PUSH_CHECK set.
+The checks below were run on the method itself, on commit 6f1b5c1, before the tail line's filter and before the baseband sweep, which change neither the kicks nor the white part. Their L figures hold the bias core's unfiltered flicker, read at 10 kHz and taken as 1/f. The step study and the common-mode kick were development runs at tt with one kick each, against a kick-free run in the same process, and the kick count check was a development run of oscillator_noise with 48 kicks. None of these is repeated by the bench. The linearity and pushing checks are repeated by the bench with KICK_SCALE and PUSH_CHECK set.
 
 Step. A kick of 4.5 fC into tankp at 3 ns read a crossing delay nine cycles later of 101.26 fs with trap at a fixed 0.25 ps, 101.75 fs at 0.5 ps, 102.77 fs at 0.75 ps and 104.2 fs at 1 ps, so the 1 ps step reads kicks about 3% high (0.25 dB in L). In a run kicked at 4 ns a 2.5 ps step read 24% above a 0.5 ps step, and fine steps near a kick alone gave readings that moved by several per cent with the span of the fine region.
 
@@ -93,7 +91,7 @@ ISF DC, both nodes              0.0651       0.0624       0.0571
 L at 1 MHz (dBc/Hz)             -92.52       -92.65       -92.89
 =============================== ============ ============ ============
 
-Kick count. With 48 kicks at tt (224 s of CPU) the ISF rms of both nodes reads 0.3956 and its DC value 0.0646, against 0.4005 and 0.0624 with 24 kicks, and L at 1 MHz reads -92.49 dBc/Hz (white part -110.18, flicker part -92.56), within 0.2 dB of the 24-kick figures. Fits of three to five harmonics to the 24-kick points at tt give ISF rms figures within 0.5% of each other.
+Kick count. With 48 kicks at tt (224 s of CPU) the ISF rms of both nodes reads 0.3956 and its DC value 0.0646, against 0.4005 and 0.0624 with 24 kicks, and L at 1 MHz reads -92.49 dBc/Hz (white part -110.18, flicker part -92.56), within 0.2 dB of the 24-kick figures of that commit. Fits of three to five harmonics to the 24-kick points at tt give ISF rms figures within 0.5% of each other.
 
 Tail pushing. A steady 20 µA drawn from the tail node by a bench source moves the frequency over 2 ns to 8 ns of a run, against a run without it in the same process. The sensitivities and the tail device's share of its own flicker into each node predict that shift, through the same weighting as the flicker part. The table below compares the two.
 
