@@ -202,6 +202,11 @@ def characteristics(rows, values, pending, config):
     return lines
 
 
+def row_table(rows, values, pending, config):
+    return rst_table(["Row", "Limit", "tt", "ss", "ff", "Unit", "Source", "State"],
+                     characteristics(rows, values, pending, config))
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -352,19 +357,16 @@ def write(build, out, run_name):
         "Rows of one corner are judged once. Model rows come from the behavioural loop model fitted to "
         "transistor benches at the same corner, and jitter is an estimate.",
         "",
-        rst_table(["Row", "Limit", "tt", "ss", "ff", "Unit", "Source", "State"],
-                  characteristics(rows["paprika"], values["paprika"], pending, "paprika")),
+        row_table(rows["paprika"], values["paprika"], pending, "paprika"),
         "",
         "The project's own rows, which hold the design's margins and its start-up, are below.",
         "",
-        rst_table(["Row", "Limit", "tt", "ss", "ff", "Unit", "Source", "State"],
-                  characteristics(own, values["paprika"], pending, "paprika")),
+        row_table(own, values["paprika"], pending, "paprika"),
         "",
         "The drawn Miller divider is judged alone on its extracted netlist (capacitance only) in "
         "signoff/miller.toml. Its rows are below.",
         "",
-        rst_table(["Row", "Limit", "tt", "ss", "ff", "Unit", "Source", "State"],
-                  characteristics(rows["miller"], values["miller"], pending, "miller")),
+        row_table(rows["miller"], values["miller"], pending, "miller"),
         "",
         title("5. Phase noise and jitter", 1),
         "Every figure in this section is an estimate. ngspice's devices are silent in transient, so the "

@@ -161,7 +161,7 @@ The loop bench's transistor run puts every block on transistors for ten referenc
 
 The start-up run to a tenth of a count (`make startup-settling`, outside CI) settles in 0.190 µs at tt, 0.205 µs at ss and 0.144 µs at ff, well inside the sequencer's 4 µs wait (doc/startup.rst). It was made on the first Miller divider and was not run again on the reworked one.
 
-doc/tuning.png (oscillator bands at each corner, from the vco bench) and doc/lock_tt.png (the settling run at tt with its step) are written by doc/plots.py from the clean-clone run of commit 590f3d1. They were not redrawn for this run, so the settling plot shows the earlier loop filter and its step at 3.5 µs, and the bands differ from this run's by a few MHz.
+The datasheet, doc/datasheet.rst, is written by `make datasheet` (doc/datasheet.py) from the last signoff run in build/signoff, with its plots: the oscillator's bands at each corner (doc/tuning.png, vco bench), the model's cold start and runaway at tt (doc/lock_cold.png), the phase noise by source at tt (doc/phase_noise.png, an estimate) and the Miller divider's layout (doc/miller_layout.png).
 
 The CPU minutes of each bench at each corner in the run of c660bcb are below, one core a run with up to eight runs at once on an otherwise idle machine. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
 
