@@ -6,6 +6,7 @@
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -343,9 +344,12 @@ def model_bench(corner):
     spice.report("phase_margin_deg", figures["phase_margin"])
     spice.report("peaking_db", figures["peaking"])
 
-    # The runaway run starts cold, so its first lock is the cold start
-    with timed("cold start and runaway"):
+    # The runaway run starts cold, so its first lock is the cold start. The
+    # noise budget shares nothing with it, so it runs beside it.
+    with timed("cold start, runaway and noise budget"), ThreadPoolExecutor(1) as pool:
+        noise = pool.submit(budget.measure, corner, params)
         runaway = model.runaway(corner, params)
+        noise = noise.result()
     cold = runaway["first_lock"]
     spice.report("cold_locked", int(bool(cold["locked"])))
     spice.report("cal_fail", int(bool(cold["cal_fail"])))
@@ -356,8 +360,6 @@ def model_bench(corner):
     spice.report("runaway_relocked", int(bool(runaway["relocked"])))
 
     # Noise budget, an estimate from sensitivities and device noise
-    with timed("noise budget"):
-        noise = budget.measure(corner, params)
     budget.report(noise, corner.folder)
 
 

@@ -392,10 +392,11 @@ def _raw_table(path):
     return names, table
 
 
-def device_flicker(path):
+def device_flicker(path, read=None):
     """Flicker PSD of each device at the first point of an ASCII noise raw
-    file, summed over its flicker entries."""
-    names, table = _raw_table(path)
+    file, summed over its flicker entries. READ is the file's _raw_table, if
+    it has been read already."""
+    names, table = _raw_table(path) if read is None else read
     found = {}
     for key, value in zip(names, table[0]):
         for tag in FLICKER_TAGS:
@@ -407,15 +408,17 @@ def device_flicker(path):
     return found
 
 
-def device_spectra(path):
+def device_spectra(path, read=None):
     """Frequencies and each device's whole noise PSD at every point of an ASCII
     noise raw file. A device's whole entry is the one whose name its own
-    entries extend (onoise_DEVICE beside onoise_DEVICE_flicker)."""
-    names, table = _raw_table(path)
+    entries extend (onoise_DEVICE beside onoise_DEVICE_flicker). READ is the
+    file's _raw_table, if it has been read already."""
+    names, table = _raw_table(path) if read is None else read
     if "frequency" not in names:
         raise spice.SimulationError(f"{path} has no frequency")
     keys = [key for key in names if key.startswith("onoise_") and key != "onoise_spectrum"]
-    wholes = {key for key in keys if any(other.startswith(key + "_") for other in keys)}
+    stems = {key[:cut] for key in keys for cut, letter in enumerate(key) if letter == "_"}
+    wholes = {key for key in keys if key in stems}
     if not wholes:
         raise spice.SimulationError(f"{path} holds no device entries")
     found = {key[len("onoise_"):]: table[:, names.index(key)] ** 2 for key in sorted(wholes)}
@@ -503,8 +506,9 @@ def oscillator_noise(corner, band, vctrl, offsets, kicks=KICKS, charge=KICK_CHAR
         white.append(float(carrier_psd[0]))
         for part in tables:
             path = corner.folder / f"{name}_{part}{index}.raw"
-            tables[part].append(device_flicker(path))
-            sweep, entries = device_spectra(path)
+            read = _raw_table(path)
+            tables[part].append(device_flicker(path, read))
+            sweep, entries = device_spectra(path, read)
             spectra[part].append(entries)
     devices = sorted(tables["p"][0])
     for part, rows in tables.items():
