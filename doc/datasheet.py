@@ -145,7 +145,7 @@ def number(value):
         return f"{value:.1f}"
     if abs(value) >= 10:
         return f"{value:.2f}"
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def source_of(row, netlist):

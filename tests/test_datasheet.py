@@ -47,8 +47,8 @@ def test_worst_sample_follows_the_limit(order):
 
 def test_plain_corner_value_wins_over_conditions():
     hits = [("ff", (2.463, "GHz", "schematic")), ("ff temp=125 vdd=1.14", (2.391, "GHz", "schematic"))]
-    assert datasheet.corner_text({"min": 0}, "ff", hits) == "2.46"
-    assert datasheet.corner_text({"min": 0}, "ff", hits[1:]) == "2.39 (temp=125 vdd=1.14)"
+    assert datasheet.corner_text({"min": 0}, "ff", hits) == "2.463"
+    assert datasheet.corner_text({"min": 0}, "ff", hits[1:]) == "2.391 (temp=125 vdd=1.14)"
     assert datasheet.corner_text({"min": 0}, "tt", []) == ""
 
 

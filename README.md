@@ -29,6 +29,7 @@ One bench at one corner while designing:
 | `make loop CORNER=tt` | block values for the loop, the model's response to a 200 ps reference step, ten reference cycles on transistors started in lock, the settling run (fitted behavioural oscillator through a copy of cmosdiv4's output stage) with the same step once settled, and the model's agreement with the transistors |
 | `make model CORNER=ff` | every block value, the loop equations, the model's cold start with the logic and its runaway case, and the noise budget's jitter |
 | `make budget CORNER=ss` | the noise budget by source at one corner, an estimate (model/budget.py) |
+| `make phasenoise`, `make circuitnoise` | the oscillator's phase noise alone (doc/phasenoise.rst), or the pump, filter and edge noise alone (doc/circuitnoise.rst), at `CORNER` |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
 | `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
 | `make startup-settling CORNER=ss` | the start-up bench's deck run on for 1 µs, to a tenth of a count, outside CI (doc/startup.rst) |
@@ -106,79 +107,95 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ngspice's devices are silent in transient, so every jitter and phase-noise figure of this project is an estimate from simulated sensitivities and device noise. model/budget.py takes the oscillator's free-running phase noise from its impulse sensitivity function (24 charge kicks in one transient at the lock point) and the device noise of .noise at 32 bias points of one cycle (paprika/phasenoise.py, doc/phasenoise.rst). The pump, the filter's resistors, the PFD, the dividers and the output buffer come from .noise at their held operating points (paprika/circuitnoise.py, doc/circuitnoise.rst). The reference is the stated input of -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a floor of -155 dBc/Hz, not a result. Each source is shaped by the loop's transfer with the model's fitted oscillator gain, pump gain and filter at the corner, and the sum is integrated from 10 kHz to 100 MHz. The model bench prints that total as model.jitter_ps and writes the spectra by source into its folder as budget.json. `make budget CORNER=ff` prints the budget by source at one corner.
 
+The budget by source from the clean-clone run of d39d76c is below, in fs rms from 10 kHz to 100 MHz. Every figure is an estimate from the schematic. The free-running oscillator reads -105.4 dBc/Hz at 1 MHz at tt (-106.7 dBc/Hz at ss, -103.1 dBc/Hz at ff) with its tail line filtered in the bias block. Without that filter the bias core's flicker put it at -92.7 dBc/Hz and the total at 1.15 ps at ff (doc/failures.rst, section 21). The divider and PFD figures count each stage's noise slower than an edge with the full gain of its held crossing, so they read high (doc/circuitnoise.rst).
+
+| Source | tt | ss | ff | Plan |
+|---|---|---|---|---|
+| Oscillator | 266 | 178 | 298 | 300 |
+| Pump | 191 | 234 | 148 | 300 with the filter |
+| Loop filter resistors | 151 | 197 | 117 | |
+| Dividers and PFD | 160 | 245 | 132 | 300 |
+| Reference (stated input) | 34 | 34 | 36 | 200 |
+| Output buffer | 4 | 6 | 4 | 150 |
+| Total (row jitter, at most 1500) | 396 | 432 | 378 | 580 |
+
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit deb744c, and the runs of 19d4720 and c660bcb read the same. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit d39d76c. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 7.8 | 7.468 | 7.492 | 7.407 | vco bench, schematic | met |
-| vco_high (GHz) | ≥ 8.2 | 8.778 | 8.969 | 8.535 | vco bench, schematic | met |
-| vco_overlap (band) | ≥ 0.3333 | 0.506 | 0.454 | 0.564 | vco bench, schematic | met |
-| divider_low (GHz) | ≤ 6.5 | 5.148 | 4.902 | 5.859 | divider bench, schematic without wire loads | met |
+| vco_low (GHz) | ≤ 7.8 | 7.468 | 7.493 | 7.408 | vco bench, schematic | met |
+| vco_high (GHz) | ≥ 8.2 | 8.780 | 8.973 | 8.536 | vco bench, schematic | met |
+| vco_overlap (band) | ≥ 0.3333 | 0.507 | 0.455 | 0.564 | vco bench, schematic | met |
+| divider_low (GHz) | ≤ 6.5 | 5.148 | 4.902 | 5.887 | divider bench, schematic without wire loads | met |
 | divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 10.672 | 11.0 (search bound) | divider bench, schematic without wire loads | met |
 | divider_low (GHz), miller | ≤ 6.5 | 4.0 (search bound) | 4.0 (search bound) | 4.027 | divider bench of signoff/miller.toml, extracted | met |
-| divider_high (GHz), miller | ≥ 8.4 | 8.512 | 6.500 | 9.004 | divider bench of signoff/miller.toml, extracted | pending (ss) |
+| divider_high (GHz), miller | ≥ 8.4 | 8.512 | 6.500 | 9.031 | divider bench of signoff/miller.toml, extracted | pending (ss) |
 | DRC, LVS of the drawn divider | 0 errors, match | pass, 71 devices and 7 ports | | | signoff/miller.toml | met |
 | spur (dBc) | ≤ -42 | -91.5 | -91.7 | -91.0 | pfdcp bench, schematic | met |
-| phase_offset (ps), worst of 10 samples | ≤ 20 | 13.7 | 18.7 | 15.4 | pfdcp bench, schematic, mismatch | met |
-| bandwidth (MHz) | 1.4 to 2.6 | 1.852 | 1.957 | 2.140 | model bench, model with the fitted pump charge | met |
+| phase_offset (ps), worst of 10 samples | ≤ 20 | 13.3 | 13.2 | 15.7 | pfdcp bench, schematic, mismatch | met |
+| bandwidth (MHz) | 1.4 to 2.6 | 1.854 | 1.957 | 2.143 | model bench, model with the fitted pump charge | met |
 | phase_margin (°) | ≥ 55 | 60.96 | 60.58 | 60.81 | model bench, model | met |
 | lock_time (µs) | ≤ 30 | 21.08 | 21.08 | 21.08 | model bench, model cold start with the logic | met |
-| jitter (ps) | ≤ 1.5 | | | | noise budget not built | pending |
+| jitter (ps), estimate | ≤ 1.5 | 0.396 | 0.432 | 0.378 | model bench, noise budget from schematic sensitivities and .noise | met |
+| jitter_stretch (ps), estimate | ≤ 1.2 | 0.396 | 0.432 | 0.378 | as jitter | met (stretch) |
 | lock_typical | 1 | 1 | | | loop bench, schematic | met |
 | lock | 1 | 1 | 1 | 1 | loop bench, schematic | met |
-| model_agreement (%) | ≤ 20 | 8.8 | 1.6 | 6.4 | loop bench, model against schematic | met |
-| power (mW) | ≤ 35 | 19.16 | | | loop bench, transistor run, schematic | met |
+| model_agreement (%) | ≤ 20 | 3.9 | 1.5 | 6.5 | loop bench, model against schematic | met |
+| power (mW) | ≤ 35 | 19.17 | | | loop bench, transistor run, schematic | met |
 | logic_bench (failures) | 0 | 0 | | | logic bench, Icarus | met |
 | logic_cases | ≥ 2 | 30 | | | logic bench, Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | reset test, Icarus | met |
-| flow_setup, flow_hold, flow_violations | | | | | flow not built | pending |
+| flow_setup (ns) | ≥ 0 | 1.395 | | | flow bench, worst of the slow and fast corners with 5% derate | met |
+| flow_hold (ns) | ≥ 0 | 0.065 | | | flow bench, as flow_setup | met |
+| flow_violations | 0 | 0 | | | flow bench, detailed route and antenna check | met |
 
 The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| divider_margin (GHz), schematic without wire loads | ≥ 0 | 2.221 | 1.699 | 2.463 | met |
-| divider margin (GHz), extracted (printed by the divider bench of signoff/miller.toml, no row there) | | -0.060 | -2.245 | 0.647 | not held |
-| divider_headroom (mV) | ≥ 100 | 157.0 | 151.3 | 174.7 | met |
-| divider_margin_hot, divider_headroom_hot (ff devices, 125 °C, 1.14 V) | ≥ 0 GHz, ≥ 100 mV | | | 2.391, 182.0 | met |
+| divider_margin (GHz), schematic without wire loads | ≥ 0 | 2.221 | 1.699 | 2.464 | met |
+| divider margin (GHz), extracted (printed by the divider bench of signoff/miller.toml, no row there) | | -0.060 | -2.245 | 0.675 | not held |
+| divider_headroom (mV) | ≥ 100 | 157.0 | 151.3 | 174.6 | met |
+| divider_margin_hot, divider_headroom_hot (ff devices, 125 °C, 1.14 V) | ≥ 0 GHz, ≥ 100 mV | | | 2.359, 182.1 | met |
 | chain_low, chain_high | 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
-| vco_gain_spread (%) | ≤ 15 | 4.7 | 7.8 | 1.6 | met |
+| vco_gain_spread (%) | ≤ 15 | 4.7 | 7.8 | 1.5 | met |
 | outbuf_swing (Vppd) | ≥ 0.5 | 0.941 | 0.890 | 0.923 | met |
-| startup_time (ns) | ≤ 100 | 43.64 | 57.82 | 49.91 | met |
+| startup_time (ns) | ≤ 100 | 47.97 | 58.19 | 49.85 | met |
 | startup_divides (oscillator cycles in each of the last eight feedback periods) | 31.9 to 32.1 | 32.000 | 32.000 | 32.000 | met |
-| settle_offset (ps) | -20 to 20 | -6.83 | -14.99 | -2.54 | met |
-| drift_low (V) | ≥ 0.35 | 0.1 (search bound) | 0.122 | 0.1 (search bound) | pending |
+| settle_offset (ps) | -20 to 20 | -5.15 | -14.97 | -2.47 | met |
+| drift_low (V) | ≥ 0.35 | 0.1 (search bound) | 0.124 | 0.1 (search bound) | pending |
 | drift_high (V) | ≤ 0.80 | 1.1 (search bound) | 1.1 (search bound) | 1.1 (search bound) | pending |
 
-Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic without wire loads at every corner (10.672 GHz at ss). On the extracted netlist the low end is met (4.027 GHz at worst, ff) and the top is missed at tt and ss (8.512 GHz and 6.500 GHz). Jitter is not estimated yet.
+Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic without wire loads at every corner (10.672 GHz at ss). On the extracted netlist the low end is met (4.027 GHz at worst, ff) and the top is missed at tt and ss (8.512 GHz and 6.500 GHz). The jitter estimate meets the 1.2 ps stretch row at every corner (0.432 ps at worst, ss).
 
-The model bench fits the model at each corner. The transistor PFD and pump's net charge, fitted at the lock point, gives a pump gain at zero skew of 63.4 µA at tt, 54.4 µA at ss and 82.2 µA at ff, against static currents of 52.2 µA, 43.1 µA and 63.6 µA. With that gain the open-loop crossover is 1.201 MHz at tt (1.239 MHz at ss, 1.396 MHz at ff) with 1.70 dB of peaking (1.44 dB, 1.78 dB). Its run from reset with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back to lock at every corner.
+The model bench fits the model at each corner. The transistor PFD and pump's net charge, fitted at the lock point, gives a pump gain at zero skew of 63.4 µA at tt, 54.4 µA at ss and 82.2 µA at ff, against static currents of 52.2 µA, 43.1 µA and 63.6 µA. With that gain the open-loop crossover is 1.202 MHz at tt (1.239 MHz at ss, 1.398 MHz at ff) with 1.69 dB of peaking (1.44 dB, 1.78 dB). Its run from reset with the logic acting picks band 3 at tt and ss and band 4 at ff, and declares lock 21.08 µs after the band search starts (three trials and two lock windows). The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back to lock at every corner.
 
-The loop bench's transistor run puts every block on transistors for ten reference cycles, started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 1.51 mV at tt, 1.24 mV at ss and 1.97 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) runs beside it. From a preset error of about 1.1 ns it settles to a mean of -6.8 ps at tt (-15.0 ps at ss, -2.5 ps at ff), with at most 0.60 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.3 µs the phase error undershoots by 40.5 ps at tt (34.2 ps at ss, 36.0 ps at ff) and falls to 10% of the step in 199 ns (202 ns, 184 ns). The model gives 36.9 ps, 34.3 ps and 38.3 ps, and 200 ns, 198 ns and 178 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 19.16 mW at tt (15.95 mW at ss, 22.67 mW at ff), of which the Miller divider takes about 8.3 mW against 3.6 mW in the plan's budget.
+The loop bench's transistor run puts every block on transistors for ten reference cycles, started about 196 ps from lock with `.ic` on every divider and PFD state. It counts exactly 32 oscillator cycles in each feedback period after the second, and its first pump step raises vctrl (by 1.53 mV at tt, 1.24 mV at ss and 1.97 mV at ff, net of the same interval in the open run), opposing the lag. Its settling run (transistor PFD, pump, ota and filter, with the fitted Verilog-A oscillator driving a copy of cmosdiv4's own output stage) runs beside it. From a preset error of about 1.1 ns it settles to a mean of -5.2 ps at tt (-15.0 ps at ss, -2.5 ps at ff), with at most 0.51 ps of deviation about that mean over the microsecond before the step. After a 200 ps reference step at 3.3 µs the phase error undershoots by 38.4 ps at tt (34.5 ps at ss, 35.9 ps at ff) and falls to 10% of the step in 201 ns (201 ns, 184 ns). The model gives 36.9 ps, 34.4 ps and 38.2 ps, and 199 ns, 198 ns and 178 ns. The model's gain at its lock point is within 0.3% of the transistor oscillator's at every corner. The IP draws 19.17 mW at tt (15.95 mW at ss, 22.70 mW at ff), of which the Miller divider takes about 8.3 mW against 3.6 mW in the plan's budget.
 
-The start-up run to a tenth of a count (`make startup-settling`, outside CI) settles in 0.190 µs at tt, 0.205 µs at ss and 0.144 µs at ff, well inside the sequencer's 4 µs wait (doc/startup.rst). It was made on the first Miller divider and was not run again on the reworked one.
+The start-up run to a tenth of a count (`make startup-settling`, outside CI) settles in 0.190 µs at tt, 0.205 µs at ss and 0.144 µs at ff, well inside the sequencer's 4 µs wait (doc/startup.rst). It was made on the first Miller divider, before the oscillator's tail-line filter, and was not run again since.
 
 The datasheet, doc/datasheet.rst, is written by `make datasheet` (doc/datasheet.py) from the last signoff run in build/signoff, with its plots: the oscillator's bands at each corner (doc/tuning.png, vco bench), the model's cold start and runaway at tt (doc/lock_cold.png), the phase noise by source at tt (doc/phase_noise.png, an estimate) and the Miller divider's layout (doc/miller_layout.png).
 
-The CPU minutes of each bench at each corner in the run of c660bcb are below, one core a run with up to eight runs at once on an otherwise idle machine. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, and the model bench its start-up run beside the other block runs, so those two take one more core for part of their time.
+The CPU minutes of each bench at each corner in the clean-clone run of d39d76c are below, one core a run with up to eight runs at once. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads, so those take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 2.0 | 2.0 | 2.0 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider (schematic) | 1.8 | 1.7 | 1.9, and 1.7 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
-| divider of signoff/miller.toml (extracted) | 4.5 | 4.6 | 4.1 | divider_low, divider_high and their stretch rows |
-| chain | 0.7 | 0.7 | 0.7 | chain_low, chain_high, chain_headroom |
-| pfdcp, and its 10 mismatch samples | 0.8 + 2.7 | 0.8 + 2.6 | 0.8 + 3.1 | spur, phase_offset |
-| startup | 1.8 | 1.8 | 2.0 | startup_time, startup_divides |
-| drift | 4.8 | 3.2 | 2.9 | drift_low, drift_high |
-| model | 2.9 | 2.8 | 3.0 | bandwidth, phase_margin, lock_time |
-| loop | 10.6 | 10.0 | 10.7 | lock_typical, lock, model_agreement, power, settle_offset |
+| vco | 2.2 | 2.2 | 2.2 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider (schematic) | 2.0 | 1.9 | 2.1, and 2.1 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
+| divider of signoff/miller.toml (extracted) | 4.4 | 5.0 | 4.4 | divider_low, divider_high and their stretch rows |
+| chain | 0.8 | 0.9 | 0.9 | chain_low, chain_high, chain_headroom |
+| pfdcp, and its 10 mismatch samples | 0.9 + 3.0 | 0.9 + 3.0 | 0.9 + 3.3 | spur, phase_offset |
+| startup | 1.9 | 1.8 | 2.1 | startup_time, startup_divides |
+| drift | 6.3 | 2.8 | 3.1 | drift_low, drift_high |
+| model, with the noise budget | 6.6 | 7.0 | 6.6 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
+| loop | 12.5 | 12.0 | 12.5 | lock_typical, lock, model_agreement, power, settle_offset |
 | logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
+| flow (no corner) | 7.4 (6.7 wall) | | | flow_setup, flow_hold, flow_violations |
 
-The whole of .ci/run took 21.6 minutes on 8 cores, within the 30 minutes planned for CI. signoff/miller.toml runs first and took about 5 minutes (its DRC 14 s, LVS and extraction 2 s, the divider bench's spec check 4.7 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 12.2 minutes and its fault run 4.4 minutes, and the tests (63 s) ran beside the sign-off runs. The last run, of deb744c, took 19.7 minutes with the same figures. The run of 19d4720, made while a design study held three more cores for its first 14 minutes, took 28.8 minutes. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 29.2 minutes on 8 cores, within the 30 minutes planned for CI with 0.8 minutes to spare. signoff/miller.toml runs first and took about 5 minutes (its spec check 5.0 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 14.9 minutes and its fault run 9.0 minutes, and the tests (61 s) ran beside the sign-off runs. The fault run is long because the loop filter's fault reruns the model bench at three corners two at a time. The run of the commit before it, bd7cbf8, ran the noise budget after the runaway run and read each noise file twice, and took 32.8 minutes with the same figures. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -188,6 +205,8 @@ The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's g
 
 The drawn Miller divider divides on its extracted netlist from 4.0 GHz (the search's bound) to 8.512 GHz at tt, 6.500 GHz at ss and 9.004 GHz at ff, so its top lies below the oscillator's at tt (by 0.060 GHz) and at ss (by 2.245 GHz), and below the 8.4 GHz row at ss. The wire of its layout costs that much because the loop's nodes are driven through 240 Ω and 600 Ω loads and the top at ss already rests on the slowest devices. Six layout attempts and two resizings for the wire are recorded in doc/failures.rst, section 20, and the best reached 7.66 GHz at ss but raised the schematic's low end at ff above 6.5 GHz. The loop's configuration therefore still simulates the divider's schematic, which carries no wire loads and divides to 10.672 GHz at ss, so the loop's figures hold for the schematic divider only. A loop with the drawn divider would not lock at ss. divider_high of signoff/miller.toml and the loop with the drawn divider (miller_in_loop) stand on signoff/pending.
 
-The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run on the schematic with wire estimates, before the drawing. At ss devices and -40 °C the static phase error's worst sample reads 21.9 ps and the oscillator's gain spread 19%, both on signoff/pending. On the locked corners the static phase error's worst sample at ss is 18.7 ps against 20 ps.
+The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run again on commit 134e04e, with the divider's schematic without wire loads and before the oscillator's tail-line filter. At ss devices and -40 °C the static phase error's worst sample reads 21.82 ps and the oscillator's gain spread 18.79%, both on signoff/pending. On the locked corners the static phase error's worst sample is 15.7 ps (ff) against 20 ps.
 
-The whole signoff run took 19.7 to 21.6 minutes with the drawn divider's configuration on an idle machine, against 18.6 minutes without it, and 28.8 to 42.5 minutes in runs on a loaded one, so CI's time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+Every jitter and phase-noise figure is an estimate from the schematic, made from kicked transients, .noise at held operating points and the fitted loop, and no noiseless transient is read as random jitter. The estimate leaves out supply noise, noise that moves the oscillator's frequency other than by charge into the tank, and the slow common-mode paths after a kick (doc/phasenoise.rst, section 5). The oscillator's white part alone sits 1.4 dB to 2.7 dB above the plan's -112 dBc/Hz at 1 MHz, and the tail line's filter resistor is now the largest baseband source at tt and ff.
+
+The whole signoff run took 29.2 minutes on an idle machine with the flow and the noise budget in it, against 19.7 to 21.6 minutes before them, so CI has under a minute of its 30 minutes to spare and its time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
