@@ -3,7 +3,7 @@
 paprika-lc: 8.0 GHz integer-N PLL
 =================================
 
-The figures of this datasheet come from the clean-clone run of commit d39d76c (.ci/run, CI=true, HOME unset). The verdicts of that run were SIGNOFF OPEN for signoff/paprika.toml and SIGNOFF OPEN for signoff/miller.toml. Only SIGNOFF PASS is signed off, and every open item is listed in section 9.
+The figures of this datasheet come from the clean-clone run of commit bf56bd3 (.ci/run, CI=true, HOME unset). The verdicts of that run were SIGNOFF OPEN for signoff/paprika.toml and SIGNOFF OPEN for signoff/miller.toml. Only SIGNOFF PASS is signed off, and every open item is listed in section 9.
 
 1. Description
 --------------

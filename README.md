@@ -107,7 +107,7 @@ The model bench (`make model CORNER=ff`) runs one run from reset with the logic 
 
 ngspice's devices are silent in transient, so every jitter and phase-noise figure of this project is an estimate from simulated sensitivities and device noise. model/budget.py takes the oscillator's free-running phase noise from its impulse sensitivity function (24 charge kicks in one transient at the lock point) and the device noise of .noise at 32 bias points of one cycle (paprika/phasenoise.py, doc/phasenoise.rst). The pump, the filter's resistors, the PFD, the dividers and the output buffer come from .noise at their held operating points (paprika/circuitnoise.py, doc/circuitnoise.rst). The reference is the stated input of -140 dBc/Hz at 10 kHz falling at 10 dB a decade to a floor of -155 dBc/Hz, not a result. Each source is shaped by the loop's transfer with the model's fitted oscillator gain, pump gain and filter at the corner, and the sum is integrated from 10 kHz to 100 MHz. The model bench prints that total as model.jitter_ps and writes the spectra by source into its folder as budget.json. `make budget CORNER=ff` prints the budget by source at one corner.
 
-The budget by source from the clean-clone run of d39d76c is below, in fs rms from 10 kHz to 100 MHz. Every figure is an estimate from the schematic. The free-running oscillator reads -105.4 dBc/Hz at 1 MHz at tt (-106.7 dBc/Hz at ss, -103.1 dBc/Hz at ff) with its tail line filtered in the bias block. Without that filter the bias core's flicker put it at -92.7 dBc/Hz and the total at 1.15 ps at ff (doc/failures.rst, section 21). The divider and PFD figures count each stage's noise slower than an edge with the full gain of its held crossing, so they read high (doc/circuitnoise.rst).
+The budget by source from the clean-clone run of bf56bd3 is below, in fs rms from 10 kHz to 100 MHz. Every figure is an estimate from the schematic. The free-running oscillator reads -105.4 dBc/Hz at 1 MHz at tt (-106.7 dBc/Hz at ss, -103.1 dBc/Hz at ff) with its tail line filtered in the bias block. Without that filter the bias core's flicker put it at -92.7 dBc/Hz and the total at 1.15 ps at ff (doc/failures.rst, section 21). The divider and PFD figures count each stage's noise slower than an edge with the full gain of its held crossing, so they read high (doc/circuitnoise.rst).
 
 | Source | tt | ss | ff | Plan |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ The budget by source from the clean-clone run of d39d76c is below, in fs rms fro
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit d39d76c. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit bf56bd3, and the run of d39d76c reads the same. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist; each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -179,23 +179,23 @@ The start-up run to a tenth of a count (`make startup-settling`, outside CI) set
 
 The datasheet, doc/datasheet.rst, is written by `make datasheet` (doc/datasheet.py) from the last signoff run in build/signoff, with its plots: the oscillator's bands at each corner (doc/tuning.png, vco bench), the model's cold start and runaway at tt (doc/lock_cold.png), the phase noise by source at tt (doc/phase_noise.png, an estimate) and the Miller divider's layout (doc/miller_layout.png).
 
-The CPU minutes of each bench at each corner in the clean-clone run of d39d76c are below, one core a run with up to eight runs at once. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads, so those take one more core for part of their time.
+The CPU minutes of each bench at each corner in the clean-clone run of bf56bd3 are below, one core a run with up to eight runs at once. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads, so those take one more core for part of their time.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 2.2 | 2.2 | 2.2 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider (schematic) | 2.0 | 1.9 | 2.1, and 2.1 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
-| divider of signoff/miller.toml (extracted) | 4.4 | 5.0 | 4.4 | divider_low, divider_high and their stretch rows |
-| chain | 0.8 | 0.9 | 0.9 | chain_low, chain_high, chain_headroom |
+| vco | 2.3 | 2.3 | 2.2 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider (schematic) | 2.1 | 2.0 | 2.1, and 1.9 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
+| divider of signoff/miller.toml (extracted) | 4.6 | 5.3 | 4.6 | divider_low, divider_high and their stretch rows |
+| chain | 0.8 | 0.7 | 0.7 | chain_low, chain_high, chain_headroom |
 | pfdcp, and its 10 mismatch samples | 0.9 + 3.0 | 0.9 + 3.0 | 0.9 + 3.3 | spur, phase_offset |
-| startup | 1.9 | 1.8 | 2.1 | startup_time, startup_divides |
-| drift | 6.3 | 2.8 | 3.1 | drift_low, drift_high |
-| model, with the noise budget | 6.6 | 7.0 | 6.6 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
-| loop | 12.5 | 12.0 | 12.5 | lock_typical, lock, model_agreement, power, settle_offset |
+| startup | 1.8 | 1.7 | 2.1 | startup_time, startup_divides |
+| drift | 6.5 | 2.6 | 3.0 | drift_low, drift_high |
+| model, with the noise budget | 6.6 | 6.9 | 6.6 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
+| loop | 12.3 | 11.6 | 12.3 | lock_typical, lock, model_agreement, power, settle_offset |
 | logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
-| flow (no corner) | 7.4 (6.7 wall) | | | flow_setup, flow_hold, flow_violations |
+| flow (no corner) | 7.3 (6.6 wall) | | | flow_setup, flow_hold, flow_violations |
 
-The whole of .ci/run took 29.2 minutes on 8 cores, within the 30 minutes planned for CI with 0.8 minutes to spare. signoff/miller.toml runs first and took about 5 minutes (its spec check 5.0 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 14.9 minutes and its fault run 9.0 minutes, and the tests (61 s) ran beside the sign-off runs. The fault run is long because the loop filter's fault reruns the model bench at three corners two at a time. The run of the commit before it, bd7cbf8, ran the noise budget after the runaway run and read each noise file twice, and took 32.8 minutes with the same figures. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 28.8 minutes on 8 cores, within the 30 minutes planned for CI with 1.2 minutes to spare. signoff/miller.toml runs first and took about 5.4 minutes (its spec check 5.3 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 14.7 minutes and its fault run 8.6 minutes, and the tests (58 s) ran beside the sign-off runs. The run of d39d76c took 29.2 minutes with the same figures. The fault run is long because the loop filter's fault reruns the model bench at three corners two at a time. The run of bd7cbf8, whose model bench ran the noise budget after the runaway run and read each noise file twice, took 32.8 minutes with the same figures. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
 
 ## Known limits
 
@@ -209,4 +209,4 @@ The Miller divider feeds its quad through a CML gain stage, not through the one 
 
 Every jitter and phase-noise figure is an estimate from the schematic, made from kicked transients, .noise at held operating points and the fitted loop, and no noiseless transient is read as random jitter. The estimate leaves out supply noise, noise that moves the oscillator's frequency other than by charge into the tank, and the slow common-mode paths after a kick (doc/phasenoise.rst, section 5). The oscillator's white part alone sits 1.4 dB to 2.7 dB above the plan's -112 dBc/Hz at 1 MHz, and the tail line's filter resistor is now the largest baseband source at tt and ff.
 
-The whole signoff run took 29.2 minutes on an idle machine with the flow and the noise budget in it, against 19.7 to 21.6 minutes before them, so CI has under a minute of its 30 minutes to spare and its time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
+The whole signoff run took 28.8 to 29.2 minutes on an idle machine with the flow and the noise budget in it, against 19.7 to 21.6 minutes before them, so CI has about a minute of its 30 minutes to spare and its time depends on what else the machine runs. Design failures met so far are kept in doc/failures.rst, and the review findings with the test or run behind each are in doc/design_review.rst.
