@@ -32,7 +32,7 @@ The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs
 
 Every figure is from the schematics of signoff/paprika.toml. The Miller divider's schematic holds no wire loads since the block was drawn, and the other blocks carry their estimated wire loads. The extracted Miller divider was not run at the crossings.
 
-Every table holds runs of commit 134e04e. The block benches were run as two processes side by side, ``python3 design/crossings.py run --crossing ss_cold,ff_hot`` and ``python3 design/crossings.py run --crossing ss_bcs,ff_wcs``, each bound to one core with ``taskset -c``, so that signoff ran one job at a time. The table below gives the CPU minutes of each run, counting signoff and every process it started.
+The chain, pfdcp and divider tables hold runs of commit 134e04e, and the vco and startup tables runs of commit bf56bd3, whose bias block low-passes the oscillator's tail line (doc/failures.rst section 21). That filter changes no current in the bias block, so the other benches were not run again. The block benches of 134e04e were run as two processes side by side, ``python3 design/crossings.py run --crossing ss_cold,ff_hot`` and ``python3 design/crossings.py run --crossing ss_bcs,ff_wcs``, each bound to one core with ``taskset -c``, so that signoff ran one job at a time. The table below gives the CPU minutes of each run, counting signoff and every process it started.
 
 ======= ======= ====== ====== ======
 Bench   ss_cold ff_hot ss_bcs ff_wcs
@@ -40,9 +40,11 @@ Bench   ss_cold ff_hot ss_bcs ff_wcs
 chain   0.8     0.7    0.7    0.8
 pfdcp   0.8     0.8    0.8    0.8
 divider 3.0     3.3    3.3    3.0
-vco     1.8     1.7    1.7    1.7
-startup 1.8     1.2    1.4    1.6
+vco     2.2     2.0    2.1    2.1
+startup 2.0     1.6    1.6    1.9
 ======= ======= ====== ====== ======
+
+The vco and startup runs of bf56bd3 were made with ``python3 design/crossings.py run --bench vco,startup --crossing CROSSING``, one process for each crossing, four at a time.
 
 Every run completed. signoff exits with 1 on the vco run at ss_cold because vco_gain_spread misses there. The divider runs cost the most because the project rows divider_margin_hot and divider_headroom_hot pin the divider bench to 125 °C and 1.14 V, and signoff runs that point as well, with the crossing's devices and passives. design/crossings.py leaves those two rows out of its tables, as they do not read the crossing itself.
 
@@ -118,14 +120,14 @@ The table below gives the vco bench's rows, with the gain at vmid in the band ne
 =================== ======== ============ ====== ====== ======
 Row                 Limit    ss_cold      ff_hot ss_bcs ff_wcs
 =================== ======== ============ ====== ====== ======
-vco_low (GHz)       ≤ 7.8    7.568        7.421  7.756  7.220
-vco_high (GHz)      ≥ 8.2    9.082        8.581  9.063  8.520
-vco_overlap (band)  ≥ 0.3333 0.459        0.561  0.534  0.492
-vco_gain_spread (%) ≤ 15     18.79 miss   2.22   8.64   13.42
-outbuf_swing (V)    ≥ 0.5    0.675        1.033  0.861  0.855
-gain (MHz/V)                 708          690    657    724
+vco_low (GHz)       ≤ 7.8    7.568        7.425  7.756  7.220
+vco_high (GHz)      ≥ 8.2    9.082        8.586  9.063  8.521
+vco_overlap (band)  ≥ 0.3333 0.460        0.562  0.534  0.492
+vco_gain_spread (%) ≤ 15     18.80 miss   1.85   8.63   13.54
+outbuf_swing (V)    ≥ 0.5    0.675        1.031  0.861  0.855
+gain (MHz/V)                 708          693    657    725
 band of the gain             2            4      1      5
-amplitude (V)                0.770        0.950  0.913  0.840
+amplitude (V)                0.770        0.939  0.913  0.840
 =================== ======== ============ ====== ====== ======
 
 vco_gain_spread is the largest departure of a band's gain from its mean over vmid ±0.2 V. The table below gives it for each band.
@@ -133,14 +135,14 @@ vco_gain_spread is the largest departure of a band's gain from its mean over vmi
 ==== ======== ======= ====== ======
 Band ss_cold  ff_hot  ss_bcs ff_wcs
 ==== ======== ======= ====== ======
-0    18.79    0.44    8.64   13.42
-1    17.96    0.72    8.61   12.28
-2    17.06    0.96    8.50   10.72
-3    16.40    1.18    8.52   9.84
-4    15.58    1.53    8.46   8.00
-5    15.05    1.79    8.30   7.03
-6    14.44    2.02    8.37   5.80
-7    13.96    2.22    8.23   4.66
+0    18.80    0.12    8.63   13.54
+1    17.97    0.12    8.60   12.40
+2    17.07    0.40    8.49   10.84
+3    16.41    0.63    8.52   9.93
+4    15.59    1.01    8.46   8.12
+5    15.05    1.32    8.30   7.13
+6    14.45    1.61    8.37   5.88
+7    13.97    1.85    8.23   4.76
 ==== ======== ======= ====== ======
 
 7. Start-up
@@ -151,14 +153,14 @@ The table below gives the startup bench's rows, with the later of the bias line 
 ========================= ============ ======= ====== ====== ======
 Row                       Limit        ss_cold ff_hot ss_bcs ff_wcs
 ========================= ============ ======= ====== ====== ======
-startup_time (ns)         ≤ 100        74.95   36.98  50.36  55.79
+startup_time (ns)         ≤ 100        78.86   40.95  51.59  55.83
 startup_divides           31.9 to 32.1 32.000  32.000 32.000 32.000
-bias and reference (ns)                54.26   22.42  29.79  29.78
-feedback period (ns)                   3.851   4.016  3.826  4.044
-run stopped at (ns)                    120     80     95     100
+bias and reference (ns)                54.46   26.98  31.96  29.79
+feedback period (ns)                   3.839   4.017  3.822  4.041
+run stopped at (ns)                    120     85     95     100
 ========================= ============ ======= ====== ====== ======
 
-The start-up is slowest at ss_cold, where the bias line and the pump reference reach 90% only 54.26 ns after enable.
+The start-up is slowest at ss_cold, where the bias line and the pump reference reach 90% only 54.46 ns after enable.
 
 8. Misses
 ---------
@@ -167,6 +169,6 @@ Two rows miss at the crossings, both at ss_cold. Neither is a row of CI, so each
 
 1. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.82 ps against 20 ps, and sample 10 reads 19.61 ps. The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
 
-2. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 18.79% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 5 all exceed 15%. The band ends, overlap and output swing hold.
+2. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 18.80% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 5 all exceed 15%. The band ends, overlap and output swing hold.
 
 The divider's low end at ff_hot (6.270 GHz) misses only the 6.0 GHz stretch limit, and is not a miss of the row.

@@ -187,7 +187,7 @@ paprika:spec:drift_low    with the search residual (half the band step plus one 
 paprika:spec:drift_high   with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, and without the residual it needs 0.21 V to 1.09 V, as the oscillator drifts about -95 ppm/C and its varactor bias follows vdd; eight recorded attempts at the source (doc/failures.rst, section 12) cut the temperature term to 0.15 MHz/C but leave about 1 V/V of supply term against the 0.5 V/V that the window allows, and are not in this release
 miller:spec:divider_high  the drawn divider's wire lowers its top at ss (1.14 V, 125 C, wcs passives) to 6.50 GHz on the extracted netlist against 8.4 GHz, while the schematic without wire loads reaches 10.67 GHz; six recorded layout attempts and two resizings for the wire (doc/failures.rst, section 20) reached at best 7.66 GHz, and the resized schematics raised the low end at ff above 6.5 GHz, which the loop's configuration holds on the schematic
 crossing_phase_offset     at ss devices and -40 C one of ten mismatch samples of the static phase error reads 21.82 ps against 20 ps (crossings run of 134e04e)
-crossing_vco_gain_spread  at ss devices and -40 C the oscillator's gain departs 18.79% from its mean in band 0 against 15%, and bands 0 to 5 depart more than 15% (crossings run of 134e04e)
+crossing_vco_gain_spread  at ss devices and -40 C the oscillator's gain departs 18.80% from its mean in band 0 against 15%, and bands 0 to 5 depart more than 15% (crossings run of bf56bd3)
 tracking                  the drift rows still fail after eight recorded attempts at the source, which leave about 1 V of vctrl per volt of supply; a regulated oscillator supply or the plan's digital tracking path is the next step, to be chosen with a design review once every part of the specification is built, and neither is built yet
 miller_follower           the Miller divider returns through a CML gain stage, not through the one source follower that the specification describes; two recorded attempts with one follower on the supply-ratio tails and replicas divided only to 8.32 GHz and 8.38 GHz at ss devices with bcs passives against a 9.07 GHz oscillator top, and by single runs below the 8.98 GHz top at ss, after the bias trials with the first cut's follower reached an open-loop gain of 1.04 at ff, 125 C and 1.14 V (doc/failures.rst, section 5)
 miller_in_loop            signoff/paprika.toml still simulates the divider's schematic, because the extracted divider divides only to 6.50 GHz at ss and 8.51 GHz at tt, below the oscillator's tops of 8.75 GHz and 8.57 GHz there, so the loop with the drawn divider would not lock at ss

@@ -205,9 +205,9 @@ The crossings of doc/crossings.rst found the misses below. Each stands on signof
 
 **Miller cross-pair tail at ss devices and -40 °C.** Its tail kept 85 mV against 100 mV, because the gates were biased from a resistor string and the source fell as the cold gate-source voltage grew. Mended by the cross-pair replica, which gives 108.7 mV.
 
-**Oscillator gain spread at ss devices and -40 °C.** Bands 0 to 5 depart more than 15% from their mean gain over vmid ±0.2 V, 18.79% in band 0 (crossings run of 134e04e).
+**Oscillator gain spread at ss devices and -40 °C.** Bands 0 to 5 depart more than 15% from their mean gain over vmid ±0.2 V, 18.80% in band 0 (crossings run of bf56bd3).
 
-**Start-up at ss devices and -40 °C.** The bias line takes 31 ns and the pump reference 57 ns to reach 90%, and with the first Miller divider the divided clock was steady only at 112.6 ns against 100 ns. With the reworked divider it is steady at 82.4 ns, and at 74.95 ns in the crossings run of 134e04e.
+**Start-up at ss devices and -40 °C.** The bias line takes 31 ns and the pump reference 57 ns to reach 90%, and with the first Miller divider the divided clock was steady only at 112.6 ns against 100 ns. With the reworked divider it is steady at 82.4 ns, and at 78.86 ns in the crossings run of bf56bd3.
 
 **Static phase error at ss devices and -40 °C.** One of ten mismatch samples reads 21.82 ps against 20 ps (crossings run of 134e04e), where the reset overlap is longest (0.284 ns) and the pump current lowest (43.4 µA).
 

@@ -43,4 +43,4 @@ After en        tt (ppm)     ss (ppm)     ff (ppm)
 4. Sequencer wait
 -----------------
 
-The slowest settling measured is 0.205 µs at ss, well inside the sequencer's wait of 4 µs. The crossings were not run with the settling run, and at ss devices, 1.14 V and -40 °C the start-up bench reads 74.95 ns (doc/crossings.rst, commit 134e04e), so that corner's settling is not known. A wait twenty times the slowest figure at the signoff corners leaves room for it.
+The slowest settling measured is 0.205 µs at ss, well inside the sequencer's wait of 4 µs. The crossings were not run with the settling run, and at ss devices, 1.14 V and -40 °C the start-up bench reads 78.86 ns (doc/crossings.rst, commit bf56bd3), so that corner's settling is not known. A wait twenty times the slowest figure at the signoff corners leaves room for it.

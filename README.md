@@ -205,7 +205,7 @@ The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's g
 
 The drawn Miller divider divides on its extracted netlist from 4.0 GHz (the search's bound) to 8.512 GHz at tt, 6.500 GHz at ss and 9.004 GHz at ff, so its top lies below the oscillator's at tt (by 0.060 GHz) and at ss (by 2.245 GHz), and below the 8.4 GHz row at ss. The wire of its layout costs that much because the loop's nodes are driven through 240 Ω and 600 Ω loads and the top at ss already rests on the slowest devices. Six layout attempts and two resizings for the wire are recorded in doc/failures.rst, section 20, and the best reached 7.66 GHz at ss but raised the schematic's low end at ff above 6.5 GHz. The loop's configuration therefore still simulates the divider's schematic, which carries no wire loads and divides to 10.672 GHz at ss, so the loop's figures hold for the schematic divider only. A loop with the drawn divider would not lock at ss. divider_high of signoff/miller.toml and the loop with the drawn divider (miller_in_loop) stand on signoff/pending.
 
-The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run again on commit 134e04e, with the divider's schematic without wire loads and before the oscillator's tail-line filter. At ss devices and -40 °C the static phase error's worst sample reads 21.82 ps and the oscillator's gain spread 18.79%, both on signoff/pending. On the locked corners the static phase error's worst sample is 15.7 ps (ff) against 20 ps.
+The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes. Two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and the departure stands on signoff/pending (miller_follower). The crossings of doc/crossings.rst were run again on commit 134e04e with the divider's schematic without wire loads, and the vco and startup benches once more on bf56bd3 with the oscillator's tail-line filter. At ss devices and -40 °C the static phase error's worst sample reads 21.82 ps and the oscillator's gain spread 18.80%, both on signoff/pending. On the locked corners the static phase error's worst sample is 15.7 ps (ff) against 20 ps.
 
 Every jitter and phase-noise figure is an estimate from the schematic, made from kicked transients, .noise at held operating points and the fitted loop, and no noiseless transient is read as random jitter. The estimate leaves out supply noise, noise that moves the oscillator's frequency other than by charge into the tank, and the slow common-mode paths after a kick (doc/phasenoise.rst, section 5). The oscillator's white part alone sits 1.4 dB to 2.7 dB above the plan's -112 dBc/Hz at 1 MHz, and the tail line's filter resistor is now the largest baseband source at tt and ff.
 
