@@ -126,8 +126,8 @@ L2   The first landing took 27.5 minutes on an idle        CI over 30       Not 
                                                                             bdb2a03 took 38.2 minutes, because the
                                                                             settling run takes 17 to 18 CPU minutes a
                                                                             corner and starts about 7 minutes in.
-L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Mended in the model. The model pump adds the  loop bench row model_agreement (8.8%, 1.6% and 6.4% at tt,
-     39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% fitted charge qx tanh(w/sx) to each lone      ss and ff in the clean-clone run of deb744c); model bench
+L3   At ff the model's undershoot after the 200 ps step is model bandwidth  Mended in the model. The model pump adds the  loop bench row model_agreement (3.9%, 1.5% and 6.5% at tt,
+     39.8 ps against 29.8 ps on transistors. The PFD's     low by about 30% fitted charge qx tanh(w/sx) to each lone      ss and ff in the clean-clone run of bf56bd3); model bench
      reset gate adds about 1 fC near zero skew, so the     at ff            pulse, and the loop filter is sized for the   rows bandwidth and phase_margin; doc/failures.rst section
      pump's gain at small errors is 1.2 to 1.4 times the                    pump gain at zero skew, so the bandwidth is   14.
      static current that the loop equations take.                           1.85 MHz to 2.14 MHz. A buffered reset gate
