@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from paprika import measure, oscillator, spice                        # noqa: E402
+from paprika import measure, oscillator, spice, tankload              # noqa: E402
 from paprika.chain import average_power, delay, divides, least_level  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -99,7 +99,10 @@ def measure_run(corner, frequency, name):
 
 
 def main():
-    corner = spice.Corner()
+    # The Miller divider only loads the tank in the top frequency's run, so a
+    # drawn divider is simulated as its schematic with the extracted wire
+    # capacitance. The chain itself is driven by a stand-in.
+    corner = tankload.load_only(spice.Corner())
     low = measure_run(corner, LOW_INPUT, "chain_low")
     high_input = oscillator.frequency(corner, TOP_BAND, TOP_VCTRL, "top") / 2
     high = measure_run(corner, high_input, "chain_high")

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from paprika import oscillator, spice                       # noqa: E402
+from paprika import oscillator, spice, tankload             # noqa: E402
 from paprika.session import Session                         # noqa: E402
 from paprika.drift import (BANDS, TARGET_HZ, OutOfReach, band_step, extremes, near_extreme,  # noqa: E402
                            nearest_band, per_degree, predict, residual, secant, vmid, worst_signed)
@@ -222,7 +222,9 @@ def judge(corner, bench):
 
 
 def main():
-    corner = spice.Corner()
+    # The divider only loads the tank here, so a drawn divider is simulated as
+    # its schematic with the extracted wire capacitance.
+    corner = tankload.load_only(spice.Corner())
     bench = Bench(corner)
     try:
         judge(corner, bench)

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from paprika import oscillator, pfdcp, spice  # noqa: E402
+from paprika import oscillator, pfdcp, spice, tankload  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -193,9 +193,11 @@ def main():
 
     # Reference spur, loop free at the zero-charge skew of vmid.
     # Mismatch samples serve the phase error row alone, so they skip it.
+    # The divider only loads the tank in the gain runs, so a drawn divider is
+    # simulated there as its schematic with the extracted wire capacitance.
     if corner.seed is None:
         ripple = run_free(corner, errors[CONTROL.index(VMID)])
-        gain = oscillator_gain(corner)
+        gain = oscillator_gain(tankload.load_only(corner))
         spice.report("ripple_uv", ripple * 1e6)
         spice.report("spur_dbc", pfdcp.spur_dbc(gain, ripple, REFERENCE))
 

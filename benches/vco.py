@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from paprika import oscillator, spice          # noqa: E402
+from paprika import oscillator, spice, tankload  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Plan
@@ -33,7 +33,9 @@ MEASURE_NS = 1.5
 
 
 def main():
-    corner = spice.Corner()
+    # The divider only loads the tank here, so a drawn divider is simulated as
+    # its schematic with the extracted wire capacitance.
+    corner = tankload.load_only(spice.Corner())
     start = SETTLE_NS * 1e-9
     freqs = {}
     swings = []

@@ -2,13 +2,14 @@
 # blocks.py: block measurements for the loop model
 # ------------------------------------------------------------------------------
 
+import copy
 import importlib.util
 import os
 import sys
 
 import numpy as np
 
-from paprika import oscillator, pfdcp, spice
+from paprika import oscillator, pfdcp, spice, tankload
 from paprika.divider import band_edge, first_dividing
 from paprika.loop import output_stage, phase_errors
 from paprika.measure import MeasureError, crossings
@@ -475,7 +476,8 @@ def measure(corner, parts=PARTS):
     (the fit of pfdcp.charge_fit at the lock point), r, c1 and c2, miller_low
     and miller_high (with the gap to the nearest failing run beyond each, and
     the oscillator's top), and startup. The CPU seconds of each part go under
-    cpu."""
+    cpu. The oscillator runs take tank_view's netlist, and the divider's range
+    and the start-up the netlist as handed over."""
     parts = tuple(parts)
     unknown = sorted(set(parts) - set(PARTS))
     if unknown or not parts:
@@ -505,6 +507,12 @@ def measure(corner, parts=PARTS):
     return result
 
 
+def tank_view(corner):
+    """A copy of CORNER for the oscillator runs, in which a drawn Miller divider
+    is its schematic with the extracted wire capacitance (paprika/tankload.py)."""
+    return tankload.load_only(copy.copy(corner))
+
+
 def _measure_parts(corner, parts, result, timed):
     """The parts of measure that follow one another, into RESULT."""
     # Bias
@@ -513,11 +521,15 @@ def _measure_parts(corner, parts, result, timed):
     result["vmid"] = float(vmid)
     timed("vmid", started)
 
+    # The oscillator runs use the divider only as a load on the tank. Its range
+    # and the start-up take the netlist as handed over.
+    tank = tank_view(corner) if {"bands", "lock", "miller"} & set(parts) else corner
+
     # Oscillator bands
     curves, amplitude, f_top = None, None, None
     if "bands" in parts:
         started = _cpu()
-        curves, amplitude = band_curves(corner, vmid)
+        curves, amplitude = band_curves(tank, vmid)
         f_top = curves[BANDS[-1]]["f"][-1]
         result["bands"] = curves
         timed("bands", started)
@@ -529,13 +541,13 @@ def _measure_parts(corner, parts, result, timed):
             band = nearest_band(curves, vmid)
             estimate = lock_estimate(curves[band]["v"], curves[band]["f"])
         else:
-            band, seen = search_band(corner, vmid)
+            band, seen = search_band(tank, vmid)
             step = SECANT_STEP if seen[band] < TARGET else -SECANT_STEP
-            second = short_runs(corner, band, [vmid + step], "secant")[0][0]
+            second = short_runs(tank, band, [vmid + step], "secant")[0][0]
             estimate = lock_estimate([vmid, vmid + step], [seen[band], second])
         estimate = float(np.clip(estimate, WINDOW[0] - 0.1, WINDOW[1] + 0.1))
         result["band"] = int(band)
-        result["lock"] = lock_fit(corner, band, estimate)
+        result["lock"] = lock_fit(tank, band, estimate)
         timed("lock", started)
 
     # Pump
@@ -563,7 +575,7 @@ def _measure_parts(corner, parts, result, timed):
     if "miller" in parts:
         started = _cpu()
         if amplitude is None:
-            f_top, amplitude = range_ends(corner)
+            f_top, amplitude = range_ends(tank)
         (low, low_gap), (high, high_gap) = miller_range(corner, amplitude, f_top)
         result.update(miller_low=float(low), miller_high=float(high),
                       miller_low_gap=float(low_gap), miller_high_gap=float(high_gap),

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from paprika import blocks, pfdcp
+from paprika import blocks, pfdcp, tankload
 from paprika.blocks import cubic_lock, filter_values, lock_estimate, nearest_band
 from paprika.measure import MeasureError
 
@@ -375,3 +376,74 @@ def test_charge_part_needs_the_lock_part(monkeypatch):
     monkeypatch.setattr(blocks, "bias_vmid", lambda corner: 0.575)
     with pytest.raises(ValueError):
         blocks.measure(types.SimpleNamespace(vdd=1.2), ("charge",))
+
+
+# ------------------------------------------------------------------------------
+# Netlists of the parts
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def recording_parts(monkeypatch, seen):
+    """Stand-ins for every part of measure that note the netlist they were given."""
+    curves = {band: {"v": [0.35, 0.575, 0.8], "f": [7.5e9 + 0.1e9 * band + step for step in (-0.2e9, 0, 0.2e9)]}
+              for band in blocks.BANDS}
+
+    def part(name, value):
+        def run(corner, *args, **options):
+            seen[name] = corner.netlist
+            return value
+        return run
+
+    original = tankload.load_only
+    monkeypatch.setattr(blocks.tankload, "load_only",
+                        lambda corner: original(corner, CASES / "tankload_schematic.sp"))
+    monkeypatch.setattr(blocks, "bias_vmid", part("vmid", 0.575))
+    monkeypatch.setattr(blocks, "band_curves", part("bands", (curves, 0.3)))
+    monkeypatch.setattr(blocks, "range_ends", part("ends", (8.8e9, 0.3)))
+    monkeypatch.setattr(blocks, "lock_fit", part("lock", {"v0": 0.57}))
+    monkeypatch.setattr(blocks, "pump_currents", part("pump", (50e-6, 51e-6)))
+    monkeypatch.setattr(blocks, "pump_charge", part("charge", {"slope": 60e-6}))
+    monkeypatch.setattr(blocks, "filter_run", part("filter", {"r": 5.8e3, "c1": 84e-12, "c2": 6e-12}))
+    monkeypatch.setattr(blocks, "miller_range", part("miller", ((5.1e9, 0.1e9), (11e9, 0.0))))
+    monkeypatch.setattr(blocks, "start_startup", part("startup", types.SimpleNamespace(stop=lambda: None)))
+    monkeypatch.setattr(blocks, "startup_time", lambda corner, run: (48e-9, 0.5e-9))
+
+
+def drawn_corner(tmp_path, case="tankload_extracted.spice"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / case).read_text())
+    return types.SimpleNamespace(vdd=1.2, netlist=netlist, folder=tmp_path)
+
+
+def test_oscillator_runs_take_the_load_and_the_divider_its_extraction(tmp_path, monkeypatch):
+    seen = {}
+    recording_parts(monkeypatch, seen)
+    corner = drawn_corner(tmp_path)
+    result = blocks.measure(corner)
+    loaded = tmp_path / "netlist_miller_load.sp"
+    assert seen == {"vmid": corner.netlist, "bands": loaded, "lock": loaded, "pump": corner.netlist,
+                    "charge": corner.netlist, "filter": corner.netlist, "miller": corner.netlist,
+                    "startup": corner.netlist}
+    assert corner.netlist == tmp_path / "cells.spice"
+    assert "cw2 inp vss" in loaded.read_text()
+    assert result["miller_high"] == 11e9 and result["startup"] == 48e-9
+
+
+def test_range_ends_take_the_load_without_the_bands(tmp_path, monkeypatch):
+    seen = {}
+    recording_parts(monkeypatch, seen)
+    corner = drawn_corner(tmp_path)
+    blocks.measure(corner, ("miller",))
+    assert seen["ends"] == tmp_path / "netlist_miller_load.sp"
+    assert seen["miller"] == corner.netlist
+
+
+def test_schematic_netlist_serves_every_part(tmp_path, monkeypatch):
+    seen = {}
+    recording_parts(monkeypatch, seen)
+    corner = drawn_corner(tmp_path, "tankload_schematic.sp")
+    blocks.measure(corner)
+    assert set(seen.values()) == {corner.netlist}
+    assert not (tmp_path / "netlist_miller_load.sp").exists()
