@@ -62,8 +62,17 @@ test:
 loop model: osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# A run at one input frequency prints none of the bench's rows, so signoff sim
+# exits 1 after it however it went. Its status is ignored, and every run's log
+# must end cleanly with divides and fout_ghz printed.
 divider:
-	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER)
+ifeq ($(FIN),)
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+else
+	@rm -rf build/signoff/paprika.sim.divider
+	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER) || true
+	$(PYTHON) design/single_run.py build/signoff/paprika.sim.divider/spec/divider divides fout_ghz --label "at FIN=$(FIN)"
+endif
 
 vco chain pfdcp startup drift:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
