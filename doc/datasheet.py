@@ -439,11 +439,15 @@ def main():
     stamp = args.build / "signoff" / "run.txt"
     if args.run is None:
         if not stamp.is_file():
-            raise DatasheetError(f"{stamp} is missing; name the run with --run")
+            raise DatasheetError(f"no signoff run in {args.build / 'signoff'} ({stamp.name} is missing); "
+                                 "run make signoff or make check first")
         args.run = f"the signoff run of commit {stamp.read_text().strip()}"
     write(args.build, args.out, args.run)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (DatasheetError, spice.SimulationError) as error:
+        sys.exit(f"datasheet: {error}")
