@@ -25,6 +25,8 @@ CONFIGS   = ("paprika", "miller")
 VCO_AT    = [0.35, 0.375, 0.575, 0.775, 0.80]
 SETTLE    = 1.5e-9
 SOURCES   = ("oscillator", "pump", "filter", "dividers", "reference", "outbuf")
+SEARCH_GHZ = (7.5, 8.5)
+SEARCH_PAD = (0.5e-6, 0.1e-6)
 
 # Where a row's figure comes from, by bench
 MADE_BY = {
@@ -231,24 +233,73 @@ def tuning_plot(run, out):
     plt.close(figure)
 
 
+def search_window(signals, pad=SEARCH_PAD):
+    """Start and end (s) of the first band search up to its lock, from the run's
+    event record, widened by PAD before and after."""
+    try:
+        state, bands = model.sequence(signals)
+        lock_times, lock_levels = signals["lock_d"]
+    except KeyError as error:
+        raise DatasheetError(f"the event record has no {error}") from error
+    start = model.first_time(*state, model.SEARCH)
+    if start is None:
+        raise DatasheetError("the band search never starts")
+    start -= model.CFG_PERIOD
+    locked = model.first_time(lock_times, lock_levels, 1, start)
+    if locked is None:
+        raise DatasheetError("lock is not asserted after the band search starts")
+    return start - pad[0], locked + pad[1]
+
+
+def band_trials(signals, window):
+    """(time, band) of every band put on the pins within WINDOW, and the band held as it opens."""
+    _, (times, bands) = model.sequence(signals)
+    inside = (times > window[0]) & (times < window[1])
+    before = np.nonzero(times <= window[0])[0]
+    trials = [(window[0], int(bands[before[-1]]))] if before.size else []
+    return trials + [(float(at), int(band)) for at, band in zip(times[inside], bands[inside])]
+
+
 def lock_plot(run, out, corner="tt"):
     folder = run / "model" / corner
     waves = spice.read_wrdata(folder / "runaway.txt", ["vctrl", "tune"])
     signals = model.read_vcd(folder / "runaway.vcd")
     lock_times, lock_levels = signals["lock_d"]
+    rises = [at * 1e6 for at, level in zip(lock_times, lock_levels) if level == 1]
     time = waves["time"] * 1e6
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    figure = plt.figure(figsize=(6, 6.5))
+    top = figure.add_subplot(3, 1, 1)
+    middle = figure.add_subplot(3, 1, 2, sharex=top)
+    bottom = figure.add_subplot(3, 1, 3)
+
+    # Whole run
     top.plot(time, waves["tune"], linewidth=0.8)
     top.axhline(8.0, color="0.6", linewidth=0.5)
     top.set_ylabel("oscillator (GHz)")
-    bottom.plot(time, waves["vctrl"], linewidth=0.8)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (µs)")
-    for at, level in zip(lock_times, lock_levels):
-        if level == 1:
-            for axis in (top, bottom):
-                axis.axvline(at * 1e6, color="tab:green", linewidth=0.6)
+    top.tick_params(labelbottom=False)
+    middle.plot(time, waves["vctrl"], linewidth=0.8)
+    middle.set_ylabel("vctrl (V)")
+    middle.set_xlabel("time (µs)")
+    for axis in (top, middle):
+        for at in rises:
+            axis.axvline(at, color="tab:green", linewidth=0.6)
     top.set_title(f"model cold start and runaway at {corner}, lock asserted in green", fontsize=9)
+
+    # Band search and first lock
+    window = search_window(signals)
+    shown = (waves["time"] >= window[0]) & (waves["time"] <= window[1])
+    bottom.plot(time[shown], waves["tune"][shown], linewidth=0.8)
+    bottom.axhline(8.0, color="0.6", linewidth=0.5)
+    bottom.set_ylim(*SEARCH_GHZ)
+    bottom.set_xlim(window[0] * 1e6, window[1] * 1e6)
+    for at in rises:
+        bottom.axvline(at, color="tab:green", linewidth=0.6)
+    for at, band in band_trials(signals, window):
+        bottom.annotate(f"band {band}", (at * 1e6, SEARCH_GHZ[1]), xytext=(2, -10),
+                        textcoords="offset points", fontsize=7)
+    bottom.set_ylabel("oscillator (GHz)")
+    bottom.set_xlabel("time (µs)")
+    bottom.set_title("band search to the first lock", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=72)
     plt.close(figure)
@@ -404,7 +455,9 @@ def write(build, out, run_name):
         "The plot below is the model's run from reset at tt with the logic of rtl/ acting through "
         "d_cosim. The band search holds vctrl at vmid, picks a band and releases the loop, and lock is "
         "asserted after two windows within tolerance. The oscillator is then pushed above the Miller "
-        "divider's measured range, lock is lost, and the search brings the loop back.",
+        "divider's measured range, lock is lost, and the search brings the loop back. The lowest panel "
+        "shows the first search on a scale of 7.5 GHz to 8.5 GHz, with the band of each trial named, "
+        "up to the first lock.",
         "",
         ".. image:: lock_cold.png",
         "",

@@ -154,7 +154,7 @@ ff      4     0.602      700           82.2            1.398            2.143   
 7. Lock
 -------
 
-The plot below is the model's run from reset at tt with the logic of rtl/ acting through d_cosim. The band search holds vctrl at vmid, picks a band and releases the loop, and lock is asserted after two windows within tolerance. The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back.
+The plot below is the model's run from reset at tt with the logic of rtl/ acting through d_cosim. The band search holds vctrl at vmid, picks a band and releases the loop, and lock is asserted after two windows within tolerance. The oscillator is then pushed above the Miller divider's measured range, lock is lost, and the search brings the loop back. The lowest panel shows the first search on a scale of 7.5 GHz to 8.5 GHz, with the band of each trial named, up to the first lock.
 
 .. image:: lock_cold.png
 

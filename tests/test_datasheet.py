@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
@@ -74,3 +75,53 @@ def test_numbers_keep_their_sign_and_size():
     assert datasheet.number(30.0) == "30"
     assert datasheet.number(0.0654) == "0.0654"
     assert datasheet.number(159.94) == "159.9"
+
+
+# ------------------------------------------------------------------------------
+# Band search window of the lock plot
+# ------------------------------------------------------------------------------
+
+def event_record(states, bands, locks):
+    """Signals as read_vcd gives them, from (time in µs, value) lists."""
+    def bit(events, position):
+        return (np.array([at * 1e-6 for at, _ in events]),
+                np.array([(value >> position) & 1 for _, value in events]))
+
+    signals = {f"rdata{3 + k}": bit(states, k) for k in range(3)}
+    signals.update({f"band{k}_d": bit(bands, k) for k in range(3)})
+    signals["lock_d"] = bit(locks, 0)
+    return signals
+
+
+STATES = [(0, 0), (0.065, 1), (4.065, 2), (16.809, 3), (29.249, 2), (41.993, 3)]
+BANDS  = [(0, 4), (8.305, 2), (12.545, 3), (29.249, 4), (33.489, 2)]
+LOCKS  = [(0, 0), (2.0, 1), (2.1, 0), (25.137, 1), (29.233, 0), (50.321, 1)]
+
+
+def test_window_runs_from_the_first_search_to_its_lock():
+    start, end = datasheet.search_window(event_record(STATES, BANDS, LOCKS), pad=(0.5e-6, 0.1e-6))
+    assert start == pytest.approx(4.065e-6 - 8e-9 - 0.5e-6, abs=1e-12)
+    assert end == pytest.approx(25.137e-6 + 0.1e-6, abs=1e-12)
+
+
+def test_trials_inside_the_window():
+    signals = event_record(STATES, BANDS, LOCKS)
+    window = datasheet.search_window(signals, pad=(0.5e-6, 0.1e-6))
+    trials = datasheet.band_trials(signals, window)
+    assert [band for _, band in trials] == [4, 2, 3]
+    assert trials[1][0] == pytest.approx(8.305e-6)
+
+
+def test_window_fails_without_a_search_or_a_lock():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_window(event_record([(0, 0), (0.065, 1)], BANDS, LOCKS))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_window(event_record(STATES, BANDS, LOCKS[:3]))
+    signals = event_record(STATES, BANDS, LOCKS)
+    del signals["lock_d"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_window(signals)
+    signals = event_record(STATES, BANDS, LOCKS)
+    del signals["rdata4"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.search_window(signals)
