@@ -331,18 +331,33 @@ def report_blocks(params):
         spice.report("charge_cpu_s", params["cpu"]["charge"])
 
 
-def model_bench(corner):
-    from paprika import blocks, loopeq, model
-
-    with timed("blocks"):
-        params = blocks.measure(corner)
-    report_blocks(params)
+def report_loop_equations(params):
+    """Bandwidth, crossover, margin and peaking of the loop equations at the block values."""
+    from paprika import loopeq
 
     figures = loopeq.figures(params)
     spice.report("bandwidth_mhz", figures["bandwidth"] / 1e6)
     spice.report("crossover_mhz", figures["crossover"] / 1e6)
     spice.report("phase_margin_deg", figures["phase_margin"])
     spice.report("peaking_db", figures["peaking"])
+
+
+def loopgain_bench(corner):
+    from paprika import blocks
+
+    with timed("blocks"):
+        params = blocks.measure(corner, ("lock", "charge", "filter"))
+    report_blocks(params)
+    report_loop_equations(params)
+
+
+def model_bench(corner):
+    from paprika import blocks, model
+
+    with timed("blocks"):
+        params = blocks.measure(corner)
+    report_blocks(params)
+    report_loop_equations(params)
 
     # The runaway run starts cold, so its first lock is the cold start. The
     # noise budget shares nothing with it, so it runs beside it.
@@ -439,7 +454,7 @@ def loop_bench(corner):
     spice.report("model_error_pct", terms["worst"])
 
 
-STAGES = {"model": model_bench, "loop": loop_bench}
+STAGES = {"loopgain": loopgain_bench, "model": model_bench, "loop": loop_bench}
 
 
 def main(argv):

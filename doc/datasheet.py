@@ -30,16 +30,17 @@ SEARCH_PAD = (0.5e-6, 0.1e-6)
 
 # Where a row's figure comes from, by bench
 MADE_BY = {
-    "vco":     "vco bench, schematic",
-    "divider": "divider bench, schematic",
-    "chain":   "chain bench, schematic",
-    "pfdcp":   "pfdcp bench, schematic",
-    "startup": "start-up bench, schematic",
-    "drift":   "drift bench, schematic",
-    "model":   "model fitted to schematic benches",
-    "loop":    "loop bench, schematic and fitted model",
-    "logic":   "logic bench, Icarus",
-    "flow":    "stock OpenROAD flow",
+    "vco":      "vco bench, schematic",
+    "divider":  "divider bench, schematic",
+    "chain":    "chain bench, schematic",
+    "pfdcp":    "pfdcp bench, schematic",
+    "startup":  "start-up bench, schematic",
+    "drift":    "drift bench, schematic",
+    "model":    "model fitted to schematic benches",
+    "loopgain": "loop equations fitted to schematic benches",
+    "loop":     "loop bench, schematic and fitted model",
+    "logic":    "logic bench, Icarus",
+    "flow":     "stock OpenROAD flow",
 }
 
 
