@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all build setup tables osdi gds layout test loop model budget divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
+.PHONY: all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
 
 all: build
 
@@ -62,10 +62,19 @@ test:
 loop model: osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# A run at one input frequency prints none of the bench's rows, so signoff sim
+# exits 1 after it however it went. Its status is ignored, and every run's log
+# must end cleanly with divides and fout_ghz printed.
 divider:
-	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER)
+ifeq ($(FIN),)
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+else
+	@rm -rf build/signoff/paprika.sim.divider
+	FIN=$(FIN) signoff sim $(CONFIG) divider --corner $(CORNER) || true
+	$(PYTHON) design/single_run.py build/signoff/paprika.sim.divider/spec/divider divides fout_ghz --label "at FIN=$(FIN)"
+endif
 
-vco chain pfdcp startup drift:
+vco chain pfdcp startup drift loopgain:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The budget by source; its table is on the bench's log
