@@ -56,7 +56,7 @@ Slack is not taken from the flow's own final report, which loads both corners in
 
 The violations figure is the sum of the detailed router's violations after its last iteration (5_2_route.log, held against the count of entries in 5_route_drc.rpt) and the nets that check_antennas reports after routing. A missing or unreadable report or log line fails the bench, and is never read as zero.
 
-The bench is run with the command below, which runs flow/run.sh with two threads in the bench's own folder, from empty.
+The bench is run with the command below (``make flow``), which runs flow/run.sh with two threads in the bench's own folder, from empty.
 
 ::
 

@@ -21,6 +21,10 @@ Metals                                 Metal1 to Metal4, Metal5 and TopMetal1 fo
 Ports (Metal3)                         inp inn ibias outp outn vdd vss
 ====================================== ==================================================
 
+The drawn cell is shown below (``make layout``).
+
+.. image:: miller_layout.png
+
 2. Checks
 ---------
 
@@ -42,3 +46,10 @@ Power (mW)                  8.26         6.33         10.39
 =========================== ============ ============ ============ ============ ============ ============
 
 4.0 GHz and 11.0 GHz are the band search's bounds. divider_high stands on signoff/pending at ss, and the attempts to close it are in doc/failures.rst, section 20. Until the extracted divider divides above the oscillator's top at every corner, signoff/paprika.toml simulates the divider's schematic, which carries no wire loads.
+
+4. Divider in the loop
+----------------------
+
+On its extracted netlist the drawn divider divides from 4.0 GHz (the search's bound) to 8.512 GHz at tt, 6.500 GHz at ss and 9.004 GHz at ff (section 3). Its top therefore lies below the oscillator's at tt (by 0.060 GHz) and at ss (by 2.245 GHz), and below the 8.4 GHz row at ss. The wire of the layout costs that much because the loop's nodes are driven through 240 Ω and 600 Ω loads and the top at ss already rests on the slowest devices.
+
+Six layout attempts and two resizings for the wire are recorded in doc/failures.rst, section 20. The best reached 7.66 GHz at ss but raised the schematic's low end at ff above 6.5 GHz. The loop's configuration therefore still simulates the divider's schematic, which carries no wire loads and divides to 10.672 GHz at ss, so the loop's figures hold for the schematic divider only. A loop with the drawn divider would not lock at ss. divider_high of signoff/miller.toml and the loop with the drawn divider (miller_in_loop) stand on signoff/pending.

@@ -21,7 +21,7 @@ Settling to 390 ppm (µs)            0.190        0.205        0.144
 Final fb period (ns)                3.9581       3.9240       4.0136
 =================================== ============ ============ ============
 
-The start-up bench's figures are from the clean-clone signoff runs of commits f2816e5 and ddca0d5, which read alike. The settling figures are from ``make startup-settling`` at each corner on commit 2876bb3.
+The start-up bench's figures are from the clean-clone signoff runs of commits f2816e5 and ddca0d5, which read alike. The settling figures are from ``make startup-settling`` at each corner on commit 2876bb3. That commit has the first Miller divider and no filter on the oscillator's tail line, and the settling run has not been made again since.
 
 3. Settling run
 ---------------
