@@ -143,8 +143,8 @@ xrfp    vdd   fbp   vss   rppd w=2u   l=4.3u  b=0
 xrfn    vdd   fbn   vss   rppd w=2u   l=4.3u  b=0
 
 * Coupling into the quad
-xcfbp   fbp   glop  cap_cmim w=60u l=60u                        $ 5.4 pF, large against the quad gates
-xcfbn   fbn   glon  cap_cmim w=60u l=60u
+xcfbp   fbp   glop  cap_cmim w=20u l=20u                        $ 0.6 pF, a 5.4 pF plate costs more than its division gains
+xcfbn   fbn   glon  cap_cmim w=20u l=20u
 xrlop   glop  vbq   vss   rppd w=0.5u l=10u   b=0
 xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 
