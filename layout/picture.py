@@ -7,7 +7,8 @@
 
 import pya
 
-WIDTH, HEIGHT = 1200, 400
+WIDTH = 1200
+MARGIN = 1.04                                             # zoom_fit's border
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)                                  # noqa: F821 (set by -rd)
@@ -17,4 +18,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(out, WIDTH, HEIGHT)                       # noqa: F821
+
+# Height from the cell's own proportions
+box = view.cellview(0).layout().top_cell().dbbox()
+height = round(WIDTH * box.height() / box.width() * MARGIN)
+view.save_image(out, WIDTH, height)                       # noqa: F821
