@@ -4,27 +4,63 @@ Miller divider layout
 1. Floorplan
 ------------
 
-The Miller divider (cell miller) is drawn by layout/miller.py. It reads the devices and their sizes from the schematic spice/miller.sp, so the two are resized together. KLayout draws each device from the kit's PCells (library SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) through layout/devices.py, and the script places them and draws the wires with gdstk. The coil and the tank stay outside the cell; the tank's coupling capacitors into the divider are inside it.
+The Miller divider (cell miller) is drawn by layout/miller.py. It reads the devices and their sizes from the schematic spice/miller.sp, so the two are resized together. KLayout draws each device from the kit's PCells (library SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) through layout/devices.py, and the script places them and draws the wires with gdstk. The coil and the tank stay outside the cell, and the tank's coupling capacitors into the divider are inside it.
 
-The devices stand in one row, each hung from the row's upper edge, with substrate ties within 20 µm of every NMOS and the PMOS of the reference in one well with its ties. A transistor's fingers come from the PCell, and the script adds a source bar below, a drain bar above and a gate strap above that, each on Metal1 with a Metal2 riser. Resistors longer than 11 µm fold into an odd number of series segments, so that one end lies at each edge of the row. The core is laid out as two mirrored halves about the switching quad, with the tails at its ends.
+The cell has two sections side by side. The core holds the divide-by-2 loop, mirrored about the switching quad, and the reference holds the supply-ratio reference, the error amplifier, the replicas and their decoupling capacitors. Each section is a stack of tiers of devices, with a channel of Metal3 tracks above each tier and one below the last, and a row of capacitors above the first channel and below the last. The positions follow from the devices' sizes, so a resized schematic is drawn again without a change to the floorplan.
 
-Each net has one Metal3 track. The nets that carry the divided clock or the input lie in a channel above the row, with a bias net between unrelated neighbours, and the bias nets, tails and supplies lie in a channel below it. The coupling capacitors of the loop stand above the upper channel and the others below the lower one, each centred on the devices that it meets, and each plate drops on Metal4 to its track. Every port is labelled on its Metal3 track in the top cell.
+The core is laid out around its wire, so that every node of the loop meets its devices and one row of capacitors at short range. The upper row holds the couplings that the mixer drives (xcap, xcxn, xcxp, xcan), whose top plates carry mixp and mixn. The lower row holds the couplings into the quad (xcfbn, xcfbp), the limiter's couplings beside them and the input couplings at its ends. The upper tier holds the cross pair at the middle under its capacitors, with the RF pair, the tails and the loads of the mixer and the limiter. The lower tier holds the quad at the middle over the couplings into it, the gain stage on each side and the limiter pair at the ends. A mixer node reaches its capacitors through the upper channel and the quad's drains through one Metal4 link, and a node of the gain stage or a quad gate reaches its capacitor through the lower channel alone.
+
+The wiring follows these rules:
+
+- Each coupling has its TopMetal1 plate on the driver and its Metal5 plate on the gate, in the order that the schematic lists them.
+- Neighbouring capacitors whose top plates share a net (xcap and xcxn, xclimn and xcfbn, and their mirror images) are joined on TopMetal1, so that one drop serves both.
+- The gate-bias resistor of each coupling lies under that capacitor's own Metal5 plate, whose net it shares, with its bias end at the edge toward the channel. No other wire below Metal5 runs under a coupling capacitor.
+- Drops from the capacitors and links between channels are on Metal4, and the Metal4 of a loop net keeps 2.5 µm, centre to centre, from that of any net outside the loop. A level of tracks that holds a loop net keeps 1.0 µm from the levels beside it.
+- The RF pair and its tail, the cross pair's tail, the gain pair and the limiter pair are drawn upside down, with drain and gate toward the channel below.
+
+The reference's tiers hold, from the top, the PMOS group in one well with its ntaps, the NMOS devices and the resistors. The nets that the two sections share (ibias, vbcross, vbq, vbrf, vdd, vss, vtl) leave the core's tracks at one column, cross on Metal5, each at the height of its own track, and drop on a Metal4 column of their own to the reference's tracks, so that no track passes another net's via. Every port is labelled on Metal3 in the top cell, inp and inn on a pad beyond their input coupling.
 
 The table below gives the drawn cell.
 
 ====================================== ==================================================
 Item                                   Value
 ====================================== ==================================================
-Size                                   369.3 µm × 142.6 µm
+Size                                   176.8 µm × 101.2 µm (17,889 µm²)
 Devices (schematic)                    71 kit devices
-Metals                                 Metal1 to Metal4, Metal5 and TopMetal1 for cap_cmim
+Metals                                 Metal1 to Metal5 and TopMetal1
 Ports (Metal3)                         inp inn ibias outp outn vdd vss
 ====================================== ==================================================
+
+The table below gives the capacitance in fF that the extraction puts on each node of the loop, to the supplies and to other nets together, from ``signoff extract`` (Magic, capacitance only) on the drawing of commit d37f173. Beside it stands the one-row drawing that it replaces, with the 5.4 pF couplings into the quad of commit c271d56 and with the 0.6 pF couplings of this schematic (commit d3061ac), extracted in the same way. The figures include each node's coupling to the other plate of its own capacitor outside the MIM, which adds to that capacitor and loads no node. The mixer nodes stand 2.7 fF and 3.2 fF above the 20 fF of their 5 ps budget, and the gain-stage nodes 1.2 fF and 1.6 fF above their 8 fF.
+
+=========== ============================ ============================ =====================
+Net         One row, c271d56             One row, d3061ac             Compact, d37f173
+=========== ============================ ============================ =====================
+mixp        30.4                         30.3                         22.7
+mixn        31.3                         31.3                         23.2
+fbp         28.3                         14.1                         9.2
+fbn         28.4                         14.8                         9.6
+glop        55.5                         24.8                         14.9
+glon        58.8                         28.1                         15.0
+gap         12.7                         12.7                         13.5
+gan         14.2                         14.2                         13.4
+gcrossp     17.6                         17.6                         12.9
+gcrossn     15.5                         15.5                         13.5
+sp          13.6                         13.6                         15.1
+sn          16.4                         16.4                         14.4
+grfp        29.8                         29.9                         15.6
+grfn        43.1                         43.0                         15.6
+tail        28.6                         28.6                         21.2
+xtail       30.1                         30.1                         18.4
+Cell        369.3 µm × 142.6 µm          353.3 µm × 106.6 µm          176.8 µm × 101.2 µm
+=========== ============================ ============================ =====================
 
 2. Checks
 ---------
 
-``make layout`` draws build/layout/miller.gds, runs the kit's KLayout DRC deck and LVS (Magic and Netgen) through ``signoff run signoff/miller.toml --only drc,lvs``, extracts the capacitance with ``signoff extract`` into build/extracted/miller.spice, and writes doc/miller_layout.png. The GDS and the extracted netlist are not committed. signoff/miller.toml judges DRC, LVS and the range rows on the extracted netlist, with the divider bench driving the extracted cell through the tank's impedance (the oscillator from its schematic) and loading it with the CML divider's schematic. Density, antenna and latch-up beyond the ties' distance are not checked on this cell.
+``make layout`` draws build/layout/miller.gds, runs the kit's KLayout DRC deck and LVS (Magic and Netgen) through ``signoff run signoff/miller.toml --only drc,lvs``, extracts the capacitance with ``signoff extract`` into build/extracted/miller.spice, and writes doc/miller_layout.png. The GDS and the extracted netlist are not committed. signoff/miller.toml judges DRC, LVS and the range rows on the extracted netlist, with the divider bench driving the extracted cell through the tank's impedance (the oscillator from its schematic) and loading it with the CML divider's schematic. Its fault cap_plate_via leaves out the Via3 under every drop from a Metal5 plate, which LVS must catch.
+
+The script refuses a drawing that it cannot make clean: a device of the schematic that the floorplan misses or places twice, a net that neither channel beside its tier lists, Metal2 risers or Metal4 of two nets that meet, a PMOS group that no ntap opens, and an NMOS more than 20 µm from a substrate tie. tests/test_layout.py tests its helpers. Density, antenna and latch-up beyond the ties' distance are not checked on this cell.
 
 3. Extracted divider
 --------------------

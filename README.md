@@ -63,7 +63,7 @@ Each block below is one flat subcircuit of kit devices. The coil is the only mod
 
 The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_lv_nmos (w=2u l=0.5u) at 50 µA, and a tail of N µA is l=0.5u with a width of N/25 µm. The Miller divider's mixer and cross-pair tails take a supply-ratio current that the block makes itself (0.55 vdd across a 13.2 kΩ rppd, held by an error amplifier), because a constant-gm tail rises with heat and put the quad in triode at ff devices and 125 °C. Its feedback returns through a CML gain stage, not through the one source follower that the specification describes, because one follower left the divider below the oscillator's top at ss (signoff/pending, miller_follower). The ota's bias is taken from ibias_cml. The pump's unused current is steered into the node dummy, which the ota holds at vctrl, so the pump has that port beyond the plan's list, and the oscillator has an ibias port for its tail.
 
-The Miller divider is the one drawn block. layout/miller.py places the kit's PCells in one row with a channel of fast nets above it and one of bias nets and supplies below, and the coupling capacitors beyond the channels (doc/layout.rst). The cell is 369.3 µm × 142.6 µm, passes the kit's DRC deck and LVS, and its extracted netlist (capacitance only) is judged in signoff/miller.toml. The loop's configuration still simulates the divider's schematic, which carries no wire loads now that the drawing exists, because the extracted divider's top at ss lies below the oscillator's (signoff/pending, miller_in_loop).
+The Miller divider is the one drawn block. layout/miller.py places the kit's PCells in a core mirrored about the switching quad, two tiers of devices between the couplings that the mixer drives above and the couplings into the quad below, with the reference and its decoupling capacitors beside it (doc/layout.rst). The cell is 176.8 µm × 101.2 µm, passes the kit's DRC deck and LVS, and its extracted netlist (capacitance only) is judged in signoff/miller.toml. The loop's configuration still simulates the divider's schematic, which carries no wire loads now that the drawing exists, because the extracted divider's top at ss lies below the oscillator's (signoff/pending, miller_in_loop).
 
 ![Layout of the Miller divider](doc/miller_layout.png)
 
