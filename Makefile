@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
+.PHONY: wire-calibrate divider-wire all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
 
 all: build
 
@@ -99,6 +99,22 @@ flow:
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module paprika_logic rtl/*.sv
+
+# ------------------------------------------------------------------------------
+# Miller divider's wire estimates, outside CI
+# ------------------------------------------------------------------------------
+
+SCALE ?= 1.0
+
+# Per-net wire of the drawn divider, from its extraction
+wire-calibrate: layout
+	$(PYTHON) design/wireload.py calibrate build/extracted/miller.spice design/miller_wire.csv \
+	    --source "the extraction of commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+
+# The divider bench on the schematic with SCALE times those estimates
+divider-wire:
+	$(PYTHON) design/wireload.py write design/miller_wire.csv $(SCALE) build/wire/miller.sp
+	signoff sim design/wire.toml divider --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI
