@@ -114,7 +114,7 @@ wire-calibrate: layout
 # The divider bench on the schematic with SCALE times those estimates
 divider-wire:
 	$(PYTHON) design/wireload.py write design/miller_wire.csv $(SCALE) build/wire/miller.sp
-	signoff sim design/wire.toml divider --corner $(CORNER)
+	signoff sim design/wire.toml divider --corner $(CORNER) --out build/signoff/wire_$(SCALE)
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI
