@@ -3,6 +3,7 @@
 # budget.py: phase-noise budget and integrated jitter
 # ------------------------------------------------------------------------------
 
+import copy
 import json
 import sys
 from pathlib import Path
@@ -171,13 +172,15 @@ def feedback_sigma(edges):
 
 def measure(corner, params, offsets=OFFSETS):
     """The noise inputs at the corner's lock point, and the budget around them."""
-    from paprika import circuitnoise, phasenoise
+    from paprika import circuitnoise, phasenoise, tankload
 
     vlock = params["lock"]["v0"]
     oscillator = phasenoise.oscillator_noise(corner, params["band"], vlock, offsets)
     pump = circuitnoise.pump_noise(corner, vlock, offsets)
     loopfilter = circuitnoise.filter_noise(corner, offsets)
-    edges = circuitnoise.edge_jitter(corner)
+    # The held decks name the divider's devices, so a drawn divider enters as
+    # its schematic carrying the extracted wire
+    edges = circuitnoise.edge_jitter(tankload.load_only(copy.copy(corner)))
 
     inputs = {
         "oscillator": oscillator["s_phi"],

@@ -526,8 +526,9 @@ STAGES = {
     "miller": [
         ("gain",      ("fbp", "fbn"), ("xmat", "xmap", "xman", "xrfp", "xrfn", "xrap", "xran", "xcap",
                                        "xcan", "xcfbp", "xcfbn", "xrlop", "xrlon"), "fall"),
-        ("limiter",   ("outp", "outn"), ("xmlt", "xmlp", "xmln", "xrop", "xron", "xclimp", "xclimn",
-                                         "xrlimp", "xrlimn"), "fall"),
+        ("limiter1",  ("l1p", "l1n"), ("xmlt", "xmlp", "xmln", "xrl1p", "xrl1n", "xclimp", "xclimn",
+                                       "xrlimp", "xrlimn"), "fall"),
+        ("limiter2",  ("outp", "outn"), ("xmlt2", "xml2p", "xml2n", "xrop", "xron"), "fall"),
     ],
     "outbuf": [
         ("first",     ("o1p", "o1n"), ("xcip", "xcin", "xrbp", "xrbn", "xrd1", "xrd2", "xcb1", "xmt1",
