@@ -16,7 +16,13 @@
 * The mixer and cross-pair tails take a supply-ratio current made here, not the
 * constant-gm line, whose rise with heat pulled the mixer common mode down until
 * the quad sat in triode at ff and 125 C. The gain stage and limiter stay on
-* the constant-gm line.
+* the constant-gm line, whose gain holds at ss and 125 C, where the Miller
+* loop gain sets the top; the gain pair's gates sit on a replica of their own,
+* so that the pair keeps its drain-source drop at ff and 125 C.
+*
+* Every loop node carries its wire as drawn (doc/layout.rst, section 2), so
+* the sizes below were set on the schematic with design/miller_wire.csv
+* added (make divider-wire) and checked on the extracted cell.
 
 .subckt miller inp inn ibias outp outn vdd vss
 
@@ -71,6 +77,15 @@ xmxd    vbcross vbcross vxh vss sg13_lv_nmos w=0.55u l=0.13u ng=1
 xrxh    vxh   vss   vss   rppd w=1u   l=15u   b=0               $ 0.2 V
 xcbx    vbcross vss cap_cmim w=10u l=10u
 
+* Gain-stage replica, 50 uA
+* On the cross pair's replica the gain pair's gates rose with its
+* gate-source drop, and at ff and 125 C the pair sat 0.30 V from its source
+* to its drain, near triode, and lost the top by 0.05 GHz.
+xmpg    vbgain nsr  vdd   vdd sg13_lv_pmos w=8u    l=0.5u  ng=2
+xmgd    vbgain vbgain vgh vss sg13_lv_nmos w=1.7u  l=0.13u ng=1  $ near the gain pair's density at balance
+xrgh    vgh   vss   vss   rppd w=1u   l=15u   b=0               $ 0.2 V, the gain tail's drain
+xcbg    vbgain vss  cap_cmim w=10u l=10u
+
 * Quad gate bias, from vdd to the RF replica
 xrqa    vdd   vbq     vss rppd w=0.5u l=21u   b=0
 xrqb    vbq   vbrf    vss rppd w=0.5u l=13u   b=0               $ 0.38 of vdd - vbrf, quad keeps 0.21 V at ff and 125 C
@@ -90,30 +105,37 @@ xcinn   inn   grfn  cap_cmim w=22u l=22u
 xrinp   grfp  vbrf  vss   rppd w=0.5u l=10u   b=0
 xrinn   grfn  vbrf  vss   rppd w=0.5u l=10u   b=0
 
-* Tail, 2.4 mA
-xmtail  tail  vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12  $ wide, so the triode tail still gives the current at ss
+* Tail, 2.8 mA
+* More current than the 2.4 mA of the unloaded cut, for the gain lost to the
+* wire on the mixer node.
+xmtail  tail  vtl   vss   vss sg13_lv_nmos w=112u  l=0.5u  ng=14  $ 2.8 mA; wide, so the triode tail still gives the current at ss
 
 * RF pair
-xmrfp   sp    grfp  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6  $ 50 uA/um, switched by the tank swing
-xmrfn   sn    grfn  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=6
+xmrfp   sp    grfp  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=4  $ 58 uA/um, switched by the tank swing; 4 fingers for a short source strap
+xmrfn   sn    grfn  tail  vss sg13_lv_nmos w=24u   l=0.13u ng=4
 
 * Switching quad
-xmq1    mixn  glop  sp    vss sg13_lv_nmos w=24u   l=0.13u ng=8
-xmq2    mixp  glon  sp    vss sg13_lv_nmos w=24u   l=0.13u ng=8
-xmq3    mixp  glop  sn    vss sg13_lv_nmos w=24u   l=0.13u ng=8
-xmq4    mixn  glon  sn    vss sg13_lv_nmos w=24u   l=0.13u ng=8
+* 32 um keeps the quad out of triode with the larger mixer current; 4 fingers
+* a device make the quad a 2 x 2 block with short drain straps.
+xmq1    mixn  glop  sp    vss sg13_lv_nmos w=32u   l=0.13u ng=4
+xmq2    mixp  glon  sp    vss sg13_lv_nmos w=32u   l=0.13u ng=4
+xmq3    mixp  glop  sn    vss sg13_lv_nmos w=32u   l=0.13u ng=4
+xmq4    mixn  glon  sn    vss sg13_lv_nmos w=32u   l=0.13u ng=4
 
-* Loads, 240 Ohm
-xrlp    vdd   mixp  vss   rppd w=2u   l=1.6u  b=0
-xrln    vdd   mixn  vss   rppd w=2u   l=1.6u  b=0
+* Loads, 220 Ohm
+* 2.2 mA a side at balance with the cross pair, a 0.48 V drop, which leaves
+* the quad its drain-source drop at 1.14 V.
+xrlp    vdd   mixp  vss   rppd w=2u   l=1.47u b=0
+xrln    vdd   mixn  vss   rppd w=2u   l=1.47u b=0
 
-* Negative conductance, 2.4 mA
+* Negative conductance, 1.6 mA
 * The cross-coupled gates are coupled through cap_cmim, so the pair has no
 * loop gain at dc. With no input it runs as a slow astable (0.2 GHz at tt),
-* and the tank swing takes it over.
-xmxt    xtail vtl   vss   vss sg13_lv_nmos w=96u   l=0.5u  ng=12
-xmxp    mixp  gcrossp xtail vss sg13_lv_nmos w=13u l=0.13u ng=4  $ small, its capacitance sets the top frequency
-xmxn    mixn  gcrossn xtail vss sg13_lv_nmos w=13u l=0.13u ng=4
+* and the tank swing takes it over. At 2.4 mA its astable beat came through
+* at ss and -40 C (-12.8 dBc at 8.56 GHz), so 1.6 mA.
+xmxt    xtail vtl   vss   vss sg13_lv_nmos w=64u   l=0.5u  ng=8
+xmxp    mixp  gcrossp xtail vss sg13_lv_nmos w=13u l=0.13u ng=2  $ small, its capacitance sets the top frequency
+xmxn    mixn  gcrossn xtail vss sg13_lv_nmos w=13u l=0.13u ng=2
 xcxp    mixn  gcrossp cap_cmim w=24u l=24u
 xcxn    mixp  gcrossn cap_cmim w=24u l=24u
 xrxp    gcrossp vbcross vss rppd w=0.5u l=20u b=0
@@ -124,27 +146,29 @@ xrxn    gcrossn vbcross vss rppd w=0.5u l=20u b=0
 * ------------------------------------------------------------------------------
 
 * Input coupling
-xcap    mixp  gap   cap_cmim w=20u l=20u
-xcan    mixn  gan   cap_cmim w=20u l=20u
-xrap    gap   vbcross vss rppd w=0.5u l=20u b=0
-xran    gan   vbcross vss rppd w=0.5u l=20u b=0
+xcap    mixp  gap   cap_cmim w=24u l=24u
+xcan    mixn  gan   cap_cmim w=24u l=24u
+xrap    gap   vbgain vss rppd w=0.5u l=20u b=0
+xran    gan   vbgain vss rppd w=0.5u l=20u b=0
 
-* Pair, 1 mA from the ibias line
-xmat    atail ibias vss   vss sg13_lv_nmos w=40u   l=0.5u  ng=5
-xmap    fbn   gap   atail vss sg13_lv_nmos w=16u   l=0.13u ng=4  $ 31 uA/um, light on the mixer node
-xman    fbp   gan   atail vss sg13_lv_nmos w=16u   l=0.13u ng=4
+* Pair, 1.8 mA from the ibias line
+* 1 mA on 16 um lost the Miller loop gain to the wire at ss and 125 C.
+xmat    atail ibias vss   vss sg13_lv_nmos w=72u   l=0.5u  ng=9
+xmap    fbn   gap   atail vss sg13_lv_nmos w=24u   l=0.13u ng=4  $ 38 uA/um at balance
+xman    fbp   gan   atail vss sg13_lv_nmos w=24u   l=0.13u ng=4
 
 * Loads, 600 Ohm
-* The node holds about 100 fF with the quad gates and the coupling capacitors'
-* bottom plates, a pole near 2.6 GHz at tt. 300 Ohm
-* loads at 1.6 mA gave less gain at fin/2 and let more 3fin/2 through, and
-* the loop stalled.
+* The node holds about 130 fF with the quad gates, the coupling capacitors'
+* bottom plates and the wire, a pole near 2 GHz by estimate. It is the filter
+* for the 3fin/2 product, about 9 dB further down than fin/2, and the
+* low end at ff and 125 C, 1.14 V holds with it (divider_low_hot). 360 Ohm
+* loads gave less gain at fin/2 and the loop stalled at ss and 125 C.
 xrfp    vdd   fbp   vss   rppd w=2u   l=4.3u  b=0
 xrfn    vdd   fbn   vss   rppd w=2u   l=4.3u  b=0
 
 * Coupling into the quad
-xcfbp   fbp   glop  cap_cmim w=20u l=20u                        $ 0.6 pF, a 5.4 pF plate costs more than its division gains
-xcfbn   fbn   glon  cap_cmim w=20u l=20u
+xcfbp   fbp   glop  cap_cmim w=24u l=24u                        $ 0.86 pF, most of the swing reaches the quad past its gates
+xcfbn   fbn   glon  cap_cmim w=24u l=24u
 xrlop   glop  vbq   vss   rppd w=0.5u l=10u   b=0
 xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 
@@ -152,19 +176,27 @@ xrlon   glon  vbq   vss   rppd w=0.5u l=10u   b=0
 * Limiter
 * ------------------------------------------------------------------------------
 
-* Coupling from the gain stage
-xclimp  fbp   glimp cap_cmim w=4u  l=4u                         $ small, to load the gain stage lightly
-xclimn  fbn   glimn cap_cmim w=4u  l=4u
+* First stage, from the gain stage
+xclimp  fbp   glimp cap_cmim w=3u  l=3u                         $ small, to load the gain stage lightly
+xclimn  fbn   glimn cap_cmim w=3u  l=3u
 xrlimp  glimp vbrf  vss   rppd w=0.5u l=10u   b=0
 xrlimn  glimn vbrf  vss   rppd w=0.5u l=10u   b=0
 
-* Pair and tail, 0.6 mA
+* Pair and tail, 0.6 mA, loads 1.2 kOhm
 xmlt    ltail ibias vss   vss sg13_lv_nmos w=24u   l=0.5u  ng=4
-xmlp    outn  glimp ltail vss sg13_lv_nmos w=8u    l=0.13u ng=2
-xmln    outp  glimn ltail vss sg13_lv_nmos w=8u    l=0.13u ng=2
+xmlp    l1n   glimp ltail vss sg13_lv_nmos w=8u    l=0.13u ng=2
+xmln    l1p   glimn ltail vss sg13_lv_nmos w=8u    l=0.13u ng=2
+xrl1p   vdd   l1p   vss   rppd w=2u   l=9u    b=0
+xrl1n   vdd   l1n   vss   rppd w=2u   l=9u    b=0
 
-* Loads, 1.2 kOhm
-xrop    vdd   outp  vss   rppd w=2u   l=9u    b=0
-xron    vdd   outn  vss   rppd w=2u   l=9u    b=0
+* Second stage, 1.2 mA, loads 600 Ohm, dc-coupled
+* With one stage the CML divider lost its clock at ss and -40 C near the top,
+* and at ff and 125 C near the low end, where the Miller swing is smallest.
+* The same 0.72 V swing as one stage, at twice the drive.
+xmlt2   l2tail ibias vss  vss sg13_lv_nmos w=48u   l=0.5u  ng=8
+xml2p   outn  l1p   l2tail vss sg13_lv_nmos w=24u   l=0.13u ng=4
+xml2n   outp  l1n   l2tail vss sg13_lv_nmos w=24u   l=0.13u ng=4
+xrop    vdd   outp  vss   rppd w=2u   l=4.3u  b=0
+xron    vdd   outn  vss   rppd w=2u   l=4.3u  b=0
 
 .ends miller
