@@ -47,35 +47,36 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 SECTIONS = [
     {"name": "core",
      "tiers": [
-         (9.0, ["ptap", "xrop", "xmlt", "xmtail", "ptap", "xmrfn", "xrlp", "xmxp", "|",
-                "xmxn", "xrln", "xmrfp", "ptap", "xmxt", "xmat", "xron", "ptap"]),
-         (5.0, ["xrlimn", "xmln", "ptap", "xrfn", "xmap", "ptap", "xmq4", "xmq2", "|",
-                "xmq3", "xmq1", "ptap", "xman", "xrfp", "ptap", "xmlp", "xrlimp"]),
+         (9.0, ["ptap", "xmlt", "ptap", "xmtail", "ptap", "xrlp", "xmxp", "|",
+                "xmxn", "xrln", "ptap", "xmxt", "xmat", "ptap", "xmlt2", "ptap"]),
+         (9.0, ["ptap", "xron", "xml2p", "xrl1p", "xmln", "xrlimn", "ptap", "xmap", "xrfn", "ptap", "xmrfn",
+                "xmq4", "xmq2", "|", "xmq3", "xmq1", "xmrfp", "ptap", "xrfp", "xman", "ptap", "xrlimp", "xmlp",
+                "xrl1n", "xml2n", "xrop", "ptap"]),
      ],
      "channels": [
-         ["vbcross", "gap", "gan", "gcrossn", "gcrossp", "mixp", "mixn"],
-         ["vss", "vdd", "vtl", "tail", "xtail", "grfp", "grfn", "outp", "outn", "ltail", "ibias", "atail",
-          "sp", "sn", "gap", "gan", "mixp", "mixn"],
-         ["glimn", "glimp", "fbn", "fbp", "glon", "glop", "grfp", "grfn", "vbrf", "vbq", "vss"],
+         ["vbcross", "vbgain", "gap", "gan", "gcrossn", "gcrossp", "mixp", "mixn"],
+         ["vss", "vdd", "vtl", "tail", "xtail", "ltail", "l2tail", "ibias", "atail", "gap", "gan", "mixp", "mixn"],
+         ["outp", "outn", "l1p", "l1n", "glimn", "glimp", "fbn", "fbp", "glon", "glop", "sp", "sn", "grfp", "grfn",
+          "vbrf", "vbq", "vdd", "vss"],
      ],
      "caps": {"top":    ["xcap", "xcxn", "|", "xcxp", "xcan"],
               "bottom": ["xcinn", "xclimn", "xcfbn", "|", "xcfbp", "xclimp", "xcinp"]}},
     {"name": "reference",
      "tiers": [
-         (8.0, ["ntap", "xmel", "xmeo", "xmps", "xmpc", "ntap", "xmsrd", "xmpr", "xmpx", "ntap"]),
-         (8.0, ["ptap", "xmet", "xmea", "xmeb", "xmtn", "xmrn", "ptap", "xmrd", "xmxd", "ptap"]),
+         (8.0, ["ntap", "xmel", "xmeo", "xmps", "xmpc", "ntap", "xmsrd", "xmpr", "xmpx", "xmpg", "ntap"]),
+         (8.0, ["ptap", "xmet", "xmea", "xmeb", "xmtn", "xmrn", "ptap", "xmrd", "xmxd", "xmgd", "ptap"]),
          (8.0, ["xrda", "xrdb", "ptap", "xrqa", "xrqb"]),
-         (8.0, ["xrsr", "ptap", "xrh", "xrxh"]),
+         (8.0, ["xrsr", "ptap", "xrh", "xrxh", "xrgh"]),
      ],
      "channels": [
-         ["vr", "vss", "nea", "gf", "nx", "vtl", "nsr", "vbrf", "vbcross"],
-         ["vdd", "net", "ibias", "nea", "nx", "gf", "vr", "vtl", "nsr", "vbrf", "vbcross"],
-         ["vss", "net", "vh", "vxh", "vdd", "vr", "vbq"],
-         ["vr", "vss", "vbq", "vbrf", "nx", "vh", "vxh"],
-         ["vss", "vbcross", "vbrf", "vbq", "ibias"],
+         ["vr", "vss", "nea", "gf", "nx", "vtl", "nsr", "vbrf", "vbcross", "vbgain"],
+         ["vdd", "net", "ibias", "nea", "nx", "gf", "vr", "vtl", "nsr", "vbrf", "vbcross", "vbgain"],
+         ["vss", "net", "vh", "vxh", "vgh", "vdd", "vr", "vbq"],
+         ["vr", "vss", "vbq", "vbrf", "nx", "vh", "vxh", "vgh"],
+         ["vss", "vbcross", "vbgain", "vbrf", "vbq", "ibias"],
      ],
-     "caps": {"top":    ["xcvr", "xcgf", "xcgm", "xcvtl"],
-              "bottom": ["xcbx", "xcbrf", "xcbq", "xcbias"]}},
+     "caps": {"top":    ["xcvr", "xcgf", "xcgm", "xcvtl", "xcbx"],
+              "bottom": ["xcbg", "xcbrf", "xcbq", "xcbias"]}},
 ]
 
 # Nets of the divide-by-2 loop, whose links are drawn first and kept apart
@@ -85,7 +86,11 @@ LOOP_NETS = {"mixp", "mixn", "fbp", "fbn", "glop", "glon", "gap", "gan", "gcross
 
 # Drawn upside down and stood on the tier's lower edge, so that drain and
 # gate face the channel below
-FLIPPED = {"xmrfp", "xmrfn", "xmtail", "xmxt", "xmap", "xman", "xmln", "xmlp"}
+FLIPPED = {"xmrfp", "xmrfn", "xmtail", "xmxt", "xmap", "xman", "xmln", "xmlp", "xml2p", "xml2n"}
+
+# Drawn with the gate strap below the source bar, so that gate and drain face
+# opposite channels
+GATE_BELOW = {"xmq1", "xmq2", "xmq3", "xmq4", "xmap", "xman"}
 
 # Capacitors whose top plate is joined on TopMetal1 to that of their
 # neighbour in the row, which carries the drop for both
@@ -237,8 +242,10 @@ def boxes(cell, layer):
 # as (net, x, y, side): the place of a Via1 on a Metal1 bar, and the edge of
 # the slot ("up" or "down") that the terminal lies nearer.
 
-def mos_slot(slot, kit, device):
-    """Fingers from the PCell; source and drain bars, gate strap and risers added."""
+def mos_slot(slot, kit, device, gate_below=False):
+    """Fingers from the PCell; source and drain bars, gate strap and risers
+    added. The gate strap lies above the drain bar, or below the source bar
+    with GATE_BELOW."""
     active = max(boxes(kit, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     h = active[3]
     strips = boxes(kit, METAL1)
@@ -262,21 +269,29 @@ def mos_slot(slot, kit, device):
     middle = drains[len(drains) // 2]
     d_riser = (middle[0] + middle[2]) / 2
 
-    # Gate strap above the drain bar, one contact over each finger
+    # Gate strap beyond a bar, one contact over each finger
+    if gate_below:
+        def y(offset):
+            return -offset
+        g_side = "down"
+    else:
+        def y(offset):
+            return h + offset
+        g_side = "up"
     strap_left = min(f[0] for f in fingers) - 0.10
     for (a, _, b, _) in fingers:
-        rect(slot, GATPOLY, shift + a, h + 0.18, shift + b, h + 1.45)
-    rect(slot, GATPOLY, shift + strap_left, h + 1.05, shift + g_riser + 0.15, h + 1.45)
-    rect(slot, METAL1, shift + strap_left, h + 1.12, shift + g_riser + 0.15, h + 1.38)
+        rect(slot, GATPOLY, shift + a, y(0.18), shift + b, y(1.45))
+    rect(slot, GATPOLY, shift + strap_left, y(1.05), shift + g_riser + 0.15, y(1.45))
+    rect(slot, METAL1, shift + strap_left, y(1.12), shift + g_riser + 0.15, y(1.38))
     last = -1.0
     for (a, _, b, _) in fingers:
         centre = (a + b) / 2
         if centre - last >= 0.36:
-            square(slot, CONT, shift + centre, h + 1.25, 0.16)
+            square(slot, CONT, shift + centre, y(1.25), 0.16)
             last = centre
     width = (g_riser - s_riser) + 0.80
     return width, [(s, shift + s_riser, -0.60, "down"), (d, shift + d_riser, h + 0.60, "up"),
-                   (g, shift + g_riser, h + 1.25, "up")]
+                   (g, shift + g_riser, y(1.25), g_side)]
 
 
 def resistor_slot(slot, kit, nodes, segments):
@@ -477,6 +492,9 @@ def check_floorplan(devices):
     for cap, resistor in UNDER.items():
         if devices[cap]["nodes"][1] not in devices[resistor]["nodes"][:2]:
             raise ValueError(f"miller.py: {resistor} does not meet the Metal5 plate of {cap}")
+    for name in sorted(FLIPPED | GATE_BELOW):
+        if name not in devices or not devices[name]["model"].startswith("sg13_lv_"):
+            raise ValueError(f"miller.py: {name} is drawn flipped or with its gate below, but is no transistor")
 
 
 def draw_slots(section, devices, plan, kit):
@@ -496,7 +514,7 @@ def draw_slots(section, devices, plan, kit):
                 nodes = resistor_ends(devices[name]["nodes"][:2], channels[t], channels[t + 1])
                 width, terms = resistor_slot(cell, kit[plan[name][0]["name"]], nodes, plan[name][1])
             else:
-                width, terms = mos_slot(cell, kit[plan[name][0]["name"]], devices[name])
+                width, terms = mos_slot(cell, kit[plan[name][0]["name"]], devices[name], name in GATE_BELOW)
             (_, y0), (_, y1) = cell.bounding_box()
             slots.append({"name": name, "cell": cell, "width": width, "terms": terms, "y0": y0, "y1": y1,
                           "flip": name in FLIPPED})

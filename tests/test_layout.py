@@ -5,6 +5,7 @@
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +31,10 @@ def test_the_schematic_reads_as_kit_devices():
     assert devices["xcfbp"]["model"] == "cap_cmim"
     assert devices["xcfbp"]["nodes"] == ["fbp", "glop"]
     assert devices["xmq1"]["nodes"] == ["mixn", "glop", "sp", "vss"]
+    assert devices["xmq1"]["params"]["w"] == pytest.approx(32.0)
+    assert devices["xmq1"]["params"]["ng"] == 4
+    assert devices["xml2p"]["nodes"] == ["outn", "l1p", "l2tail", "vss"]
+    assert devices["xrap"]["nodes"][:2] == ["gap", "vbgain"]
     assert devices["xrsr"]["params"]["l"] == pytest.approx(50.6)
     assert all(d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim") for d in devices.values())
 
@@ -41,7 +46,7 @@ def test_an_ideal_element_in_the_schematic_fails(tmp_path):
 
 
 def test_a_garbled_size_fails(tmp_path):
-    path = schematic_copy(tmp_path, "w=24u   l=0.13u ng=8", "w=24uu  l=0.13u ng=8")
+    path = schematic_copy(tmp_path, "w=32u   l=0.13u ng=4", "w=32uu  l=0.13u ng=4")
     with pytest.raises(ValueError):
         miller.schematic_devices(path)
 
@@ -73,9 +78,38 @@ def test_a_bridge_between_two_top_plate_nets_fails(tmp_path):
         miller.check_floorplan(miller.schematic_devices(path))
 
 
+def test_a_resistor_drawn_as_a_flipped_transistor_fails(monkeypatch):
+    monkeypatch.setattr(miller, "GATE_BELOW", miller.GATE_BELOW | {"xrfp"})
+    with pytest.raises(ValueError, match="no transistor"):
+        miller.check_floorplan(miller.schematic_devices())
+
+
 # ------------------------------------------------------------------------------
 # Devices and rows
 # ------------------------------------------------------------------------------
+
+def kit_transistor(fingers=2):
+    """A stand-in for a kit PCell: active, Metal1 strips and gate fingers."""
+    kit = gdstk.Cell("kit")
+    kit.add(gdstk.rectangle((0.0, 0.0), (0.5 + 0.6 * fingers, 2.0), layer=miller.ACTIV[0]))
+    for k in range(fingers + 1):
+        x = 0.1 + 0.6 * k
+        kit.add(gdstk.rectangle((x, 0.2), (x + 0.2, 1.8), layer=miller.METAL1[0]))
+        if k < fingers:
+            kit.add(gdstk.rectangle((x + 0.35, -0.18), (x + 0.48, 2.18), layer=miller.GATPOLY[0]))
+    return kit
+
+
+def test_the_gate_strap_lies_above_the_drain_or_below_the_source():
+    device = {"nodes": ["d", "g", "s", "b"]}
+    _, above = miller.mos_slot(gdstk.Cell("above"), kit_transistor(), device)
+    _, below = miller.mos_slot(gdstk.Cell("below"), kit_transistor(), device, gate_below=True)
+    terms = {net: (y, side) for net, _, y, side in above}
+    assert terms["g"][1] == "up" and terms["g"][0] > terms["d"][0]
+    terms = {net: (y, side) for net, _, y, side in below}
+    assert terms["g"][1] == "down" and terms["g"][0] < terms["s"][0]
+    assert terms["d"][1] == "up"
+
 
 def test_long_resistors_fold_into_odd_segments():
     rsr = {"model": "rppd", "nodes": ["a", "b", "vss"], "params": {"w": 1.0, "l": 50.6}}
