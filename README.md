@@ -135,7 +135,7 @@ The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_
 
 The logic in rtl/ brings the loop up, searches the band and watches lock (doc/logic.rst), and the behavioural loop model in model/ runs it through d_cosim (doc/model.rst).
 
-The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). Its core is mirrored about the switching quad, with two tiers of devices between the couplings that the mixer drives and the couplings into the quad, and the reference beside it. The cell of 176.8 µm × 101.2 µm passes the kit's DRC deck and LVS, and its extracted netlist (capacitance only) is judged in signoff/miller.toml. The loop's configuration still simulates the divider's schematic, without wire loads, because the extracted divider's top at ss lies below the oscillator's (signoff/pending, miller_in_loop).
+The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). Its core is mirrored about the switching quad, with two tiers of devices between the couplings that the mixer drives and the couplings into the quad, and the reference beside it. The cell of 190.0 µm × 104.6 µm passes the kit's DRC deck and LVS, and its extracted netlist (capacitance only) is judged in signoff/miller.toml. The loop's configuration still simulates the divider's schematic, without wire loads, because the extracted divider's top at ss lies below the oscillator's (signoff/pending, miller_in_loop).
 
 ## Known limits
 
