@@ -35,6 +35,8 @@ GAIN_SPAN     = 0.010
 KICK_ERROR    = 0.2e-9
 KICK_CYCLES   = 10
 OPEN_STOP     = 8e-9
+MILLER_KICK_AMPS  = 100e-6
+MILLER_KICK_DECAY = 5e9       # 1/s, gone within the first nanosecond
 
 # Settling run
 # From the 1 ns preset error the loop settles within 2 ps of its mean by about
@@ -228,6 +230,14 @@ cl_count fb_count 0 10f
 {pfd_reset('xtop.', vdd)}
 + v(xtop.tankp)={0.6 * vdd + 0.1:.3f} v(xtop.tankn)={0.6 * vdd - 0.1:.3f}
 {divider_states(vdd)}
+
+* The run has no noise, and a balanced Miller divider would wait on its own
+* slow start, so decaying fin/2 currents at the mixer output start it dividing.
+* It grows from one quadrature alone, so the second kick is in the other.
+ikickp 0 xtop.xmil.mixp dc 0 sin(0 {MILLER_KICK_AMPS:.3g} {TARGET / 2:.6g} 0.1n {MILLER_KICK_DECAY:.3g})
+ikickn xtop.xmil.mixn 0 dc 0 sin(0 {MILLER_KICK_AMPS:.3g} {TARGET / 2:.6g} 0.1n {MILLER_KICK_DECAY:.3g})
+ikickq 0 xtop.xmil.mixp dc 0 sin(0 {MILLER_KICK_AMPS:.3g} {TARGET / 2:.6g} 0.6n {MILLER_KICK_DECAY:.3g} 90)
+ikickr xtop.xmil.mixn 0 dc 0 sin(0 {MILLER_KICK_AMPS:.3g} {TARGET / 2:.6g} 0.6n {MILLER_KICK_DECAY:.3g} 90)
 .option method=trap
 
 .control

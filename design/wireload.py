@@ -22,7 +22,8 @@ SCHEMATIC = ROOT / "spice" / "miller.sp"
 
 # Nodes of the divide-by-2 loop first, then the tails and the limiter
 NETS = ["mixp", "mixn", "fbp", "fbn", "glop", "glon", "gap", "gan", "gcrossp", "gcrossn",
-        "sp", "sn", "grfp", "grfn", "tail", "xtail", "atail", "glimp", "glimn", "ltail", "outp", "outn"]
+        "sp", "sn", "grfp", "grfn", "tail", "xtail", "atail", "glimp", "glimn", "ltail", "l1p", "l1n",
+        "l2tail", "outp", "outn"]
 
 
 class WireError(RuntimeError):

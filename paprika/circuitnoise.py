@@ -44,6 +44,10 @@ SLEW_STOP_NS   = 4.5
 SLEW_FROM_NS   = 2.0
 SLEW_STEP      = 1e-12
 SLEW_LONGEST   = 5e-12
+SLEW_SWING     = 0.2          # V, least peak-to-peak of a differential stage output
+KICK_AMPS      = 100e-6
+KICK_DECAY     = 5e9          # 1/s
+SLEW_KICK_HZ   = 4e9          # near half the oscillator in band SLEW_BAND
 
 # PFD run, the charge deck of the model at zero skew with a finer step
 PFD_CYCLES     = 2
@@ -641,6 +645,17 @@ def oscillator_deck(corner, name, probes):
         "* Feedback divider one clock before fb rises, whichever level the clock starts at",
         ".ic " + " ".join(f"v(xfbdiv.{node})={{{level}}}" for node, level in FEEDBACK_STATE),
     ]
+    if "miller" in blocks_present:
+        lines[loads[0]:loads[0]] = [
+            "* The run has no noise, so decaying currents at the mixer output start the",
+            "* balanced Miller divider. It grows from one quadrature of fin/2 alone, and",
+            "* the tank's phase at the kick is not known, so a second kick follows in the",
+            "* other quadrature.",
+            f"ikickp 0 xmil.mixp dc 0 sin(0 {KICK_AMPS:.3g} {SLEW_KICK_HZ:.4g} 0.1n {KICK_DECAY:.3g})",
+            f"ikickn xmil.mixn 0 dc 0 sin(0 {KICK_AMPS:.3g} {SLEW_KICK_HZ:.4g} 0.1n {KICK_DECAY:.3g})",
+            f"ikickq 0 xmil.mixp dc 0 sin(0 {KICK_AMPS:.3g} {SLEW_KICK_HZ:.4g} 0.6n {KICK_DECAY:.3g} 90)",
+            f"ikickr xmil.mixn 0 dc 0 sin(0 {KICK_AMPS:.3g} {SLEW_KICK_HZ:.4g} 0.6n {KICK_DECAY:.3g} 90)",
+        ]
     return "\n".join(lines)
 
 
@@ -648,8 +663,10 @@ FEEDBACK_STATE = (("q1", "vdd"), ("s1", "0"), ("b1", "0"), ("a1", "vdd"), ("m1",
                   ("q2", "0"), ("s2", "vdd"), ("b2", "vdd"), ("a2", "0"), ("m2", "vdd"))
 
 
-def slews(wave, block, place, vdd, start):
-    """Slope at the crossing of every stage output of BLOCK in WAVE."""
+def slews(wave, block, place, vdd, start, least_swing=SLEW_SWING):
+    """Slope at the crossing of every stage output of BLOCK in WAVE. A
+    differential output that swings less than LEAST_SWING after START is not
+    switching, and fails."""
     found = []
     for stage, nodes, _, edge in STAGES[block]:
         value = wave[net(place, nodes[0])]
@@ -657,6 +674,10 @@ def slews(wave, block, place, vdd, start):
         if len(nodes) == 2:
             value = value - wave[net(place, nodes[1])]
             level = 0.0
+            after = np.asarray(value)[np.asarray(wave["time"]) >= start]
+            if after.size == 0 or np.ptp(after) < least_swing:
+                raise MeasureError(f"{block} {stage}: the output swings {np.ptp(after) if after.size else 0:.3f} V "
+                                   f"peak to peak, under {least_swing:g} V")
         found.append(mean_slew(wave["time"], value, level, edge, start))
     return found
 

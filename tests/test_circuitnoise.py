@@ -266,3 +266,24 @@ def test_noise_file_is_read_and_checked(tmp_path):
         read_noise(tmp_path, "garbled")
     with pytest.raises(SimulationError):
         read_noise(tmp_path, "missing")
+
+
+def test_slews_fail_on_a_stage_that_does_not_switch():
+    from paprika.circuitnoise import slews
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    phase = 2 * np.pi * time / PERIOD
+    place = ("xmil", {"outp": "div4p", "outn": "div4n"})
+    switching = {"time": time}
+    for node, scale in (("fbp", 0.4), ("fbn", -0.4), ("l1p", 0.3), ("l1n", -0.3), ("div4p", 0.35), ("div4n", -0.35)):
+        name = node if node.startswith("div4") else f"xmil.{node}"
+        switching[name] = 0.8 + scale * np.sin(phase)
+    found = slews(switching, "miller", place, 1.2, 0.0)
+    assert len(found) == 3
+    assert found[0] == approx(-0.8 * 2 * np.pi / PERIOD, rel=1e-2)
+
+    # Balanced and still, as a divider that never started
+    still = dict(switching)
+    still["xmil.l1p"] = 0.8 + 0.01 * np.sin(phase)
+    still["xmil.l1n"] = 0.8 - 0.01 * np.sin(phase)
+    with pytest.raises(MeasureError, match="limiter1"):
+        slews(still, "miller", place, 1.2, 0.0)

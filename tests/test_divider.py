@@ -143,9 +143,9 @@ def test_a_tail_on_another_node_is_not_at_ground():
     assert tail_nodes(moved, "pairs") == ["t1"]
 
 
-def test_the_divider_has_five_tails():
+def test_the_divider_has_six_tails():
     text = (ROOT / "spice" / "miller.sp").read_text()
-    assert tail_nodes(text) == ["atail", "ltail", "net", "tail", "xtail"]
+    assert tail_nodes(text) == ["atail", "l2tail", "ltail", "net", "tail", "xtail"]
 
 
 def test_tails_of_an_extracted_netlist_with_ends_swapped_and_fingers_split():
