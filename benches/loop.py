@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from paprika import oscillator, spice                                  # noqa: E402
+from paprika.pfdcp import drop_repeats                                 # noqa: E402
 from paprika.loop import (cubic_gain, cubic_voltage, first_correction, is_settled,  # noqa: E402
                           model_error, output_stage, phase_errors, secant_gain, settling,
                           step_figures)
@@ -170,7 +171,7 @@ def settling_figures(corner, run):
 
     vdd = corner.vdd
     model_warnings(run.wait())
-    wave = spice.read_wrdata(corner.folder / "settle.txt", ["ref", "fb", "vctrl"])
+    wave = drop_repeats(spice.read_wrdata(corner.folder / "settle.txt", ["ref", "fb", "vctrl"]))
     ref = crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     fb = crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     times, errors = phase_errors(ref, fb, PERIOD)
@@ -257,7 +258,7 @@ def transistor_run(corner, band, vlock):
     # Open loop: reference tied to feedback, to find the feedback edges
     deck = transistor_deck(corner, band, vlock, "vtie ref_clk fb 0", OPEN_STOP)
     spice.run(corner, "open", deck.replace("trun.txt", "open.txt"), extra_includes=[TOP], minutes=30)
-    opened = spice.read_wrdata(corner.folder / "open.txt", names)
+    opened = drop_repeats(spice.read_wrdata(corner.folder / "open.txt", names))
     fb = crossings(opened["time"], opened["fb"], vdd / 2, "rise")
     result["open_edges"] = fb.size
     if fb.size < 2 or fb[0] < KICK_ERROR + 0.5e-9 or fb[0] + 3e-9 > OPEN_STOP:
@@ -276,7 +277,7 @@ def transistor_run(corner, band, vlock):
     ref_line = reference(fb[0] - KICK_ERROR - 15e-12, vdd)
     spice.run(corner, "closed", transistor_deck(corner, band, vlock, ref_line, stop),
               extra_includes=[TOP], minutes=40)
-    wave = spice.read_wrdata(corner.folder / "trun.txt", names)
+    wave = drop_repeats(spice.read_wrdata(corner.folder / "trun.txt", names))
     time = wave["time"]
     osc = crossings(time, wave["tankp"] - wave["tankn"], 0.0, "rise")
     fb = crossings(time, wave["fb"], vdd / 2, "rise")

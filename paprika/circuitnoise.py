@@ -275,7 +275,7 @@ def subckt_devices(netlist_text, cell):
         raise MeasureError(f"{cell} is not in the netlist")
     devices = {}
     for line in found.group(0).splitlines()[1:-1]:
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words or not words[0].lower().startswith("x"):
             continue
         model = [word for word in words[1:] if word.lower() in KIT_NOISE]

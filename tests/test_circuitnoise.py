@@ -287,3 +287,13 @@ def test_slews_fail_on_a_stage_that_does_not_switch():
     still["xmil.l1n"] = 0.8 - 0.01 * np.sin(phase)
     with pytest.raises(MeasureError, match="limiter1"):
         slews(still, "miller", place, 1.2, 0.0)
+
+
+def test_a_comment_that_names_a_kit_model_is_no_second_device():
+    text = "\n".join([".subckt ref nx vss",
+                      "xrsr nx vss vss rppd w=1u l=50.6u b=0   $ rppd like the loads",
+                      "xcx  nx vss cap_cmim w=5u l=5u",
+                      ".ends ref"])
+    assert noise_vectors(text, "ref", "xm", ["xrsr", "xcx"]) == ["onoise_n.xm.xrsr.nr1", "onoise_r.xm.xcx.r1"]
+    with pytest.raises(MeasureError, match="not one kit device"):
+        noise_vectors(text.replace("$ rppd like", "rppd like"), "ref", "xm", ["xrsr"])
