@@ -358,3 +358,57 @@ M7   The plan's budget gives the divider 3.6 mW and the IP weak point       The 
      16 mW, while the divider draws 8.2 mW and the IP 19.0                  mW row holds with 16 mW to spare.
      mW at tt.
 ==== ===================================================== ================ ============================================= ===========================================================
+
+9. Review of the redrawn Miller divider
+---------------------------------------
+
+The plan to redraw the Miller divider around its wire and put the drawn cell into the loop was reviewed against the specification and the one-row drawing's figures, by hand calculation and the recorded runs. The findings and what became of each are below. The figures are from the extracted cell of commit d8dc586 unless stated.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+W1   One source follower cannot give the loop gain at ss   binding          Kept the gain stage, on the constant-gm line, signoff/pending (miller_follower); the divider bench of
+     that the gain stage gave: the two recorded follower   (divider_high    where its top read 9.125 GHz at ss against    signoff/miller.toml on the extracted cell at tt, ss and ff,
+     attempts reached 8.32 GHz and 8.38 GHz at ss devices  and the margin   8.84 GHz on the supply-ratio tail. One NMOS   and at the crossings (doc/layout.rst section 3,
+     with bcs passives against a 9.07 GHz oscillator top,  at ss)           follower a side, screened on the schematic    doc/crossings.rst).
+     with no wire.                                                          with the compact drawing's wire, divided at
+                                                                            no trial from 4.0 GHz to 8.5 GHz at ss and
+                                                                            from 7.0 GHz to 8.5 GHz at ss_cold and ss_bcs
+                                                                            (doc/failures.rst, section 22).
+W2   A capacitance budget per node misses the delay, and   binding          Fixed. The wire of each loop node stays near  Table of estimated against extracted capacitance
+     an estimate from route length missed most of the      (divider_high at 5 ps (mixer nodes 220 Ω with about 19 fF, 4.2 (doc/layout.rst section 1); ``make divider-wire`` with
+     wire: the first estimates gave 4 fF to 15 fF where    ss)              ps, gain-stage nodes 600 Ω with about 9 fF,   SCALE 1.0 and 1.5 at ss and ss_cold beside the extracted
+     the first compact drawing extracted 7.4 fF to 21.2                     5.4 ps). design/wireload.py calibrates the    divider (doc/layout.rst section 3).
+     fF.                                                                    wire net by net from an extraction, the
+                                                                            schematic was sized with it, and the estimate
+                                                                            reads about 0.08 GHz below the extracted top
+                                                                            at ss and ss_cold. The Metal5 plates sit on
+                                                                            the gate side, and their parasitic is in the
+                                                                            calibrated wire.
+W3   Both levers raise the low end at ff, where no row     binding          Fixed. Every sizing step was judged at both   Project row divider_low_hot beside divider_margin_hot in
+     watched the hot case: earlier sizings read 6.57 GHz   (divider_low at  ends at ff and at ff with 125 °C and 1.14 V.  signoff/paprika.toml, on the extracted cell; divider bench
+     and 6.71 GHz at ff and 6.27 GHz at ff with 125 °C and ff), unseen      The gain stage's 600 Ω node, with its pole    at ff_hot in ``make crossings``.
+     1.14 V.                                                                near 2 GHz by estimate, is the filter for the
+                                                                            3fin/2 product, and the second limiter stage
+                                                                            keeps the CML divider clocked at the small
+                                                                            swing of the low end. The extracted low end
+                                                                            there reads 5.340 GHz.
+W4   Trimming the oscillator gains about 0.34 GHz at most, binding          Fixed. The bank carries 44 fF more, which     vco bench at ff_wcs and ss_cold in ``make crossings``; the
+     and the binding top is at ss_cold (9.08 GHz), which   (vco_high at ff, lowers the tops by about 2.5% (ss 8.748 GHz)  extracted divider at ss_cold and ss_bcs
+     was not a target.                                     or the margin at and leaves vco_high 8.335 GHz at ff with wcs  (doc/crossings.rst).
+                                                           ss_cold)         passives. The extracted divider clears the
+                                                                            top at ss, ss_cold and ss_bcs by 0.477 GHz,
+                                                                            1.378 GHz and 0.466 GHz. The tracking
+                                                                            varactor is not built, so no capacitance is
+                                                                            yet spent on it.
+W5   The extracted cell in every loop bench breaks CI's    the 30-minute    Fixed in part. The extracted cell runs where  A timed clean-clone .ci/run, with the CPU minutes of each
+     time: the extracted divider bench costs 4.6 to 5.3    aim              the divider's dynamics set a figure (divider, bench in the README; ci_time on signoff/pending while it is
+     CPU minutes a corner against 2.0 on the schematic,                     the loop's transistor run, start-up, the      over 30 minutes.
+     and eight of the ten benches list the divider.                         model's divider range and start-up). The vco,
+                                                                            drift, chain and pfdcp benches and the
+                                                                            model's oscillator runs take the schematic
+                                                                            with the extracted wire
+                                                                            (paprika/tankload.py), which the benches do
+                                                                            themselves: signoff hands them the extracted
+                                                                            netlist and does not check the swap.
+==== ===================================================== ================ ============================================= ===========================================================

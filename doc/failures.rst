@@ -290,7 +290,7 @@ The divider was drawn with layout/miller.py (doc/layout.rst) and its extracted n
 
 **Gain stage at ff, 125 °C and 1.14 V.** With the gain stage's 2.4 mA taken from the constant-gm line, its loads pulled fbp to 0.51 V at ff devices, 125 °C and 1.14 V, which left the pair in triode, and the schematic divided at no trial. With its tail on the supply-ratio line, whose loads drop a fixed share of vdd, the same case divides from 7.53 GHz to 11.0 GHz.
 
-**Schematic low end at ff.** Every sizing from the smaller couplings on raised the schematic's low end at ff devices and -40 °C above the 6.5 GHz row, which signoff/paprika.toml holds on the schematic: 6.57 GHz with the smaller couplings alone, and 6.71 GHz with the sizing for the wire. Old capacitors with the new devices, a longer mixer load, or any one of the old couplings did not bring it under 6.5 GHz (single runs at 6.2 GHz and 6.3 GHz). The first sizing without its wire loads divides from 5.86 GHz to 11.0 GHz at ff, from 6.27 GHz to 10.97 GHz at ff with 125 °C and 1.14 V, and from 4.90 GHz to 10.67 GHz at ss, and its drawing divides from 4.0 GHz to 6.50 GHz at ss. The drawn block therefore keeps the first sizing, the loop keeps simulating its schematic (pending item miller_in_loop), and divider_high of signoff/miller.toml stands on signoff/pending with its extracted figure. A divider that holds its top against the drawn wire at ss needs more than resizing, for example a faster gain stage than resistor loads allow or a core laid out without channels.
+**Schematic low end at ff.** Every sizing from the smaller couplings on raised the schematic's low end at ff devices and -40 °C above the 6.5 GHz row, which signoff/paprika.toml holds on the schematic: 6.57 GHz with the smaller couplings alone, and 6.71 GHz with the sizing for the wire. Old capacitors with the new devices, a longer mixer load, or any one of the old couplings did not bring it under 6.5 GHz (single runs at 6.2 GHz and 6.3 GHz). The first sizing without its wire loads divides from 5.86 GHz to 11.0 GHz at ff, from 6.27 GHz to 10.97 GHz at ff with 125 °C and 1.14 V, and from 4.90 GHz to 10.67 GHz at ss, and its drawing divides from 4.0 GHz to 6.50 GHz at ss. The drawn block therefore keeps the first sizing, the loop keeps simulating its schematic (pending item miller_in_loop), and divider_high of signoff/miller.toml stands on signoff/pending with its extracted figure. A divider that holds its top against the drawn wire at ss needs more than resizing, for example a faster gain stage than resistor loads allow or a core laid out without channels. The core was then redrawn without channels across it (section 22).
 
 21. Oscillator noise from the bias line
 ---------------------------------------
@@ -302,3 +302,28 @@ The divider was drawn with layout/miller.py (doc/layout.rst) and its extracted n
 **Filter on the tail line.** The diode xmv2 now drives ibias_vco through a rppd of 780 kΩ into the line's 1 pF and the tail's gates, and a transmission gate shorts the resistor for about 110 ns to 170 ns after enable, so the start-up does not wait on the filter. The start-up bench read 57.73 ns at ss and 50.40 ns at ff, and the vco, pfdcp and divider rows were unchanged. The estimate did not move, because it read each device's flicker at 10 kHz, below the filter's corner, and took it as 1/f from there. It also left out the bias line's thermal noise, which reaches the tail at the offset and was about as large as the flicker at 1 MHz in a test deck of the bias block and tail.
 
 **Larger resistor and an estimate that sees it.** The resistor was doubled to 1.56 MΩ, which lowers its own noise current, and the start-up bench read 58.19 ns at ss and 49.85 ns at ff. The estimate now sweeps each device's whole noise into the held tank over the offsets, 10 kHz to 100 MHz, so flicker, the bias line's thermal noise and the filter all show. At tt the free-running oscillator reads -105.41 dBc/Hz at 1 MHz (white part -110.27 dBc/Hz, baseband part -107.12 dBc/Hz, `make phasenoise`), and the filter resistor itself is now the largest baseband source (54% at 1 MHz). The budget at ff gives 298 fs for the oscillator and 0.378 ps in all (`make budget CORNER=ff`). Leakage of the off devices into the 1.56 MΩ resistor lowers the line by about 8 mV at ff devices, 125 °C and 1.26 V, which cuts the tail current by about 2.4% there, and the vco bench there still held its gain spread within 15% (9.43%).
+
+22. Miller divider redrawn around its wire
+------------------------------------------
+
+The one-row drawings lost the divider's top to their wire (section 20). The block was redrawn as a compact core mirrored about the quad (doc/layout.rst, section 1), and the schematic was sized against the wire of that drawing. Each step below was judged by the divider bench at ss, ss with -40 °C (ss_cold), ss with bcs passives (ss_bcs) and ff with 125 °C and 1.14 V (ff_hot), on the schematic carrying the calibrated wire (``make divider-wire``) unless stated.
+
+**Wire apart from the devices.** The extracted one-row netlist of commit c271d56 with every capacitor removed divided from 4.957 GHz to 10.727 GHz at ss, and the schematic from 4.902 GHz to 10.672 GHz. The drawn devices therefore cost nothing, and the sizing only had to answer the wire.
+
+**First sizing on the compact drawing's wire.** The first compact drawing (d37f173) was extracted and its wire written into design/miller_wire.csv. With those loads the first sizing divided up to 7.773 GHz at ss, 9.059 GHz at ss_cold, 7.582 GHz at ss_bcs and 7.500 GHz at ff_hot, against oscillator tops near 8.9 GHz (``make divider-wire SCALE=1.0`` on commit af88127). At ss and 125 °C the loop gain of the mixer, gain stage and quad fell below one.
+
+**Gain stage.** The gain stage's 1 mA into a 16 µm pair became 1.8 mA into a 24 µm pair, and the mixer's 2.4 mA became 2.8 mA into a 32 µm quad with 220 Ω loads. The gain stage keeps 600 Ω loads. With 360 Ω the divider divided at no trial from 8.6 GHz to 9.8 GHz at ss, and 420 Ω and 490 Ω reached 8.6 GHz with less output swing (0.125 V and 0.206 V against 0.241 V, single runs on scratch netlists of this sizing). On the supply-ratio tail of the plan the gain stage's top read 8.84 GHz at ss, 8.14 GHz at ss_cold (the divider ran free there) and 8.77 GHz at ss_bcs, against 9.125 GHz, 10.25 GHz and 9.125 GHz on the constant-gm line (single edge searches of an earlier sizing, whose netlists were not kept), so the gain stage stays on the constant-gm line.
+
+**Gain pair near triode at ff_hot.** With its gates on the cross pair's replica the gain pair kept only 0.30 V from source to drain at ff_hot, and the top fell 0.052 GHz below the oscillator's there. The gain pair now has its own replica (vbgain), which holds its tail's drain at 0.2 V.
+
+**Cross-pair beat and free running.** With a 2.4 mA cross-pair tail the pair's slow astable came through at ss_cold, a beat at -12.8 dBc beside the output at 8.56 GHz, so the tail is 1.6 mA. Couplings of 28 µm or a 32 µm gain pair gave enough loop gain that the divider ran free at ss_cold, and were dropped.
+
+**Limiter.** With one limiter stage the CML divider lost its clock at ss_cold near the top, and at ff_hot near the low end, where the Miller divider's swing is smallest. A second, dc-coupled stage with twice the drive now feeds it.
+
+**One source follower.** One NMOS follower a side with a 1.4 mA sink, in place of the gain stage, divided at no trial from 4.0 GHz to 8.5 GHz at ss, and at none from 7.0 GHz to 8.5 GHz at ss_cold and ss_bcs, with the compact drawing's wire. The gain stage stays, and miller_follower stays on signoff/pending.
+
+**Drawing and result.** The sizing was drawn (commit d8dc586, 190.0 µm × 104.6 µm) and extracted. Its extracted top reads 9.141 GHz at ss, 10.152 GHz at ss_cold, 9.250 GHz at ss_bcs and 9.523 GHz at ff_hot, and its low end at ff_hot 5.340 GHz (doc/layout.rst, section 3). The oscillator's bank was trimmed by 44 fF, which lowered its tops by about 2.5% (to 8.748 GHz at ss) and left vco_high at 8.335 GHz at ff with wcs passives (vco bench on the schematic with the new divider).
+
+**Model start-up at ff.** The clean-clone run of af88127, with the first sizing of the compact core (0.6 pF couplings into the quad), failed at ff because the model bench's start-up run saw only 4 settled periods at its end. The divider ran free for about 10 ns after enable (the CML divider's clock at 2.29 GHz) before the tank took it over, and the run, which stops 14 ns after the clock first rises, ended early. The present divider settles there in 49.0 ns on the schematic and 51.1 ns extracted.
+
+**Kick in the wrong quadrature.** In the edge-noise slew run at ff the present divider stayed balanced, so the slews of its stages were those of noise and the jitter estimate came out at 50.6 ps. The run's one fin/2 kick fell in the quadrature that a regenerative divider does not amplify: with a sine source of the same frequency the divider divided at once when the source started at phase 0, and only after about 3 ns at phase 90°, and with the oscillator it stayed balanced for 15 ns. A second kick 0.5 ns later, in the other quadrature, now follows in the slew run and in the loop's transistor run, and the slew run fails if a stage of the divider swings less than 0.2 V.

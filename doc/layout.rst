@@ -56,6 +56,30 @@ xtail       30.1                         30.1                         18.4      
 Cell        369.3 µm × 142.6 µm          353.3 µm × 106.6 µm          176.8 µm × 101.2 µm          190.0 µm × 104.6 µm
 =========== ============================ ============================ ============================ =====================
 
+The schematic was sized against these loads before the drawing was final. design/wireload.py takes from an extraction each loop node's capacitance to the supplies and to other nets, less its coupling to the other plate of its own capacitor, and writes design/miller_wire.csv. ``make divider-wire`` then runs the divider bench on the schematic with that table, scaled, as capacitors to vss. The table below gives the first estimates, with which the compact placement was planned, beside the table calibrated on the first compact drawing (d37f173), with which the present schematic was sized, and the table of the drawing of d8dc586, which design/miller_wire.csv now holds. The estimates took each node's devices and route at the planned lengths, with the Metal5 plate's parasitic in parentheses where the node carries a plate. They missed the drain and source strips of the PCells and the coupling between neighbouring routes, so the mixer nodes, the quad's sources and the tails came out three to four times higher than estimated.
+
+=========== ============== =============== ===============
+Net (fF)    Estimate       Calibrated,     Calibrated,
+                           d37f173         d8dc586
+=========== ============== =============== ===============
+mixp        15             18.89           18.78
+mixn        15             19.49           19.42
+fbp         7              7.38            9.21
+fbn         7              7.75            8.95
+glop        5 (+5.0)       13.55           13.33
+glon        5 (+5.0)       13.58           13.23
+gap         4 (+5.0)       12.21           13.09
+gan         4 (+5.0)       12.11           13.00
+gcrossp     4 (+6.7)       10.45           9.99
+gcrossn     4 (+6.7)       11.00           10.47
+sp          4              15.09           14.69
+sn          4              14.38           14.43
+grfp        4 (+5.9)       13.94           11.92
+grfn        4 (+5.9)       13.98           12.20
+tail        5              21.15           22.07
+xtail       5              18.37           14.20
+=========== ============== =============== ===============
+
 The cell drawn by commit d8dc586 is shown below, as written by ``make layout``.
 
 .. image:: miller_layout.png
@@ -70,23 +94,26 @@ The script refuses a drawing that it cannot make clean: a device of the schemati
 3. Extracted divider
 --------------------
 
-The wire of the drawn block lowers the divider's top at ss (1.14 V, 125 °C, wcs passives) far below the schematic's. The table below gives the divider bench of signoff/miller.toml on the extracted netlist, from the clean-clone runs of commits 19d4720, c660bcb and deb744c (which read the same), beside the schematic without wire loads from the same runs. The margin is the top less the oscillator's highest frequency at that corner.
+The table below gives the divider bench on the extracted netlist of the drawing of d8dc586, beside the schematic carrying design/miller_wire.csv. The extracted runs are ``signoff sim signoff/miller.toml divider`` at tt, ss and ff and ``signoff sim design/crossings.toml divider`` at the crossings (ss_cold is ss devices at -40 °C, ss_bcs ss devices with bcs passives, ff_hot ff devices at 125 °C and 1.14 V), one run each on commit 4f9d096. The schematic runs are ``make divider-wire CORNER=ss,ss_cold`` with SCALE 1.0 and 1.5 on commit 311e7fb. The margin is the top less the oscillator's highest frequency at that corner in the same bench, with the oscillator's 44 fF trim.
 
-=========================== ============ ============ ============ ============ ============ ============
-Figure                      tt extracted ss extracted ff extracted tt schematic ss schematic ff schematic
-=========================== ============ ============ ============ ============ ============ ============
-Lowest input (GHz)          4.0          4.0          4.027        5.148        4.902        5.859
-Highest input (GHz)         8.512        6.500        9.004        11.0         10.672       11.0
-Margin (GHz)                -0.060       -2.245       0.647        2.221        1.699        2.463
-Tail headroom (mV)          159.9        153.8        178.5        157.0        151.3        174.7
-Power (mW)                  8.26         6.33         10.39
-=========================== ============ ============ ============ ============ ============ ============
+==================== ======= ======= ======= ======= ======= ======= ========== ==========
+Figure               tt      ss      ff      ss_cold ss_bcs  ff_hot  ss, 1.0 ×  ss, 1.5 ×
+                                                                     wire       wire
+==================== ======= ======= ======= ======= ======= ======= ========== ==========
+Lowest input (GHz)   4.547   4.383   4.957   4.0     5.012   5.340   4.328      4.0
+Highest input (GHz)  11.0    9.141   11.0    10.152  9.250   9.523   9.059      8.129
+Margin (GHz)         2.484   0.477   2.679   1.378   0.466   1.171   0.383      -0.511
+Tail headroom (mV)   149.7   135.4   179.0   142.0   136.0   151.6   135.0      135.2
+Power (mW)           10.38   7.94    12.69   8.01    9.14    10.14   8.02       7.95
+==================== ======= ======= ======= ======= ======= ======= ========== ==========
 
-4.0 GHz and 11.0 GHz are the band search's bounds. divider_high stands on signoff/pending at ss, and the attempts to close it are in doc/failures.rst, section 20. Until the extracted divider divides above the oscillator's top at every corner, signoff/paprika.toml simulates the divider's schematic, which carries no wire loads.
+4.0 GHz and 11.0 GHz are the band search's bounds. The extracted divider meets divider_low and divider_high at every corner and crossing, and its top lies above the oscillator's by 0.466 GHz at worst (ss_bcs). The schematic with the calibrated wire reads about 0.08 GHz below the extracted top at ss and at ss_cold (10.070 GHz), so the estimate errs on the safe side. With 1.5 times the wire the top at ss would fall to 8.129 GHz.
+
+The one-row drawings divided only to 6.50 GHz at ss on their extracted netlists (doc/failures.rst, section 20). The one-row netlist of commit c271d56 with every extracted capacitor removed divided from 4.957 GHz to 10.727 GHz at ss, against 4.902 GHz to 10.672 GHz on the schematic (one edge search outside CI), so the drawn fingers, their shared diffusions and the model's pre_layout=0 cost nothing and the loss was the wire alone.
 
 4. Divider in the loop
 ----------------------
 
-On its extracted netlist the drawn divider divides from 4.0 GHz (the search's bound) to 8.512 GHz at tt, 6.500 GHz at ss and 9.004 GHz at ff (section 3). Its top therefore lies below the oscillator's at tt (by 0.060 GHz) and at ss (by 2.245 GHz), and below the 8.4 GHz row at ss. The wire of the layout costs that much because the loop's nodes are driven through 240 Ω and 600 Ω loads and the top at ss already rests on the slowest devices.
+signoff/paprika.toml names the cell's layout, so every bench that lists the Miller divider receives its extracted netlist. Where the divider's dynamics set a figure, the bench simulates the extracted cell: the divider bench (divider_low, divider_high, divider_margin, divider_headroom and the rows at ff, 125 °C and 1.14 V), the loop's transistor run (lock_typical, lock, model_agreement, power), the start-up bench, and the model's divider range and start-up run. The vco, drift, chain and pfdcp benches and the model's oscillator runs use the divider only as a load on the tank. For them paprika/tankload.py puts the extracted capacitance of each of the cell's nets on its schematic, which costs about a third of the CPU time of the extracted netlist and moves their figures by at most 0.13%. The noise budget's held decks name the divider's devices, so they take the same schematic with the extracted wire.
 
-Six layout attempts and two resizings for the wire are recorded in doc/failures.rst, section 20. The best reached 7.66 GHz at ss but raised the schematic's low end at ff above 6.5 GHz. The loop's configuration therefore still simulates the divider's schematic, which carries no wire loads and divides to 10.672 GHz at ss, so the loop's figures hold for the schematic divider only. A loop with the drawn divider would not lock at ss. divider_high of signoff/miller.toml and the loop with the drawn divider (miller_in_loop) stand on signoff/pending.
+The loop's transistor run starts in lock, and without noise the balanced Miller divider would be left to its own slow start. Two decaying fin/2 currents at the mixer output, in quadrature and 0.5 ns apart, start it, because it grows from one quadrature of fin/2 alone (doc/failures.rst, section 22). The start-up bench starts from enable with no kick, and at ff with the extracted cell it settles in 51.1 ns and divides by exactly 32 (``signoff sim signoff/paprika.toml startup``, commit 4f9d096).

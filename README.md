@@ -125,7 +125,7 @@ The analog blocks are hand-written SPICE subcircuits in spice/, one block a file
 | loopfilter | vctrl vss | 5.77 kΩ rppd, 84 pF and 6.0 pF cap_cmim |
 | vco | vctrl band0 band1 band2 en ibias tankp tankn vdd vss | NMOS and PMOS cross-coupled, 3-bit bank, capacitor-coupled sg13_lv_nmos varactor |
 | coil | tankp tankn | pi model, 1.0 nH, Q of 11 at 8 GHz |
-| miller | inp inn ibias outp outn vdd vss | Gilbert mixer with a capacitor-coupled cross pair on a supply-ratio tail made in the block, replica bias, CML gain stage into the quad, limiter |
+| miller | inp inn ibias outp outn vdd vss | Gilbert mixer with a capacitor-coupled cross pair on a supply-ratio tail made in the block, replica bias, CML gain stage with its own replica into the quad, two-stage limiter |
 | cmldiv2 | inp inn ibias clk2 vdd vss | two CML latches and a CML-to-CMOS stage |
 | tspcdiv2 | clk q vdd vss | TSPC divide-by-2 |
 | cmosdiv4 | clk rstb q vdd vss | static CMOS divide-by-4, used for the feedback and the count clock |
@@ -135,15 +135,13 @@ The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_
 
 The logic in rtl/ brings the loop up, searches the band and watches lock (doc/logic.rst), and the behavioural loop model in model/ runs it through d_cosim (doc/model.rst).
 
-The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). Its core is mirrored about the switching quad, with two tiers of devices between the couplings that the mixer drives and the couplings into the quad, and the reference beside it. The cell of 190.0 µm × 104.6 µm passes the kit's DRC deck and LVS, and its extracted netlist (capacitance only) is judged in signoff/miller.toml. The loop's configuration still simulates the divider's schematic, without wire loads, because the extracted divider's top at ss lies below the oscillator's (signoff/pending, miller_in_loop).
+The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). Its core is a compact cluster mirrored about the switching quad, with no channel across the block: the couplings that the mixer drives lie above two tiers of devices and the couplings into the quad below them, and the reference stands beside the core. The cell measures 190.0 µm × 104.6 µm (signoff's area figure 19,866 µm²) against the one-row drawing's 369.3 µm × 142.6 µm (52,660 µm²), and its mixer nodes carry 23.4 fF and 24.1 fF against 30.4 fF and 31.3 fF, and the quad's gates 15.5 fF against 55.5 fF and 58.8 fF (doc/layout.rst, section 1). It passes the kit's DRC deck and LVS, and both configurations simulate its extracted netlist. Where a bench uses the divider only as a load on the tank (vco, drift, chain, pfdcp and the model's oscillator runs), the bench itself puts the extracted capacitance of each of the cell's nets on the schematic (paprika/tankload.py). signoff hands those benches the extracted netlist and does not check that swap.
 
 ## Known limits
 
 The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd. A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms unless the band is searched again. Eight recorded attempts at the source cut the temperature term to at most 0.15 MHz/°C but leave about 1 V/V of supply term, and are not in this release (doc/failures.rst, section 12). A regulated oscillator supply or the plan's digital tracking path is the next step once every part of the specification is built, and neither is built yet.
 
 The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times its static current. The model carries that charge and the loop filter is sized for it, which spreads the bandwidth between the corners more widely than the static current alone would (doc/model.rst, section 2).
-
-The drawn Miller divider's top on its extracted netlist lies below the oscillator's at tt and ss, so the loop's figures hold for the schematic divider only, and a loop with the drawn divider would not lock at ss (doc/layout.rst, section 4). divider_high of signoff/miller.toml and miller_in_loop stand on signoff/pending.
 
 The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes, because two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives. The departure stands on signoff/pending (miller_follower).
 
