@@ -59,13 +59,13 @@ test:
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
-loop model: osdi
+loop model: osdi $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # A run at one input frequency prints none of the bench's rows, so signoff sim
 # exits 1 after it however it went. Its status is ignored, and every run's log
 # must end cleanly with divides and fout_ghz printed.
-divider:
+divider: $(GDS)
 ifeq ($(FIN),)
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 else
@@ -74,16 +74,16 @@ else
 	$(PYTHON) design/single_run.py build/signoff/paprika.sim.divider/spec/divider divides fout_ghz --label "at FIN=$(FIN)"
 endif
 
-vco chain pfdcp startup drift loopgain:
+vco chain pfdcp startup drift loopgain: osdi $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The budget by source; its table is on the bench's log
-budget: osdi
+budget: osdi $(GDS)
 	signoff sim design/noise.toml budget --corner $(CORNER)
 	@cat build/signoff/noise.sim.budget/spec/budget/$(CORNER)/command.log
 
 # The oscillator's phase noise, or the pump, filter and edge noise, alone
-phasenoise circuitnoise:
+phasenoise circuitnoise: osdi $(GDS)
 	signoff sim design/noise.toml $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -121,11 +121,11 @@ divider-wire:
 # ------------------------------------------------------------------------------
 
 # Every block bench at every crossing, one run at a time, then the summary
-crossings:
+crossings: osdi $(GDS)
 	$(PYTHON) design/crossings.py run
 
 # Start-up to a tenth of a count, about an hour of CPU
-startup-settling:
+startup-settling: osdi $(GDS)
 	signoff sim design/settling.toml settling --corner $(CORNER)
 
 # ------------------------------------------------------------------------------

@@ -174,13 +174,15 @@ def measure(corner, params, offsets=OFFSETS):
     """The noise inputs at the corner's lock point, and the budget around them."""
     from paprika import circuitnoise, phasenoise, tankload
 
+    # A drawn divider enters as its schematic carrying the extracted wire. It
+    # only loads the tank in the oscillator's runs, and the held decks name its
+    # devices.
+    loaded = tankload.load_only(copy.copy(corner))
     vlock = params["lock"]["v0"]
-    oscillator = phasenoise.oscillator_noise(corner, params["band"], vlock, offsets)
+    oscillator = phasenoise.oscillator_noise(loaded, params["band"], vlock, offsets)
     pump = circuitnoise.pump_noise(corner, vlock, offsets)
     loopfilter = circuitnoise.filter_noise(corner, offsets)
-    # The held decks name the divider's devices, so a drawn divider enters as
-    # its schematic carrying the extracted wire
-    edges = circuitnoise.edge_jitter(tankload.load_only(copy.copy(corner)))
+    edges = circuitnoise.edge_jitter(loaded)
 
     inputs = {
         "oscillator": oscillator["s_phi"],
