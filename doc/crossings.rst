@@ -30,23 +30,21 @@ design/crossings.toml includes signoff/paprika.toml and adds the four crossings 
 
 The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs with ``--samples 0``, which leaves out the ten mismatch samples of phase_offset, so its static phase error is the bench's unsampled figure. The mismatch samples were run at two crossings on their own (section 4). The drift and loop benches are long and were not run at the crossings. The logic bench has no corner.
 
-Every figure is from the schematics of signoff/paprika.toml. The Miller divider's schematic holds no wire loads since the block was drawn, and the other blocks carry their estimated wire loads. The extracted Miller divider was not run at the crossings.
+The Miller divider is the extracted netlist of the drawing of commit d8dc586 in the divider and startup benches. In the chain, pfdcp and vco benches, which use it only as a load on the tank, it is its schematic carrying the extracted capacitance of each of its nets (paprika/tankload.py). Every other block is its schematic with its estimated wire loads.
 
-The chain, pfdcp and divider tables hold runs of commit 134e04e, and the vco and startup tables runs of commit bf56bd3, whose bias block low-passes the oscillator's tail line (doc/failures.rst section 21). That filter changes no current in the bias block, so the other benches were not run again. The block benches of 134e04e were run as two processes side by side, ``python3 design/crossings.py run --crossing ss_cold,ff_hot`` and ``python3 design/crossings.py run --crossing ss_bcs,ff_wcs``, each bound to one core with ``taskset -c``, so that signoff ran one job at a time. The table below gives the CPU minutes of each run, counting signoff and every process it started.
+The tables hold runs of commits 311e7fb and 2358d2d (a trailing + marks a working tree with uncommitted document edits). The circuits and benches are the same in both, and 2358d2d changed only documents, the loop bench and the edge-noise measurement. The runs were made as two processes side by side, ``python3 design/crossings.py run --crossing ss_cold,ff_hot`` and ``python3 design/crossings.py run --crossing ss_bcs,ff_wcs``, while other simulations shared the machine, so their CPU minutes, given below and counting signoff and every process it started, run high.
 
 ======= ======= ====== ====== ======
 Bench   ss_cold ff_hot ss_bcs ff_wcs
 ======= ======= ====== ====== ======
-chain   0.8     0.7    0.7    0.8
-pfdcp   0.8     0.8    0.8    0.8
-divider 3.0     3.3    3.3    3.0
-vco     2.2     2.0    2.1    2.1
-startup 2.0     1.6    1.6    1.9
+chain   1.3     1.1    1.1    1.1
+pfdcp   1.4     1.3    1.3    1.3
+divider 17.4    21.3   16.9   21.8
+vco     3.8     4.0    3.8    4.0
+startup 4.9     3.7    4.4    4.5
 ======= ======= ====== ====== ======
 
-The vco and startup runs of bf56bd3 were made with ``python3 design/crossings.py run --bench vco,startup --crossing CROSSING``, one process for each crossing, four at a time.
-
-Every run completed. signoff exits with 1 on the vco run at ss_cold because vco_gain_spread misses there. The divider runs cost the most because the project rows divider_margin_hot and divider_headroom_hot pin the divider bench to 125 °C and 1.14 V, and signoff runs that point as well, with the crossing's devices and passives. design/crossings.py leaves those two rows out of its tables, as they do not read the crossing itself.
+Every run completed. signoff exits with 1 on the vco runs at ss_cold and ff_wcs because vco_gain_spread misses there. The divider runs cost the most, because the extracted cell takes about 1.5 times the schematic's time and the project rows at 125 °C and 1.14 V pin the divider bench to that point as well, which signoff runs with the crossing's devices and passives. design/crossings.py leaves those rows out of its tables, as they do not read the crossing itself.
 
 3. Divider chain
 ----------------
@@ -58,7 +56,7 @@ Row                 Limit  ss_cold ff_hot ss_bcs ff_wcs
 =================== ====== ======= ====== ====== ======
 chain_low           ≥ 1    1       1      1      1
 chain_high          ≥ 1    1       1      1      1
-chain_headroom (mV) ≥ 100  195.2   166.8  144.1  338.8
+chain_headroom (mV) ≥ 100  195.5   166.8  144.1  338.8
 =================== ====== ======= ====== ====== ======
 
 4. PFD and charge pump
@@ -69,13 +67,13 @@ The table below gives the pfdcp bench's rows, with the up current at vmid and th
 ================================== ====== ======= ====== ====== ======
 Row                                Limit  ss_cold ff_hot ss_bcs ff_wcs
 ================================== ====== ======= ====== ====== ======
-spur (dBc)                         ≤ -42  -95.4   -89.7  -92.0  -90.8
+spur (dBc)                         ≤ -42  -96.0   -90.3  -92.6  -91.4
 phase_offset, no mismatch (ps)     ≤ 20   7.42    3.65   5.31   8.21
 up current at vmid (µA)                   43.4    55.4   52.1   52.9
 reset overlap (ns)                        0.284   0.189  0.249  0.192
 ================================== ====== ======= ====== ====== ======
 
-The static phase error with mismatch was run at the two crossings with the largest unsampled error, with the ten fixed-seed samples of the row. Each crossing was run with the command below, the two side by side on one core each, and each run took 3.3 CPU minutes.
+The static phase error with mismatch was run at the two crossings with the largest unsampled error, with the ten fixed-seed samples of the row, on commit 134e04e. The PFD and pump have not changed since, and the unsampled figures above read the same as then, so the samples were not run again. Each crossing was run with the command below, the two side by side on one core each, and each run took 3.3 CPU minutes.
 
 ::
 
@@ -94,81 +92,81 @@ samples over the limit              1 of 10     0 of 10
 5. Miller divider
 -----------------
 
-The divider's mixer and cross-pair tails take a supply-ratio current made in the block (0.55 vdd across an rppd). Its cross pair is biased from a replica at its own density, the RF-pair replica xmrd runs at the RF pair's density, a 0.25 pF capacitor from gf to nx splits the bias loop's two poles, and a CML gain stage closes the loop. The bench measures the oscillator's top and bottom in its own run, and drives the divider at the smaller of the two amplitudes. The table below gives its rows, with the oscillator's top from the same run (divider_high less divider_margin).
+The divider is the drawn cell, laid out as a compact core mirrored about its quad (doc/layout.rst). Its mixer and cross-pair tails take a supply-ratio current made in the block, its gain stage and two-stage limiter the constant-gm line, and the gain pair's gates a replica of their own. The bench measures the oscillator's top and bottom in its own run, and drives the divider at the smaller of the two amplitudes. The table below gives its rows on the extracted netlist, with the oscillator's top from the same run (divider_high less divider_margin).
 
 ======================== ====== ======= ====== ====== ======
 Row                      Limit  ss_cold ff_hot ss_bcs ff_wcs
 ======================== ====== ======= ====== ====== ======
-divider_low (GHz)        ≤ 6.5  4.246   6.270  5.941  4.848
-divider_high (GHz)       ≥ 8.4  9.879   10.973 11.0   10.945
-divider_margin (GHz)     ≥ 0    0.798   2.391  1.937  2.420
-divider_headroom (mV)    ≥ 100  115.2   182.0  148.2  180.1
-oscillator top (GHz)            9.081   8.582  9.063  8.525
-drive (V peak)                  0.384   0.474  0.455  0.417
-divider power (mW)              6.59    8.24   7.45   8.77
+divider_low (GHz)        ≤ 6.5  4.0     5.340  5.012  4.082
+divider_high (GHz)       ≥ 8.4  10.152  9.523  9.250  11.0
+divider_margin (GHz)     ≥ 0    1.378   1.171  0.466  2.720
+divider_headroom (mV)    ≥ 100  142.0   151.6  136.0  190.0
+oscillator top (GHz)            8.774   8.352  8.784  8.280
+drive (V peak)                  0.372   0.465  0.451  0.412
+divider power (mW)              8.01    10.14  9.14   10.51
 ======================== ====== ======= ====== ====== ======
 
-A figure of 11.0 GHz is the upper bound of the bench's edge search. The least margin is at ss_cold, where the divider's top falls with the cold slow devices. The stretch limit of divider_high (9.0 GHz) is met at every crossing. The stretch limit of divider_low (6.0 GHz) is met except at ff_hot, where the divider starts at 6.270 GHz.
-
-These are schematic figures without wire. The same schematic with the wire and plate estimates that it carried before the block was drawn reached 9.469 GHz at ss_cold (divider bench, commit abe3ab2). The drawn block's extracted netlist divides only to 6.50 GHz at the locked ss corner (doc/failures.rst, section 20), so the margins above are not those of the drawn block.
+4.0 GHz and 11.0 GHz are the bounds of the bench's edge search. The least margin is at ss_bcs, where the bcs capacitors shrink the tank against a slow divider. The stretch limit of divider_high (9.0 GHz) is met at every crossing, and the stretch limit of divider_low (6.0 GHz) as well. The one-row drawing's extracted netlist divided only to 6.50 GHz at the locked ss corner (doc/failures.rst, section 20), and the schematic without wire loads, run here on commit 134e04e, reached 9.879 GHz at ss_cold.
 
 6. Oscillator
 -------------
 
-The table below gives the vco bench's rows, with the gain at vmid in the band nearest 8.0 GHz and the least tank amplitude.
+The table below gives the vco bench's rows, with the gain at vmid in the band nearest 8.0 GHz and the least tank amplitude. The bank carries the 44 fF trim of doc/failures.rst, section 22, which lowers every top by about 2.5%.
 
-=================== ======== ============ ====== ====== ======
+=================== ======== ============ ====== ====== ============
 Row                 Limit    ss_cold      ff_hot ss_bcs ff_wcs
-=================== ======== ============ ====== ====== ======
-vco_low (GHz)       ≤ 7.8    7.568        7.425  7.756  7.220
-vco_high (GHz)      ≥ 8.2    9.082        8.586  9.063  8.521
-vco_overlap (band)  ≥ 0.3333 0.460        0.562  0.534  0.492
-vco_gain_spread (%) ≤ 15     18.80 miss   1.85   8.63   13.54
-outbuf_swing (V)    ≥ 0.5    0.675        1.031  0.861  0.855
-gain (MHz/V)                 708          693    657    725
-band of the gain             2            4      1      5
-amplitude (V)                0.770        0.939  0.913  0.840
-=================== ======== ============ ====== ====== ======
+=================== ======== ============ ====== ====== ============
+vco_low (GHz)       ≤ 7.8    7.373        7.261  7.570  7.059
+vco_high (GHz)      ≥ 8.2    8.759        8.338  8.773  8.259
+vco_overlap (band)  ≥ 0.3333 0.468        0.564  0.539  0.497
+vco_gain_spread (%) ≤ 15     19.88 miss   1.44   8.84   15.55 miss
+outbuf_swing (V)    ≥ 0.5    0.681        1.037  0.869  0.861
+gain (MHz/V)                 684          697    637    703
+band of the gain             3            6      2      6
+amplitude (V)                0.746        0.931  0.902  0.823
+=================== ======== ============ ====== ====== ============
 
 vco_gain_spread is the largest departure of a band's gain from its mean over vmid ±0.2 V. The table below gives it for each band.
 
 ==== ======== ======= ====== ======
 Band ss_cold  ff_hot  ss_bcs ff_wcs
 ==== ======== ======= ====== ======
-0    18.80    0.12    8.63   13.54
-1    17.97    0.12    8.60   12.40
-2    17.07    0.40    8.49   10.84
-3    16.41    0.63    8.52   9.93
-4    15.59    1.01    8.46   8.12
-5    15.05    1.32    8.30   7.13
-6    14.45    1.61    8.37   5.88
-7    13.97    1.85    8.23   4.76
+0    19.88    0.56    8.84   15.55
+1    18.87    0.33    8.44   14.35
+2    17.84    0.01    8.48   12.86
+3    17.13    0.27    8.49   11.70
+4    16.17    0.61    8.39   9.85
+5    15.58    0.90    8.41   8.76
+6    14.90    1.20    8.37   7.24
+7    14.45    1.44    8.28   6.23
 ==== ======== ======= ====== ======
+
+The trim raised the spread by about 1 to 2 points in the lowest bands (band 0 from 18.80% to 19.88% at ss_cold and from 13.54% to 15.55% at ff_wcs, against the runs of bf56bd3), as the fixed capacitance dilutes the varactor's share of the tank. vco_high at ff_wcs keeps 0.059 GHz over its 8.2 GHz limit.
 
 7. Start-up
 -----------
 
-The table below gives the startup bench's rows, with the later of the bias line and the pump reference to 90%, the final feedback period and the time at which the run stopped. startup_divides counts the tank's cycles in each of the last eight feedback periods, so a free-running CML divider cannot pass it.
+The table below gives the startup bench's rows, with the later of the bias line and the pump reference to 90%, the final feedback period and the time at which the run stopped. startup_divides counts the tank's cycles in each of the last eight feedback periods, so a free-running CML divider cannot pass it. The Miller divider starts from enable with no kick.
 
 ========================= ============ ======= ====== ====== ======
 Row                       Limit        ss_cold ff_hot ss_bcs ff_wcs
 ========================= ============ ======= ====== ====== ======
-startup_time (ns)         ≤ 100        78.86   40.95  51.59  55.83
+startup_time (ns)         ≤ 100        76.59   40.02  56.93  61.33
 startup_divides           31.9 to 32.1 32.000  32.000 32.000 32.000
-bias and reference (ns)                54.46   26.98  31.96  29.79
-feedback period (ns)                   3.839   4.017  3.822  4.041
-run stopped at (ns)                    120     85     95     100
+bias and reference (ns)                54.47   26.95  31.99  29.78
+feedback period (ns)                   3.951   4.114  3.928  4.146
+run stopped at (ns)                    120     85     100    105
 ========================= ============ ======= ====== ====== ======
 
-The start-up is slowest at ss_cold, where the bias line and the pump reference reach 90% only 54.46 ns after enable.
+The start-up is slowest at ss_cold, where the bias line and the pump reference reach 90% only 54.47 ns after enable.
 
 8. Misses
 ---------
 
-Two rows miss at the crossings, both at ss_cold. Neither is a row of CI, so each is listed on signoff/pending until it is mended. Every other row holds at every crossing.
+Three figures miss at the crossings. None is a row of CI, so each is listed on signoff/pending until it is mended. Every other row holds at every crossing.
 
-1. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.82 ps against 20 ps, and sample 10 reads 19.61 ps. The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
+1. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.82 ps against 20 ps, and sample 10 reads 19.61 ps (commit 134e04e). The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
 
-2. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 18.80% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 5 all exceed 15%. The band ends, overlap and output swing hold.
+2. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 19.88% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 5 all exceed 15%. The band ends, overlap and output swing hold.
 
-The divider's low end at ff_hot (6.270 GHz) misses only the 6.0 GHz stretch limit, and is not a miss of the row.
+3. **Oscillator gain spread at ff_wcs.** The gain of band 0 departs 15.55% from its mean, against 15%, since the 44 fF trim. Band 1 reads 14.35%.

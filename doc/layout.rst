@@ -27,6 +27,7 @@ The table below gives the cell drawn by commit d8dc586.
 Item                                   Value
 ====================================== ==================================================
 Size                                   190.0 µm × 104.6 µm (19,874 µm²)
+Area and wire (signoff pex)            19,866 µm², 627 fF in all (one-row drawing: 52,660 µm², 837 fF)
 Devices (schematic)                    80 kit devices
 Metals                                 Metal1 to Metal5 and TopMetal1
 Ports (Metal3)                         inp inn ibias outp outn vdd vss

@@ -135,7 +135,7 @@ The gate-voltage lines ibias_cml and ibias_vco come from a diode-connected sg13_
 
 The logic in rtl/ brings the loop up, searches the band and watches lock (doc/logic.rst), and the behavioural loop model in model/ runs it through d_cosim (doc/model.rst).
 
-The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). Its core is a compact cluster mirrored about the switching quad, with no channel across the block: the couplings that the mixer drives lie above two tiers of devices and the couplings into the quad below them, and the reference stands beside the core. The cell measures 190.0 µm × 104.6 µm (signoff's area figure 19,866 µm²) against the one-row drawing's 369.3 µm × 142.6 µm (52,660 µm²), and its mixer nodes carry 23.4 fF and 24.1 fF against 30.4 fF and 31.3 fF, and the quad's gates 15.5 fF against 55.5 fF and 58.8 fF (doc/layout.rst, section 1). It passes the kit's DRC deck and LVS, and both configurations simulate its extracted netlist. Where a bench uses the divider only as a load on the tank (vco, drift, chain, pfdcp and the model's oscillator runs), the bench itself puts the extracted capacitance of each of the cell's nets on the schematic (paprika/tankload.py). signoff hands those benches the extracted netlist and does not check that swap.
+The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). Its core is a compact cluster mirrored about the switching quad, with no channel across the block: the couplings that the mixer drives lie above two tiers of devices and the couplings into the quad below them, and the reference stands beside the core. The cell measures 190.0 µm × 104.6 µm against the one-row drawing's 369.3 µm × 142.6 µm, and signoff's extraction figures for it are 19,866 µm² and 627 fF of wire in all, against 52,660 µm² and 837 fF. Its mixer nodes carry 23.4 fF and 24.1 fF against 30.4 fF and 31.3 fF, and the quad's gates 15.5 fF against 55.5 fF and 58.8 fF (doc/layout.rst, section 1). It passes the kit's DRC deck and LVS, and both configurations simulate its extracted netlist. Where a bench uses the divider only as a load on the tank (vco, drift, chain, pfdcp and the model's oscillator runs), the bench itself puts the extracted capacitance of each of the cell's nets on the schematic (paprika/tankload.py). signoff hands those benches the extracted netlist and does not check that swap.
 
 ## Known limits
 
