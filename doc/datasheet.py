@@ -43,6 +43,21 @@ MADE_BY = {
     "flow":     "stock OpenROAD flow",
 }
 
+# The same where the configuration names the Miller divider's layout: the
+# benches of its dynamics simulate the extracted cell, and those that use it
+# as a load on the tank its schematic with the extracted wire
+MADE_BY_DRAWN = {
+    "vco":      "vco bench, schematic, divider's extracted wire",
+    "divider":  "divider bench, extracted divider",
+    "chain":    "chain bench, schematic, divider's extracted wire",
+    "pfdcp":    "pfdcp bench, schematic",
+    "startup":  "start-up bench, extracted divider",
+    "drift":    "drift bench, schematic, divider's extracted wire",
+    "model":    "model fitted to block benches, extracted divider",
+    "loopgain": "loop equations fitted to block benches",
+    "loop":     "loop bench, extracted divider and fitted model",
+}
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -151,9 +166,21 @@ def number(value):
     return f"{value:.4g}"
 
 
-def source_of(row, netlist):
+def drawn_divider(path):
+    """True when the configuration at PATH names a layout for the cell miller."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} is garbled: {error}") from error
+    return any(cell.get("name") == "miller" and cell.get("layout") for cell in config.get("cell", []))
+
+
+def source_of(row, netlist, drawn=False):
     bench = row["figure"].split(".")[0]
-    made = MADE_BY.get(bench, f"{bench} bench")
+    made = (MADE_BY_DRAWN if drawn else {}).get(bench) or MADE_BY.get(bench, f"{bench} bench")
     if netlist == "layout":
         made = f"{bench} bench, extracted layout"
     if "estimate" in row.get("about", ""):
@@ -177,7 +204,7 @@ def corner_text(row, corner, hits):
     return f"{number(worst)} ({conditions})"
 
 
-def characteristics(rows, values, pending, config):
+def characteristics(rows, values, pending, config, drawn=False):
     """One line per row: limit, the figure at each corner, source and state."""
     open_keys = {key for key, _ in pending}
     lines = []
@@ -201,13 +228,13 @@ def characteristics(rows, values, pending, config):
             state = "met"
         else:
             state = "pending" if f"{config}:spec:{name}" in open_keys else "missed"
-        lines.append([name, limit_text(row), *figures, row.get("unit", ""), source_of(row, netlist), state])
+        lines.append([name, limit_text(row), *figures, row.get("unit", ""), source_of(row, netlist, drawn), state])
     return lines
 
 
-def row_table(rows, values, pending, config):
+def row_table(rows, values, pending, config, drawn=False):
     return rst_table(["Row", "Limit", "tt", "ss", "ff", "Unit", "Source", "State"],
-                     characteristics(rows, values, pending, config))
+                     characteristics(rows, values, pending, config, drawn))
 
 
 # ------------------------------------------------------------------------------
@@ -368,6 +395,7 @@ def write(build, out, run_name):
     values = {name: read_values(build / "signoff" / name / "spec" / "values.csv") for name in CONFIGS}
     rows = {name: read_rows(ROOT / "signoff" / f"{name}.limits.toml") for name in CONFIGS}
     own = read_rows(ROOT / "signoff" / "paprika.toml", included=False)
+    drawn = drawn_divider(ROOT / "signoff" / "paprika.toml")
     pending = read_pending(ROOT / "signoff" / "pending")
     models = {corner: bench_figures(paprika_run / "spec" / "model" / corner) for corner in CORNERS}
     flow = bench_figures(paprika_run / "spec" / "flow" / "tt")
@@ -409,11 +437,11 @@ def write(build, out, run_name):
         "Rows of one corner are judged once. Model rows come from the behavioural loop model fitted to "
         "transistor benches at the same corner, and jitter is an estimate.",
         "",
-        row_table(rows["paprika"], values["paprika"], pending, "paprika"),
+        row_table(rows["paprika"], values["paprika"], pending, "paprika", drawn),
         "",
         "The project's own rows, which hold the design's margins and its start-up, are below.",
         "",
-        row_table(own, values["paprika"], pending, "paprika"),
+        row_table(own, values["paprika"], pending, "paprika", drawn),
         "",
         "The drawn Miller divider is judged alone on its extracted netlist (capacitance only) in "
         "signoff/miller.toml. Its rows are below.",

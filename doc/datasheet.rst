@@ -3,7 +3,7 @@
 paprika-lc: 8.0 GHz integer-N PLL
 =================================
 
-The figures of this datasheet come from the clean-clone run of commit bf56bd3 (.ci/run, CI=true, HOME unset). The verdicts of that run were SIGNOFF OPEN for signoff/paprika.toml and SIGNOFF OPEN for signoff/miller.toml. Only SIGNOFF PASS is signed off, and every open item is listed in section 9.
+The figures of this datasheet come from the clean-clone run of commit a0ecb74 (.ci/run, CI=true, HOME unset). The verdicts of that run were SIGNOFF OPEN for signoff/paprika.toml and SIGNOFF PASS for signoff/miller.toml. Only SIGNOFF PASS is signed off, and every open item is listed in section 9.
 
 1. Description
 --------------
@@ -54,66 +54,68 @@ Address  Register        Bits  Field                                            
 
 The table below gives every row of the specification at the three corners: tt at 1.2 V and 27 °C, ss at 1.14 V and 125 °C with wcs passives, and ff at 1.26 V and -40 °C with bcs passives. Rows of one corner are judged once. Model rows come from the behavioural loop model fitted to transistor benches at the same corner, and jitter is an estimate.
 
-====================  ===============  ===========================  ===========================  ===========================  ====  ===========================================  ============
-Row                   Limit            tt                           ss                           ff                           Unit  Source                                       State
-====================  ===============  ===========================  ===========================  ===========================  ====  ===========================================  ============
-vco_low               ≤ 7.8            7.468                        7.493                        7.408                        GHz   vco bench, schematic                         met
-vco_high              ≥ 8.2            8.78                         8.973                        8.536                        GHz   vco bench, schematic                         met
-vco_overlap           ≥ 0.3333         0.5069                       0.4553                       0.5637                       band  vco bench, schematic                         met
-divider_low           ≤ 6.5            5.148                        4.902                        5.887                        GHz   divider bench, schematic                     met
-divider_high          ≥ 8.4            11                           10.67                        11                           GHz   divider bench, schematic                     met
-divider_low_stretch   ≤ 6              5.148                        4.902                        5.887                        GHz   divider bench, schematic                     stretch, met
-divider_high_stretch  ≥ 9              11                           10.67                        11                           GHz   divider bench, schematic                     stretch, met
-spur                  ≤ -42            -91.54                       -91.68                       -90.96                       dBc   pfdcp bench, schematic                       met
-phase_offset          ≤ 20             13.33 (worst of 10 samples)  13.20 (worst of 10 samples)  15.73 (worst of 10 samples)  ps    pfdcp bench, schematic                       met
-bandwidth             ≥ 1.4 and ≤ 2.6  1.854                        1.957                        2.143                        MHz   model fitted to schematic benches            met
-phase_margin          ≥ 55             60.96                        60.58                        60.81                        deg   model fitted to schematic benches            met
-lock_time             ≤ 30             21.08                        21.08                        21.08                        us    model fitted to schematic benches            met
-jitter                ≤ 1.5            0.396                        0.4318                       0.3778                       ps    model fitted to schematic benches, estimate  met
-jitter_stretch        ≤ 1.2            0.396                        0.4318                       0.3778                       ps    model fitted to schematic benches, estimate  stretch, met
-lock_typical          ≥ 1              1                                                                                            loop bench, schematic and fitted model       met
-lock                  ≥ 1              1                            1                            1                                  loop bench, schematic and fitted model       met
-model_agreement       ≤ 20             3.863                        1.532                        6.48                         %     loop bench, schematic and fitted model       met
-power                 ≤ 35             19.17                                                                                  mW    loop bench, schematic and fitted model       met
-logic_bench           ≤ 0              0                                                                                            logic bench, Icarus                          met
-logic_cases           ≥ 2              30                                                                                           logic bench, Icarus                          met
-logic_reset           ≤ 0              0                                                                                            logic bench, Icarus                          met
-flow_setup            ≥ 0              1.395                                                                                  ns    stock OpenROAD flow                          met
-flow_hold             ≥ 0              0.0654                                                                                 ns    stock OpenROAD flow                          met
-flow_violations       ≤ 0              0                                                                                            stock OpenROAD flow                          met
-====================  ===============  ===========================  ===========================  ===========================  ====  ===========================================  ============
+====================  ===============  ===========================  ===========================  ===========================  ====  ==========================================================  ============
+Row                   Limit            tt                           ss                           ff                           Unit  Source                                                      State
+====================  ===============  ===========================  ===========================  ===========================  ====  ==========================================================  ============
+vco_low               ≤ 7.8            7.295                        7.301                        7.253                        GHz   vco bench, schematic, divider's extracted wire              met
+vco_high              ≥ 8.2            8.503                        8.653                        8.304                        GHz   vco bench, schematic, divider's extracted wire              met
+vco_overlap           ≥ 0.3333         0.5128                       0.4614                       0.568                        band  vco bench, schematic, divider's extracted wire              met
+divider_low           ≤ 6.5            4.547                        4.383                        4.957                        GHz   divider bench, extracted divider                            met
+divider_high          ≥ 8.4            11                           9.141                        11                           GHz   divider bench, extracted divider                            met
+divider_low_stretch   ≤ 6              4.547                        4.383                        4.957                        GHz   divider bench, extracted divider                            stretch, met
+divider_high_stretch  ≥ 9              11                           9.141                        11                           GHz   divider bench, extracted divider                            stretch, met
+spur                  ≤ -42            -91.84                       -92.01                       -91.48                       dBc   pfdcp bench, schematic                                      met
+phase_offset          ≤ 20             13.33 (worst of 10 samples)  13.20 (worst of 10 samples)  15.73 (worst of 10 samples)  ps    pfdcp bench, schematic                                      met
+bandwidth             ≥ 1.4 and ≤ 2.6  1.987                        1.707                        2.2                          MHz   model fitted to block benches, extracted divider            met
+phase_margin          ≥ 55             61.00                        60.95                        60.88                        deg   model fitted to block benches, extracted divider            met
+lock_time             ≤ 30             21.08                        21.08                        21.08                        us    model fitted to block benches, extracted divider            met
+jitter                ≤ 1.5            0.375                        0.4458                       0.3757                       ps    model fitted to block benches, extracted divider, estimate  met
+jitter_stretch        ≤ 1.2            0.375                        0.4458                       0.3757                       ps    model fitted to block benches, extracted divider, estimate  stretch, met
+lock_typical          ≥ 1              1                                                                                            loop bench, extracted divider and fitted model              met
+lock                  ≥ 1              1                            1                            1                                  loop bench, extracted divider and fitted model              met
+model_agreement       ≤ 20             9.408                        3.33                         13.86                        %     loop bench, extracted divider and fitted model              met
+power                 ≤ 35             21.23                                                                                  mW    loop bench, extracted divider and fitted model              met
+logic_bench           ≤ 0              0                                                                                            logic bench, Icarus                                         met
+logic_cases           ≥ 2              30                                                                                           logic bench, Icarus                                         met
+logic_reset           ≤ 0              0                                                                                            logic bench, Icarus                                         met
+flow_setup            ≥ 0              1.395                                                                                  ns    stock OpenROAD flow                                         met
+flow_hold             ≥ 0              0.0654                                                                                 ns    stock OpenROAD flow                                         met
+flow_violations       ≤ 0              0                                                                                            stock OpenROAD flow                                         met
+====================  ===============  ===========================  ===========================  ===========================  ====  ==========================================================  ============
 
 The project's own rows, which hold the design's margins and its start-up, are below.
 
-====================  =================  ======  ======  =========================  ====  ======================================  =======
-Row                   Limit              tt      ss      ff                         Unit  Source                                  State
-====================  =================  ======  ======  =========================  ====  ======================================  =======
-drift_low             ≥ 0.35             0.1     0.1236  0.1                        V     drift bench, schematic                  pending
-drift_high            ≤ 0.8              1.1     1.1     1.1                        V     drift bench, schematic                  pending
-startup_time          ≤ 100              47.97   58.19   49.85                      ns    start-up bench, schematic               met
-startup_divides       ≥ 31.9 and ≤ 32.1  32      32      32                               start-up bench, schematic               met
-divider_margin        ≥ 0                2.221   1.699   2.464                      GHz   divider bench, schematic                met
-divider_headroom      ≥ 100              157     151.3   174.6                      mV    divider bench, schematic                met
-divider_margin_hot    ≥ 0                                2.359 (temp=125 vdd=1.14)  GHz   divider bench, schematic                met
-divider_headroom_hot  ≥ 100                              182.1 (temp=125 vdd=1.14)  mV    divider bench, schematic                met
-chain_low             ≥ 1                1       1       1                                chain bench, schematic                  met
-chain_high            ≥ 1                1       1       1                                chain bench, schematic                  met
-chain_headroom        ≥ 100              215.3   154     300.4                      mV    chain bench, schematic                  met
-vco_gain_spread       ≤ 15               4.671   7.836   1.495                      %     vco bench, schematic                    met
-outbuf_swing          ≥ 0.5              0.9413  0.8901  0.9232                     V     vco bench, schematic                    met
-settle_offset         ≥ -20 and ≤ 20     -5.15   -14.97  -2.466                     ps    loop bench, schematic and fitted model  met
-====================  =================  ======  ======  =========================  ====  ======================================  =======
+====================  =================  ======  ======  =========================  ====  ================================================  =======
+Row                   Limit              tt      ss      ff                         Unit  Source                                            State
+====================  =================  ======  ======  =========================  ====  ================================================  =======
+drift_low             ≥ 0.35             0.1     0.1309  0.1                        V     drift bench, schematic, divider's extracted wire  pending
+drift_high            ≤ 0.8              1.1     1.1     1.1                        V     drift bench, schematic, divider's extracted wire  pending
+startup_time          ≤ 100              50.39   65.30   51.10                      ns    start-up bench, extracted divider                 met
+startup_divides       ≥ 31.9 and ≤ 32.1  32      32      32                               start-up bench, extracted divider                 met
+divider_margin        ≥ 0                2.484   0.477   2.679                      GHz   divider bench, extracted divider                  met
+divider_headroom      ≥ 100              149.7   135.4   179                        mV    divider bench, extracted divider                  met
+divider_margin_hot    ≥ 0                                1.171 (temp=125 vdd=1.14)  GHz   divider bench, extracted divider                  met
+divider_low_hot       ≤ 6.5                              5.34 (temp=125 vdd=1.14)   GHz   divider bench, extracted divider                  met
+divider_headroom_hot  ≥ 100                              151.6 (temp=125 vdd=1.14)  mV    divider bench, extracted divider                  met
+chain_low             ≥ 1                1       1       1                                chain bench, schematic, divider's extracted wire  met
+chain_high            ≥ 1                1       1       1                                chain bench, schematic, divider's extracted wire  met
+chain_headroom        ≥ 100              215.3   154     300.4                      mV    chain bench, schematic, divider's extracted wire  met
+vco_gain_spread       ≤ 15               4.598   7.832   1.824                      %     vco bench, schematic, divider's extracted wire    met
+outbuf_swing          ≥ 0.5              0.9474  0.9     0.9273                     V     vco bench, schematic, divider's extracted wire    met
+settle_offset         ≥ -20 and ≤ 20     -6.91   -3.407  -1.451                     ps    loop bench, extracted divider and fitted model    met
+loop_margin           ≥ 55               61.00   60.95   60.88                      deg   loop equations fitted to block benches            met
+====================  =================  ======  ======  =========================  ====  ================================================  =======
 
 The drawn Miller divider is judged alone on its extracted netlist (capacitance only) in signoff/miller.toml. Its rows are below.
 
-====================  =====  =====  ===  =====  ====  ===============================  ===============
-Row                   Limit  tt     ss   ff     Unit  Source                           State
-====================  =====  =====  ===  =====  ====  ===============================  ===============
-divider_low           ≤ 6.5  4      4    4.027  GHz   divider bench, extracted layout  met
-divider_high          ≥ 8.4  8.512  6.5  9.031  GHz   divider bench, extracted layout  pending
-divider_low_stretch   ≤ 6    4      4    4.027  GHz   divider bench, extracted layout  stretch, met
-divider_high_stretch  ≥ 9    8.512  6.5  9.031  GHz   divider bench, extracted layout  stretch, missed
-====================  =====  =====  ===  =====  ====  ===============================  ===============
+====================  =====  =====  =====  =====  ====  ===============================  ============
+Row                   Limit  tt     ss     ff     Unit  Source                           State
+====================  =====  =====  =====  =====  ====  ===============================  ============
+divider_low           ≤ 6.5  4.547  4.383  4.957  GHz   divider bench, extracted layout  met
+divider_high          ≥ 8.4  11     9.141  11     GHz   divider bench, extracted layout  met
+divider_low_stretch   ≤ 6    4.547  4.383  4.957  GHz   divider bench, extracted layout  stretch, met
+divider_high_stretch  ≥ 9    11     9.141  11     GHz   divider bench, extracted layout  stretch, met
+====================  =====  =====  =====  =====  ====  ===============================  ============
 
 5. Phase noise and jitter
 -------------------------
@@ -123,13 +125,13 @@ Every figure in this section is an estimate. ngspice's devices are silent in tra
 ==========  ===  ===  ===
 Source      tt   ss   ff
 ==========  ===  ===  ===
-oscillator  266  178  298
-pump        191  234  148
-filter      151  197  117
-dividers    160  245  132
-reference   34   34   36
-outbuf      4    6    4
-total       396  432  378
+oscillator  234  221  295
+pump        186  238  146
+filter      150  194  117
+dividers    165  234  134
+reference   34   33   36
+outbuf      5    6    4
+total       375  446  376
 ==========  ===  ===  ===
 
 .. image:: phase_noise.png
@@ -146,9 +148,9 @@ The model's fitted gain at the lock point, its band and its loop figures are bel
 ======  ====  =========  ============  ==============  ===============  ===============  ==========  ==============
 Corner  Band  vctrl (V)  Gain (MHz/V)  Pump gain (µA)  Crossover (MHz)  Bandwidth (MHz)  Margin (°)  Lock time (µs)
 ======  ====  =========  ============  ==============  ===============  ===============  ==========  ==============
-tt      3     0.591      703           63.4            1.202            1.854            61.0        21.08
-ss      3     0.476      777           54.4            1.239            1.957            60.6        21.08
-ff      4     0.602      700           82.2            1.398            2.143            60.8        21.08
+tt      5     0.507      726           66.0            1.281            1.987            61.0        21.08
+ss      4     0.581      713           51.5            1.095            1.707            61.0        21.08
+ff      6     0.540      712           83.2            1.432            2.200            60.9        21.08
 ======  ====  =========  ============  ==============  ===============  ===============  ==========  ==============
 
 7. Lock
@@ -180,15 +182,14 @@ routing and antenna violations                        0
 
 The items below are on signoff/pending. A row that failed and is listed there is still run and printed.
 
-========================  ====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+========================  ==========================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Key                       Reason
-========================  ====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+========================  ==========================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 paprika:spec:drift_low    with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, and without the residual it needs 0.21 V to 1.09 V, as the oscillator drifts about -95 ppm/C and its varactor bias follows vdd; eight recorded attempts at the source (doc/failures.rst, section 12) cut the temperature term to 0.15 MHz/C but leave about 1 V/V of supply term against the 0.5 V/V that the window allows, and are not in this release
 paprika:spec:drift_high   with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, and without the residual it needs 0.21 V to 1.09 V, as the oscillator drifts about -95 ppm/C and its varactor bias follows vdd; eight recorded attempts at the source (doc/failures.rst, section 12) cut the temperature term to 0.15 MHz/C but leave about 1 V/V of supply term against the 0.5 V/V that the window allows, and are not in this release
-miller:spec:divider_high  the drawn divider's wire lowers its top at ss (1.14 V, 125 C, wcs passives) to 6.50 GHz on the extracted netlist against 8.4 GHz, while the schematic without wire loads reaches 10.67 GHz; six recorded layout attempts and two resizings for the wire (doc/failures.rst, section 20) reached at best 7.66 GHz, and the resized schematics raised the low end at ff above 6.5 GHz, which the loop's configuration holds on the schematic
 crossing_phase_offset     at ss devices and -40 C one of ten mismatch samples of the static phase error reads 21.82 ps against 20 ps (crossings run of 134e04e)
-crossing_vco_gain_spread  at ss devices and -40 C the oscillator's gain departs 18.80% from its mean in band 0 against 15%, and bands 0 to 5 depart more than 15% (crossings run of bf56bd3)
+crossing_vco_gain_spread  at ss devices and -40 C the oscillator's gain departs 19.88% from its mean in band 0 against 15%, and bands 0 to 5 depart more than 15%; at ff devices with wcs passives band 0 departs 15.55% since the 44 fF trim (crossings run of 2358d2d)
 tracking                  the drift rows still fail after eight recorded attempts at the source, which leave about 1 V of vctrl per volt of supply; a regulated oscillator supply or the plan's digital tracking path is the next step, to be chosen with a design review once every part of the specification is built, and neither is built yet
-miller_follower           the Miller divider returns through a CML gain stage, not through the one source follower that the specification describes; two recorded attempts with one follower on the supply-ratio tails and replicas divided only to 8.32 GHz and 8.38 GHz at ss devices with bcs passives against a 9.07 GHz oscillator top, and by single runs below the 8.98 GHz top at ss, after the bias trials with the first cut's follower reached an open-loop gain of 1.04 at ff, 125 C and 1.14 V (doc/failures.rst, section 5)
-miller_in_loop            signoff/paprika.toml still simulates the divider's schematic, because the extracted divider divides only to 6.50 GHz at ss and 8.51 GHz at tt, below the oscillator's tops of 8.75 GHz and 8.57 GHz there, so the loop with the drawn divider would not lock at ss
-========================  ====================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+miller_follower           the Miller divider returns through a CML gain stage, not through the one source follower that the specification describes; two recorded attempts with one follower divided only to 8.32 GHz and 8.38 GHz at ss devices with bcs passives against a 9.07 GHz oscillator top, and a third, one NMOS follower a side on the schematic with the compact drawing's calibrated wire, divided at no trial from 4.0 GHz to 8.5 GHz at ss and from 7.0 GHz to 8.5 GHz at ss devices with -40 C or with bcs passives, where it needed to clear the oscillator's top by 0.3 GHz (doc/failures.rst, sections 5 and 22)
+ci_time                   the whole of .ci/run took 46.6 minutes on a clean clone of a0ecb74 against 30 minutes, once the loop, divider, start-up and model benches simulate the drawn divider's extracted netlist; the loop bench is the longest path at about 21 minutes of wall time a corner (transistor run 6.2 to 7.3 CPU minutes, settling run 14.3 to 15.0); three recorded attempts before the drawn divider entered the loop (the budget beside the runaway run, one parse of each noise file, the loop filter's fault aimed at the loopgain bench) took the run from 32.8 to 28.8 minutes and the fault run from 13.1 to 2.2 minutes, and the benches that only load the tank with the divider take its schematic with the extracted wire
+========================  ==========================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================

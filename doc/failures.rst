@@ -327,3 +327,5 @@ The one-row drawings lost the divider's top to their wire (section 20). The bloc
 **Model start-up at ff.** The clean-clone run of af88127, with the first sizing of the compact core (0.6 pF couplings into the quad), failed at ff because the model bench's start-up run saw only 4 settled periods at its end. The divider ran free for about 10 ns after enable (the CML divider's clock at 2.29 GHz) before the tank took it over, and the run, which stops 14 ns after the clock first rises, ended early. The present divider settles there in 49.0 ns on the schematic and 51.1 ns extracted.
 
 **Kick in the wrong quadrature.** In the edge-noise slew run at ff the present divider stayed balanced, so the slews of its stages were those of noise and the jitter estimate came out at 50.6 ps. The run's one fin/2 kick fell in the quadrature that a regenerative divider does not amplify: with a sine source of the same frequency the divider divided at once when the source started at phase 0, and only after about 3 ns at phase 90°, and with the oscillator it stayed balanced for 15 ns. A second kick 0.5 ns later, in the other quadrature, now follows in the slew run and in the loop's transistor run, and the slew run fails if a stage of the divider swings less than 0.2 V.
+
+**Model bench time-out with the drawn divider.** In the clean-clone run of 2358d2d the model bench at tt passed its 20-minute allowance and gave no value, so bandwidth, phase_margin, lock_time and jitter failed there. Its phase-noise runs, 24 charge kicks and .noise at 32 held points, simulated the extracted divider as the tank's load, and the bench took 1219 CPU seconds at ff (20.3 minutes), against 6.6 to 6.9 CPU minutes a corner in the clean-clone run of bf56bd3. Those runs now take the divider's schematic with the extracted wire, as the held decks of the edge noise already did, and the bench at tt took 637 CPU seconds (7.7 minutes of wall time on a lightly loaded machine, commit 09afa11).

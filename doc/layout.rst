@@ -115,6 +115,6 @@ The one-row drawings divided only to 6.50 GHz at ss on their extracted netlists 
 4. Divider in the loop
 ----------------------
 
-signoff/paprika.toml names the cell's layout, so every bench that lists the Miller divider receives its extracted netlist. Where the divider's dynamics set a figure, the bench simulates the extracted cell: the divider bench (divider_low, divider_high, divider_margin, divider_headroom and the rows at ff, 125 °C and 1.14 V), the loop's transistor run (lock_typical, lock, model_agreement, power), the start-up bench, and the model's divider range and start-up run. The vco, drift, chain and pfdcp benches and the model's oscillator runs use the divider only as a load on the tank. For them paprika/tankload.py puts the extracted capacitance of each of the cell's nets on its schematic, which costs about a third of the CPU time of the extracted netlist and moves their figures by at most 0.13%. The noise budget's held decks name the divider's devices, so they take the same schematic with the extracted wire.
+signoff/paprika.toml names the cell's layout, so every bench that lists the Miller divider receives its extracted netlist. Where the divider's dynamics set a figure, the bench simulates the extracted cell: the divider bench (divider_low, divider_high, divider_margin, divider_headroom and the rows at ff, 125 °C and 1.14 V), the loop's transistor run (lock_typical, lock, model_agreement, power), the start-up bench, and the model's divider range and start-up run. The vco, drift, chain and pfdcp benches and the model's oscillator runs use the divider only as a load on the tank. For them paprika/tankload.py puts the extracted capacitance of each of the cell's nets on its schematic, which costs about a third of the CPU time of the extracted netlist and moves their figures by at most 0.13%. The noise budget's runs take the same schematic with the extracted wire, because its held decks name the divider's devices and its oscillator runs use the divider as a load alone.
 
 The loop's transistor run starts in lock, and without noise the balanced Miller divider would be left to its own slow start. Two decaying fin/2 currents at the mixer output, in quadrature and 0.5 ns apart, start it, because it grows from one quadrature of fin/2 alone (doc/failures.rst, section 22). The start-up bench starts from enable with no kick, and at ff with the extracted cell it settles in 51.1 ns and divides by exactly 32 (``signoff sim signoff/paprika.toml startup``, commit 4f9d096).

@@ -125,3 +125,25 @@ def test_window_fails_without_a_search_or_a_lock():
     del signals["rdata4"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.search_window(signals)
+
+
+def test_sources_name_the_extracted_divider_only_where_the_layout_is_named(tmp_path):
+    from datasheet import DatasheetError, drawn_divider, source_of
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text('[[cell]]\nname = "miller"\nlayout = "build/layout/{cell}.gds"\n')
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[[cell]]\nname = "vco"\nlayout = "build/layout/{cell}.gds"\n')
+    assert drawn_divider(drawn) and not drawn_divider(plain)
+
+    row = {"figure": "divider.fin_high_ghz"}
+    assert source_of(row, "schematic", drawn_divider(drawn)) == "divider bench, extracted divider"
+    assert source_of(row, "schematic", drawn_divider(plain)) == "divider bench, schematic"
+    assert "extracted wire" in source_of({"figure": "vco.f_high_ghz"}, "schematic", True)
+    assert source_of({"figure": "logic.failures"}, "schematic", True) == "logic bench, Icarus"
+
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[cell]\nname = \n")
+    with pytest.raises(DatasheetError):
+        drawn_divider(garbled)
+    with pytest.raises(DatasheetError):
+        drawn_divider(tmp_path / "missing.toml")

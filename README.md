@@ -13,73 +13,75 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit bf56bd3, and the run of d39d76c reads the same. signoff/paprika.toml simulates every block's schematic, the Miller divider's without wire loads, and signoff/miller.toml runs the drawn divider's extracted netlist. Each row says which. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit a0ecb74. Both configurations simulate the drawn Miller divider's extracted netlist (layout of commit d8dc586) where its dynamics set a figure, and its schematic carrying the extracted wire of each net where it only loads the tank (doc/layout.rst, section 4). Every other block is its schematic. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
-| vco_low (GHz) | ≤ 7.8 | 7.468 | 7.493 | 7.408 | vco bench, schematic | met |
-| vco_high (GHz) | ≥ 8.2 | 8.780 | 8.973 | 8.536 | vco bench, schematic | met |
-| vco_overlap (band) | ≥ 0.3333 | 0.507 | 0.455 | 0.564 | vco bench, schematic | met |
-| divider_low (GHz) | ≤ 6.5 | 5.148 | 4.902 | 5.887 | divider bench, schematic without wire loads | met |
-| divider_high (GHz) | ≥ 8.4 | 11.0 (search bound) | 10.672 | 11.0 (search bound) | divider bench, schematic without wire loads | met |
-| divider_low (GHz), miller | ≤ 6.5 | 4.0 (search bound) | 4.0 (search bound) | 4.027 | divider bench of signoff/miller.toml, extracted | met |
-| divider_high (GHz), miller | ≥ 8.4 | 8.512 | 6.500 | 9.031 | divider bench of signoff/miller.toml, extracted | pending (ss) |
-| DRC, LVS of the drawn divider | 0 errors, match | pass, 71 devices and 7 ports | | | signoff/miller.toml | met |
-| spur (dBc) | ≤ -42 | -91.5 | -91.7 | -91.0 | pfdcp bench, schematic | met |
+| vco_low (GHz) | ≤ 7.8 | 7.295 | 7.301 | 7.253 | vco bench, schematic, divider's extracted wire as a load | met |
+| vco_high (GHz) | ≥ 8.2 | 8.503 | 8.653 | 8.304 | vco bench, as vco_low | met |
+| vco_overlap (band) | ≥ 0.3333 | 0.513 | 0.461 | 0.568 | vco bench, as vco_low | met |
+| divider_low (GHz) | ≤ 6.5 | 4.547 | 4.383 | 4.957 | divider bench, extracted divider | met |
+| divider_high (GHz) | ≥ 8.4 | 11.000 | 9.141 | 11.000 | divider bench, extracted divider (11.0 is the search bound) | met |
+| divider_low (GHz), miller | ≤ 6.5 | 4.547 | 4.383 | 4.957 | divider bench of signoff/miller.toml, extracted | met |
+| divider_high (GHz), miller | ≥ 8.4 | 11.000 | 9.141 | 11.000 | divider bench of signoff/miller.toml, extracted | met |
+| DRC, LVS of the drawn divider | 0 errors, match | pass, 80 devices and 7 ports | | | signoff/miller.toml | met |
+| spur (dBc) | ≤ -42 | -91.8 | -92.0 | -91.5 | pfdcp bench, schematic | met |
 | phase_offset (ps), worst of 10 samples | ≤ 20 | 13.3 | 13.2 | 15.7 | pfdcp bench, schematic, mismatch | met |
-| bandwidth (MHz) | 1.4 to 2.6 | 1.854 | 1.957 | 2.143 | model bench, model with the fitted pump charge | met |
-| phase_margin (°) | ≥ 55 | 60.96 | 60.58 | 60.81 | model bench, model | met |
+| bandwidth (MHz) | 1.4 to 2.6 | 1.987 | 1.707 | 2.200 | model bench, model with the fitted pump charge | met |
+| phase_margin (°) | ≥ 55 | 61.00 | 60.95 | 60.88 | model bench, model | met |
 | lock_time (µs) | ≤ 30 | 21.08 | 21.08 | 21.08 | model bench, model cold start with the logic | met |
-| jitter (ps), estimate | ≤ 1.5 | 0.396 | 0.432 | 0.378 | model bench, noise budget from schematic sensitivities and .noise | met |
-| jitter_stretch (ps), estimate | ≤ 1.2 | 0.396 | 0.432 | 0.378 | as jitter | met (stretch) |
-| lock_typical | 1 | 1 | | | loop bench, schematic | met |
-| lock | 1 | 1 | 1 | 1 | loop bench, schematic | met |
-| model_agreement (%) | ≤ 20 | 3.9 | 1.5 | 6.5 | loop bench, model against schematic | met |
-| power (mW) | ≤ 35 | 19.17 | | | loop bench, transistor run, schematic | met |
-| logic_bench (failures) | 0 | 0 | | | logic bench, Icarus | met |
-| logic_cases | ≥ 2 | 30 | | | logic bench, Icarus | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | reset test, Icarus | met |
-| flow_setup (ns) | ≥ 0 | 1.395 | | | flow bench, worst of the slow and fast corners with 5% derate | met |
-| flow_hold (ns) | ≥ 0 | 0.065 | | | flow bench, as flow_setup | met |
-| flow_violations | 0 | 0 | | | flow bench, detailed route and antenna check | met |
+| jitter (ps), estimate | ≤ 1.5 | 0.375 | 0.446 | 0.376 | model bench, noise budget from schematic sensitivities and .noise | met |
+| jitter_stretch (ps), estimate | ≤ 1.2 | 0.375 | 0.446 | 0.376 | as jitter | met (stretch) |
+| lock_typical | 1 | 1 |  |  | loop bench, transistors with the extracted divider | met |
+| lock | 1 | 1 | 1 | 1 | loop bench, as lock_typical | met |
+| model_agreement (%) | ≤ 20 | 9.4 | 3.3 | 13.9 | loop bench, model against transistors with the extracted divider | met |
+| power (mW) | ≤ 35 | 21.23 |  |  | loop bench, transistor run with the extracted divider | met |
+| logic_bench (failures) | 0 | 0 |  |  | logic bench, Icarus | met |
+| logic_cases | ≥ 2 | 30 |  |  | logic bench, Icarus | met |
+| logic_reset (unknown outputs) | 0 | 0 |  |  | reset test, Icarus | met |
+| flow_setup (ns) | ≥ 0 | 1.395 |  |  | flow bench, worst of the slow and fast corners with 5% derate | met |
+| flow_hold (ns) | ≥ 0 | 0.065 |  |  | flow bench, as flow_setup | met |
+| flow_violations | 0 | 0 |  |  | flow bench, detailed route and antenna check | met |
 
 The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| divider_margin (GHz), schematic without wire loads | ≥ 0 | 2.221 | 1.699 | 2.464 | met |
-| divider margin (GHz), extracted (printed by the divider bench of signoff/miller.toml, no row there) | | -0.060 | -2.245 | 0.675 | not held |
-| divider_headroom (mV) | ≥ 100 | 157.0 | 151.3 | 174.6 | met |
-| divider_margin_hot, divider_headroom_hot (ff devices, 125 °C, 1.14 V) | ≥ 0 GHz, ≥ 100 mV | | | 2.359, 182.1 | met |
+| divider_margin (GHz), extracted | ≥ 0 | 2.484 | 0.477 | 2.679 | met |
+| divider_margin (GHz), extracted, signoff/miller.toml | ≥ 0 | 2.484 | 0.477 | 2.679 | met |
+| divider_headroom (mV), extracted | ≥ 100 | 149.7 | 135.4 | 179.0 | met |
+| divider_margin_hot, divider_low_hot, divider_headroom_hot (ff devices, 125 °C, 1.14 V), extracted | ≥ 0 GHz, ≤ 6.5 GHz, ≥ 100 mV |  |  | 1.171, 5.340, 151.6 | met |
 | chain_low, chain_high | 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | chain_headroom (mV) | ≥ 100 | 215.3 | 154.0 | 300.4 | met |
-| vco_gain_spread (%) | ≤ 15 | 4.7 | 7.8 | 1.5 | met |
-| outbuf_swing (Vppd) | ≥ 0.5 | 0.941 | 0.890 | 0.923 | met |
-| startup_time (ns) | ≤ 100 | 47.97 | 58.19 | 49.85 | met |
+| vco_gain_spread (%) | ≤ 15 | 4.6 | 7.8 | 1.8 | met |
+| outbuf_swing (Vppd) | ≥ 0.5 | 0.947 | 0.900 | 0.927 | met |
+| startup_time (ns), extracted divider | ≤ 100 | 50.39 | 65.30 | 51.10 | met |
 | startup_divides (oscillator cycles in each of the last eight feedback periods) | 31.9 to 32.1 | 32.000 | 32.000 | 32.000 | met |
-| settle_offset (ps) | -20 to 20 | -5.15 | -14.97 | -2.47 | met |
-| drift_low (V) | ≥ 0.35 | 0.1 (search bound) | 0.124 | 0.1 (search bound) | pending |
-| drift_high (V) | ≤ 0.80 | 1.1 (search bound) | 1.1 (search bound) | 1.1 (search bound) | pending |
+| settle_offset (ps) | -20 to 20 | -6.91 | -3.41 | -1.45 | met |
+| loop_margin (°), loop equations at the block values | ≥ 55 | 61.00 | 60.95 | 60.88 | met |
+| drift_low (V) | ≥ 0.35 | 0.100 | 0.131 | 0.100 | pending |
+| drift_high (V) | ≤ 0.80 | 1.100 | 1.100 | 1.100 | pending |
 
-Stretch rows: the divider's 6.0 GHz to 9.0 GHz is met on the schematic without wire loads at every corner (10.672 GHz at ss). On the extracted netlist the low end is met (4.027 GHz at worst, ff) and the top is missed at tt and ss (8.512 GHz and 6.500 GHz). The jitter estimate meets the 1.2 ps stretch row at every corner (0.432 ps at worst, ss).
+Stretch rows: the extracted divider meets 6.0 GHz to 9.0 GHz at every corner (4.957 GHz at worst at ff, 9.141 GHz at ss), and the jitter estimate meets 1.2 ps at every corner. At the corner crossings, outside CI, the extracted divider's top clears the oscillator's by 0.466 GHz at worst (ss devices with bcs passives, doc/crossings.rst).
 
-The CPU minutes of each bench at each corner in the clean-clone run of bf56bd3 are below, one core a run with up to eight runs at once. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, for a run that holds one core, so they leave out the run's start. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads, so those take one more core for part of their time.
+The minutes of each bench at each corner in the clean-clone run of a0ecb74 are below. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, with up to eight runs sharing the eight cores, so they are wall time and read high against the CPU time of a run alone. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 2.3 | 2.3 | 2.2 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider (schematic) | 2.1 | 2.0 | 2.1, and 1.9 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_headroom_hot |
-| divider of signoff/miller.toml (extracted) | 4.6 | 5.3 | 4.6 | divider_low, divider_high and their stretch rows |
-| chain | 0.8 | 0.7 | 0.7 | chain_low, chain_high, chain_headroom |
-| pfdcp, and its 10 mismatch samples | 0.9 + 3.0 | 0.9 + 3.0 | 0.9 + 3.3 | spur, phase_offset |
-| startup | 1.8 | 1.7 | 2.1 | startup_time, startup_divides |
-| drift | 6.5 | 2.6 | 3.0 | drift_low, drift_high |
-| model, with the noise budget | 6.6 | 6.9 | 6.6 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
-| loop | 12.3 | 11.6 | 12.3 | lock_typical, lock, model_agreement, power, settle_offset |
-| logic (no corner) | 0.2 | | | logic_bench, logic_cases, logic_reset |
-| flow (no corner) | 7.3 (6.6 wall) | | | flow_setup, flow_hold, flow_violations |
+| vco | 3.8 | 3.6 | 3.5 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider (extracted) | 13.8 | 12.0 | 14.0, and 8.8 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_low_hot, divider_headroom_hot |
+| divider of signoff/miller.toml (extracted) | 8.5 | 7.7 | 8.7 | divider_low, divider_high, divider_margin and the stretch rows |
+| chain | 1.2 | 1.2 | 1.3 | chain_low, chain_high, chain_headroom |
+| pfdcp, and one of its 10 mismatch samples | 1.5 + 0.5 | 1.5 + 0.4 | 1.4 + 0.5 | spur, phase_offset |
+| startup (extracted divider) | 5.3 | 5.4 | 5.2 | startup_time, startup_divides |
+| drift | 8.2 | 6.7 | 5.3 | drift_low, drift_high |
+| loopgain | 1.0 | 1.2 | 1.2 | loop_margin |
+| model, with the noise budget | 15.4 | 16.0 | 15.4 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
+| loop (extracted divider in the transistor run) | 23.4 | 22.2 | 24.0 | lock_typical, lock, model_agreement, power, settle_offset |
+| logic (no corner) | 0.4 | | | logic_bench, logic_cases, logic_reset |
+| flow (no corner) | 10.6 | | | flow_setup, flow_hold, flow_violations |
 
-The whole of .ci/run took 28.8 minutes on 8 cores, within the 30 minutes planned for CI with 1.2 minutes to spare. signoff/miller.toml runs first and took about 5.4 minutes (its spec check 5.3 minutes, its fault 4 s). The spec check of signoff/paprika.toml then took 14.7 minutes and its fault run 8.6 minutes, and the tests (58 s) ran beside the sign-off runs. The run of d39d76c took 29.2 minutes with the same figures. The fault run is long because the loop filter's fault reruns the model bench at three corners two at a time. The run of bd7cbf8, whose model bench ran the noise budget after the runaway run and read each noise file twice, took 32.8 minutes with the same figures. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last line of each configuration was SIGNOFF OPEN, with everything that failed on signoff/pending.
+The whole of .ci/run took 46.6 minutes on 8 cores, against the 30 minutes planned for CI, so ci_time stays on signoff/pending. signoff/miller.toml runs first and took about 9 minutes (its spec check 8.7 minutes, its fault 5 s). The spec check of signoff/paprika.toml then took 35.3 minutes and its fault run 2.2 minutes, and the tests (78 s) ran beside the sign-off runs. The loop bench is the longest path, at about 21 minutes of wall time a corner, and its transistor run now simulates the extracted divider. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last lines were SIGNOFF PASS for miller and SIGNOFF OPEN for paprika, with drift_low and drift_high, the two rows that failed, on signoff/pending.
 
 ## Use
 
@@ -143,13 +145,13 @@ The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its vara
 
 The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times its static current. The model carries that charge and the loop filter is sized for it, which spreads the bandwidth between the corners more widely than the static current alone would (doc/model.rst, section 2).
 
-The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes, because two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives. The departure stands on signoff/pending (miller_follower).
+The Miller divider feeds its quad through a CML gain stage, not through the one source follower that the specification describes, because two recorded attempts with one follower stopped below the oscillator's top at ss devices with bcs passives, and a third on the compact drawing's wire divided at no trial from 7.0 GHz to 8.5 GHz at ss, ss_cold and ss_bcs (doc/failures.rst, section 22). The departure stands on signoff/pending (miller_follower).
 
-The crossings of doc/crossings.rst were run again on commit 134e04e with the divider's schematic without wire loads, and the vco and startup benches once more on bf56bd3 with the oscillator's tail-line filter. At ss devices and -40 °C the static phase error's worst sample reads 21.82 ps and the oscillator's gain spread 18.80%, both on signoff/pending. On the locked corners the static phase error's worst sample is 15.7 ps (ff) against 20 ps.
+The crossings of doc/crossings.rst were run again on commits 311e7fb and 2358d2d, with the extracted divider and the trimmed oscillator. At ss devices and -40 °C the oscillator's gain spread reads 19.88%, and at ff devices with wcs passives 15.55% since the trim, against 15%. The static phase error's worst sample at ss devices and -40 °C reads 21.82 ps (commit 134e04e, the PFD and pump unchanged since). All three are on signoff/pending. On the locked corners the static phase error's worst sample is 15.7 ps (ff) against 20 ps.
 
 Every jitter and phase-noise figure is an estimate from the schematic, made from kicked transients, .noise at held operating points and the fitted loop, and no noiseless transient is read as random jitter. The estimate leaves out supply noise, noise that moves the oscillator's frequency other than by charge into the tank, and the slow common-mode paths after a kick (doc/phasenoise.rst, section 5). The oscillator's white part alone sits 1.4 dB to 2.7 dB above the plan's -112 dBc/Hz at 1 MHz, and the tail line's filter resistor is now the largest baseband source at tt and ff.
 
-The whole signoff run took 28.8 to 29.2 minutes on an idle machine with the flow and the noise budget in it, against 19.7 to 21.6 minutes before them, so CI has about a minute of its 30 minutes to spare and its time depends on what else the machine runs.
+The whole signoff run took 46.6 minutes on a clean clone of a0ecb74, against 28.8 to 32.8 minutes while the loop simulated the divider's schematic, so CI misses its 30-minute aim (ci_time on signoff/pending). The loop bench's transistor run and the divider, start-up and model benches simulate the extracted divider, and the loop bench alone takes about 21 minutes of wall time a corner.
 
 ## Documents
 
