@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from paprika import model, oscillator, spice                      # noqa: E402
+from paprika.loopeq import ripple_spur                            # noqa: E402
 
 CORNERS   = ("tt", "ss", "ff")
 CONFIGS   = ("paprika", "miller")
@@ -27,6 +28,8 @@ SETTLE    = 1.5e-9
 SOURCES   = ("oscillator", "pump", "filter", "dividers", "reference", "outbuf")
 SEARCH_GHZ = (7.5, 8.5)
 SEARCH_PAD = (0.5e-6, 0.1e-6)
+RIPPLE_V   = 1e-3
+RIPPLE_AT  = (1e6, 10e6)
 
 # Where a row's figure comes from, by bench
 MADE_BY = {
@@ -36,6 +39,7 @@ MADE_BY = {
     "pfdcp":    "pfdcp bench, schematic",
     "startup":  "start-up bench, schematic",
     "drift":    "drift bench, schematic",
+    "pushing":  "pushing bench, schematic",
     "model":    "model fitted to schematic benches",
     "loopgain": "loop equations fitted to schematic benches",
     "loop":     "loop bench, schematic and fitted model",
@@ -53,6 +57,7 @@ MADE_BY_DRAWN = {
     "pfdcp":    "pfdcp bench, schematic",
     "startup":  "start-up bench, extracted divider",
     "drift":    "drift bench, schematic, divider's extracted wire",
+    "pushing":  "pushing bench, schematic, divider's extracted wire",
     "model":    "model fitted to block benches, extracted divider",
     "loopgain": "loop equations fitted to block benches",
     "loop":     "loop bench, extracted divider and fitted model",
@@ -383,6 +388,13 @@ REGISTERS = [
 ]
 
 
+def loop_of(model):
+    """Loop values of paprika.loopeq from the model bench's printed figures."""
+    return {"kvco": 1e6 * model["kvco_mhz_per_v"], "icp": 1e-6 * model["pump_gain_ua"],
+            "r": 1e3 * model["r_kohm"], "c1": 1e-12 * model["c1_pf"], "c2": 1e-12 * model["c2_pf"],
+            "ratio": 32.0}
+
+
 def title(text, level):
     mark = {0: "=", 1: "-", 2: "~"}[level]
     return f"{text}\n{mark * len(text)}\n"
@@ -398,6 +410,7 @@ def write(build, out, run_name):
     drawn = drawn_divider(ROOT / "signoff" / "paprika.toml")
     pending = read_pending(ROOT / "signoff" / "pending")
     models = {corner: bench_figures(paprika_run / "spec" / "model" / corner) for corner in CORNERS}
+    pushes = {corner: bench_figures(paprika_run / "spec" / "pushing" / corner) for corner in CORNERS}
     flow = bench_figures(paprika_run / "spec" / "flow" / "tt")
 
     # Plots
@@ -478,6 +491,18 @@ def write(build, out, run_name):
                     f"{models[corner]['kvco_mhz_per_v']:.0f}", f"{models[corner]['pump_gain_ua']:.1f}",
                     f"{models[corner]['crossover_mhz']:.3f}", f"{models[corner]['bandwidth_mhz']:.3f}",
                     f"{models[corner]['phase_margin_deg']:.1f}", f"{models[corner]['lock_time_us']:.2f}"]
+                   for corner in CORNERS]),
+        "",
+        "The oscillator's pushing at a fixed control voltage (pushing bench, bands 0 and 7, 1.14 V and "
+        "1.26 V) and the sidebands that 1 mV of supply ripple would put beside the carrier are below. The "
+        "sidebands are an estimate from the pushing and the loop's error transfer with the model's fitted "
+        "parameters at the corner, not a simulation of ripple.",
+        "",
+        rst_table(["Corner", "Pushing (MHz/V)", "Worst band",
+                   *(f"Spur, 1 mV at {frequency / 1e6:g} MHz (dBc)" for frequency in RIPPLE_AT)],
+                  [[corner, f"{pushes[corner]['mhz_per_v']:.0f}", f"{pushes[corner]['worst_band']:g}",
+                    *(f"{ripple_spur(loop_of(models[corner]), 1e6 * pushes[corner]['mhz_per_v'], RIPPLE_V, frequency):.1f}"
+                      for frequency in RIPPLE_AT)]
                    for corner in CORNERS]),
         "",
         title("7. Lock", 1),

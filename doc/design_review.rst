@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, a third reviewed the change made for the oscillator's drift, and two more reviewed shorter settling runs for the loop bench. A review of the landed logic and model found the faults of section 6, and the loop change and the Miller divider's rework that mend two of them were reviewed in turn (sections 7 and 8). The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, a third reviewed the change made for the oscillator's drift, and two more reviewed shorter settling runs for the loop bench. A review of the landed logic and model found the faults of section 6, and the loop change and the Miller divider's rework that mend two of them were reviewed in turn (sections 7 and 8). The redrawn divider and the oscillator's cut from the supply were reviewed last (sections 9 and 10). The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
 
 1. First review
 ---------------
@@ -411,4 +411,40 @@ W5   The extracted cell in every loop bench breaks CI's    the 30-minute    Fixe
                                                                             (paprika/tankload.py), which the benches do
                                                                             themselves: signoff hands them the extracted
                                                                             netlist and does not check the swap.
+==== ===================================================== ================ ============================================= ===========================================================
+
+10. Review of the supply cut
+----------------------------
+
+One reviewer read the specification, the plan's section on drift and tracking, the oscillator, bias and drift bench, and the failure notes on the eight attempts at the source. The plan was corrected as below before the candidates were screened (doc/failures.rst, section 23). No cut has landed, so the findings that concern a built regulator or servo stay open.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+U1   vmid is 0.479 of avdd and the search calibrates       drift_low and    Pushing at most 100 MHz/V at a fixed vctrl,   Project row pushing (benches/pushing.py, bands 0 and 7 at
+     there, so the calibration point moves ±29 mV with the drift_high at ss or vmid taken from a regulated node. Open: no 1.14 V and 1.26 V, every corner), on signoff/pending with
+     supply; with the ss residual a zero-pushing           whatever the     cut has landed.                               its figure; the drift bench's unit case of a zero-pushing
+     oscillator with 25 MHz of temperature drift needs     regulator does                                                 oscillator with vmid following avdd (tests/test_drift.py).
+     0.339 V and 0.811 V.                                                                                                 The drift bench at ss with a cut in place has not run.
+U2   The tail's reference, the varactor gate line, vmid    the pushing row  Every path from avdd into the tank cut or     The pushing row runs the whole oscillator deck with the
+     and the Miller divider's and output buffer's loads    and both drift   counted. Counted: the gate line gives about   bias, Miller divider and output buffer on avdd. The split
+     all follow avdd round a regulated node.               rows             -560 MHz/V, the triode tail -300 to -450      of the terms ran with ideal sources in scratch netlists
+                                                                            MHz/V, the constant-gm reference 7.3% of      (doc/failures.rst, section 23, cases 9 to 12).
+                                                                            current over the supply range, the loads -15
+                                                                            to -21 MHz/V. Open: none is cut on main.
+U3   The pass device's dropout at ss, 1.14 V and 125 °C    divider_margin   Confirmed by the screen: on an ideal 0.99 V   Screen of candidate (a), doc/failures.rst, section 23. The
+     leaves the node near 0.99 V, where the core's tail    at ss, vco rows, node the core did not oscillate at ss at -40  vco, divider and start-up benches with a regulated node
+     has nothing left.                                     startup_time     °C and 27 °C. The complementary core stays on have not run, as no node is built.
+                                                                            avdd, and a regulated node waits for a core
+                                                                            that works below 1.0 V.
+U4   A filtered reference and the 2 mA step at enable      band choice,     Open: no regulator or servo is built. A servo Not run. The start-up bench (startup_time, startup_divides)
+     outlast the sequencer's wait.                         startup_time     on the measured current settles in            would carry the node or servo once built.
+                                                                            microseconds, which also rules it out of the
+                                                                            2.5 ns oscillator benches (doc/failures.rst,
+                                                                            section 23).
+U5   The regulated node's temperature drift and its        the drift rows   Open: no node is built. The constant-gm       Not run: a bench of the node at both temperatures and
+     amplifier's offset had no budget.                     hot and with     reference that a node would follow moves 7.3% supplies with fixed-seed mismatch samples comes with the
+                                                           mismatch         over the supply range, and an amplifier on    node.
+                                                                            its drains cut that to 0.02% in a scratch
+                                                                            block.
 ==== ===================================================== ================ ============================================= ===========================================================

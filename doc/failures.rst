@@ -329,3 +329,35 @@ The one-row drawings lost the divider's top to their wire (section 20). The bloc
 **Kick in the wrong quadrature.** In the edge-noise slew run at ff the present divider stayed balanced, so the slews of its stages were those of noise and the jitter estimate came out at 50.6 ps. The run's one fin/2 kick fell in the quadrature that a regenerative divider does not amplify: with a sine source of the same frequency the divider divided at once when the source started at phase 0, and only after about 3 ns at phase 90°, and with the oscillator it stayed balanced for 15 ns. A second kick 0.5 ns later, in the other quadrature, now follows in the slew run and in the loop's transistor run, and the slew run fails if a stage of the divider swings less than 0.2 V.
 
 **Model bench time-out with the drawn divider.** In the clean-clone run of 2358d2d the model bench at tt passed its 20-minute allowance and gave no value, so bandwidth, phase_margin, lock_time and jitter failed there. Its phase-noise runs, 24 charge kicks and .noise at 32 held points, simulated the extracted divider as the tank's load, and the bench took 1219 CPU seconds at ff (20.3 minutes), against 6.6 to 6.9 CPU minutes a corner in the clean-clone run of bf56bd3. Those runs now take the divider's schematic with the extracted wire, as the held decks of the edge noise already did, and the bench at tt took 637 CPU seconds (7.7 minutes of wall time on a lightly loaded machine, commit 09afa11).
+
+23. Oscillator cut from the supply
+----------------------------------
+
+The supply term of the drift was screened on the schematic with the 21 runs of section 12 (one band a corner, vctrl at 0.575 V, -40 °C and 125 °C, 1.14 V and 1.26 V, 2.5 ns runs read from 1.0 ns as in the drift bench). The pushing below is the frequency change from 1.14 V to 1.26 V per volt at -40 °C and 125 °C, at tt, ss and ff in turn. Each case is a scratch netlist of this design with the change named, and the netlists were not kept. The design on main is unchanged by this section.
+
+**A kick that set the tank's common mode.** The oscillator deck starts the tank with ``.ic`` at 0.6 of the deck's supply. With the core on a fixed supply and the rest on avdd, that put the tank's common mode 72 mV apart between the two supplies, and the varactor's coupling capacitors held the offset through the run, which read +227 to +334 MHz/V of pushing that was not there. Started by a 2 mA, 40 ps current kick from the operating point, the same case read -15 to -21 MHz/V. For the core on avdd, as on main, the ``.ic`` kick starts near the true common mode: at tt the 2.5 ns reading lies within 4.4 MHz of a reading from 27 ns to 30 ns, and gives 1028 MHz/V against 985 MHz/V there. The pushing bench keeps the oscillator deck's kick, and a core on a node of its own needs a kick from its operating point.
+
+**Split of the supply term.** With the current kick, fixing one path at a time gives the table below.
+
+== ============================================================ =====================================
+#  Case                                                         Pushing tt, ss, ff (MHz/V)
+== ============================================================ =====================================
+9  Design on main                                               -879/-898, -1064/-885, -961/-972
+10 Varactor gate held at 1.05 V by an ideal source              -315/-382, -447/-372, -384/-422
+11 As 10, tail an ideal 1.9 mA source                           +9/+21, -16/+5, +33/+45
+12 As 11, core on an ideal 1.2 V, loads on avdd                 -19/-21, -16/-15, -20/-16
+== ============================================================ =====================================
+
+The varactor's gate at 0.875 of avdd gives about -560 MHz/V and the tail about -300 to -450 MHz/V. The tank's common mode following avdd costs little, and so do the Miller divider's and the output buffer's loads on the tank. With the tail ideal and the gate fixed the temperature term is -25 MHz over the range, as with attempt 7 of section 12. The tail carries 1.66 mA at 1.14 V and 1.85 mA at 1.26 V at -40 °C (tt), as it has 20 mV to 100 mV across it at the operating point and sits in triode, where its drain sets its current and its gate barely does. The constant-gm reference itself moves 7.3% from 1.14 V to 1.26 V (operating point at tt), because M4's drain follows the supply. An amplifier that holds the drains of M3 and M4 equal cut that to 0.02% in a scratch bias block.
+
+**Regulated node, candidate (a).** The core was put on an ideal 0.99 V node, the dropout of a pass device at ss, 1.14 V and 125 °C, with the rest of the design unchanged. It did not oscillate at ss at -40 °C and 27 °C, its swing at ss and 125 °C was 0.32 V against 0.88 V on avdd, and the temperature term rose to -157 MHz at tt. Its pushing was -88/-52 MHz/V at tt and -56/-44 MHz/V at ff. The complementary core needs about 1.1 V across its two pairs at ss and -40 °C, so a regulated node below 1.0 V leaves it no tail, as the design review foresaw.
+
+**Tail servo, candidate (b).** A replica of the tail, one fortieth of it, carried one fortieth of the reference current with its drain held by an amplifier at the tail's mean drain voltage, and the tail took the replica's gate. With the varactor gate held at 1.05 V the pushing read -425/-571, -413/-574 and -501/-605 MHz/V, and -417/-580 MHz/V at tt with the line filter bypassed. The replica's drain sat within 15 mV of the tail's mean, yet the core's current still rose from 2.00 mA to 2.32 mA (tt, 27 °C), because the tail swings at twice the oscillator's frequency deep in triode and its mean current is not its current at the mean drain voltage. A servo on the measured current instead, through a sense resistor in the core's supply, settles in microseconds, so a 2.5 ns oscillator run would read its operating point and not its steady state, and every oscillator bench would need runs about a hundred times longer. Its amplifier's noise reaches the tail as the noise voltage over the sense resistor, which gives about -87 dBc/Hz at 1 MHz for 50 nV/√Hz over 20 Ω by hand, far above the oscillator's budget.
+
+**Wider tail.** A tail five and ten times wider at the same current, so that its overdrive falls, read -339/-392, -417/-351, -366/-456 MHz/V and -338/-316, -647/-304, -346/-350 MHz/V, and its current at -40 °C fell to 0.3 mA to 1.3 mA. It still has too little voltage across it to leave triode.
+
+**Changed topology, an NMOS-only core on a centre tap.** The PMOS pair was removed and the coil split into two 0.5 nH halves whose tap takes the tank's common mode, so the tail keeps about 0.25 V and is a current source. On an ideal 0.7 V tap with a 3 mA tail and the varactor gate at 1.05 V the pushing fell to -13/-56, -13/-56 and +7/-36 MHz/V, within the 100 MHz/V of the pushing row. The PMOS pair's 130 fF had gone, so the band sat at 9.48 GHz at tt, the swing fell to 0.52 V to 0.92 V, and the temperature term with the constant-gm tail was -108 MHz to -181 MHz. The tap then came from an NMOS follower on a shunt-regulated 1.05 V node, which held that node at 1.042 V, but the follower's gate-source drop left the tap at 0.547 V and the tail 24 mV, and the core barely oscillated. Fed from the top by a PMOS current source with no tail, the core oscillated weakly at -40 °C (0.07 V to 0.2 V of swing at ss) and its current still rose 7% to 10% with the supply. The topology cuts the supply term, but its tap supply, its swing at ss and -40 °C, its temperature term and the Miller divider's input common mode are not yet designed.
+
+**Result.** No cut landed. Pushing stays near -1000 MHz/V on main (pushing bench), and drift_low and drift_high keep failing. The varactor gate needs a line near 1.05 V that does not follow avdd, which a shunt regulator gives, and the core's current needs a current source with room to leave triode, which only a change of the core's topology gives on a 1.14 V supply. A calibrated band on main moves by about -225 MHz at a fixed control voltage between -40 °C at 1.14 V and 125 °C at 1.26 V (-225.0, -224.0 and -226.8 MHz at tt, ss and ff), so the tracking path of the plan would need ±281 MHz to ±284 MHz with its 25% margin, against the ±50 MHz that the plan's 10 fF buys.
+
+**Attempt 7 not rebuilt.** The temperature fix of section 12 lived on a line whose netlists were not kept. Its drift bench still failed the window at every corner (0.296 V to 0.944 V at ss), and the supply term above dominates, so it was not rebuilt on main.

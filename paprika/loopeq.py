@@ -100,3 +100,21 @@ def figures(params):
 
     return {"bandwidth": bandwidth, "crossover": crossover,
             "phase_margin": float(margin), "peaking": float(peaking)}
+
+
+def ripple_spur(values, pushing, ripple, frequency):
+    """Each sideband (dBc) that supply ripple of amplitude RIPPLE (V) at FREQUENCY
+    (Hz) puts beside the carrier, for an oscillator pushed PUSHING (Hz/V) at a
+    fixed control voltage. The loop suppresses the oscillator's phase by its
+    error transfer, 1 / (1 + G), and the modulation index is small."""
+    numbers = {"pushing": pushing, "ripple": ripple, "frequency": frequency}
+    for key, value in numbers.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise MeasureError(f"{key} is not a number: {value!r}")
+        if not np.isfinite(value):
+            raise MeasureError(f"{key} is {value}")
+    if ripple <= 0 or frequency <= 0 or pushing == 0:
+        raise MeasureError("ripple and frequency must be positive and the pushing not zero")
+    error = 1 / (1 + open_loop(values, frequency))
+    index = abs(pushing) * ripple / frequency * abs(error)
+    return float(20 * np.log10(index / 2))

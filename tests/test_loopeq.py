@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from paprika.loopeq import figures
+from paprika.loopeq import figures, ripple_spur
 from paprika.measure import MeasureError
 
 PLAN = {"lock": {"k1": 670e6}, "icp_up": 50e-6, "icp_dn": 50e-6,
@@ -163,3 +163,34 @@ def test_missing_lock_fit_fails():
         figures(params)
     with pytest.raises(MeasureError):
         figures(loop(k1=-670e6))
+
+
+# ------------------------------------------------------------------------------
+# Supply ripple
+# ------------------------------------------------------------------------------
+
+FREE_LOOP = {"kvco": 1.0, "icp": 1e-9, "r": 8.1e3, "c1": 60e-12, "c2": 4.3e-12, "ratio": 32.0}
+PLAN_LOOP = {"kvco": 670e6, "icp": 50e-6, "r": 8.1e3, "c1": 60e-12, "c2": 4.3e-12, "ratio": 32.0}
+
+
+def test_ripple_spur_of_a_free_oscillator_is_the_modulation_index():
+    # 700 MHz/V and 1 mV at 10 MHz: index 0.07, each sideband 20 log10(0.035)
+    assert ripple_spur(FREE_LOOP, 700e6, 1e-3, 10e6) == pytest.approx(-29.12, abs=0.01)
+    assert ripple_spur(FREE_LOOP, -700e6, 1e-3, 10e6) == pytest.approx(-29.12, abs=0.01)
+    assert ripple_spur(FREE_LOOP, 700e6, 2e-3, 10e6) == pytest.approx(-29.12 + 6.02, abs=0.01)
+    assert ripple_spur(FREE_LOOP, 700e6, 1e-3, 20e6) == pytest.approx(-29.12 - 6.02, abs=0.01)
+
+
+def test_ripple_spur_falls_inside_the_loop_and_not_far_outside():
+    inside = ripple_spur(PLAN_LOOP, 700e6, 1e-3, 100e3)
+    free = ripple_spur(FREE_LOOP, 700e6, 1e-3, 100e3)
+    assert inside < free - 20
+    far = ripple_spur(PLAN_LOOP, 700e6, 1e-3, 100e6)
+    assert far == pytest.approx(ripple_spur(FREE_LOOP, 700e6, 1e-3, 100e6), abs=0.2)
+
+
+@pytest.mark.parametrize("bad", [(0.0, 1e-3, 1e6), (700e6, 0.0, 1e6), (700e6, 1e-3, -1e6),
+                                 (float("nan"), 1e-3, 1e6), ("700e6", 1e-3, 1e6), (700e6, None, 1e6)])
+def test_ripple_spur_of_garbled_input_fails(bad):
+    with pytest.raises(MeasureError):
+        ripple_spur(PLAN_LOOP, *bad)
