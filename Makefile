@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: wire-calibrate divider-wire all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
+.PHONY: wire-calibrate divider-wire all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift pushing logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
 
 all: build
 
@@ -74,7 +74,7 @@ else
 	$(PYTHON) design/single_run.py build/signoff/paprika.sim.divider/spec/divider divides fout_ghz --label "at FIN=$(FIN)"
 endif
 
-vco chain pfdcp startup drift loopgain: osdi $(GDS)
+vco chain pfdcp startup drift pushing loopgain: osdi $(GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The budget by source; its table is on the bench's log

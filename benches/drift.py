@@ -39,10 +39,12 @@ PROBES = oscillator.PROBES + ["vdd", "band0", "band1", "band2"]
 class Bench:
     """Oscillator runs at any band, temperature, supply and control voltage,
     each run once. The runs at one temperature and supply share one ngspice
-    process, which loads the kit once and keeps its own .temp and .param vdd."""
+    process, which loads the kit once and keeps its own .temp and .param vdd.
+    PREFIX names the runs' files."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, prefix="drift"):
         self.corner = corner
+        self.prefix = prefix
         self.blocks = oscillator.blocks_of(corner.netlist.read_text(errors="replace"))
         self.tran = session_deck(self.blocks, 0.0, corner.vdd, STOP_NS)[1]
         self.sessions = {}
@@ -54,7 +56,7 @@ class Bench:
 
     def session(self, temp, vdd):
         if (temp, vdd) not in self.sessions:
-            name = f"drift_env{len(self.sessions)}"
+            name = f"{self.prefix}_env{len(self.sessions)}"
             text, _ = session_deck(self.blocks, temp, vdd, STOP_NS)
             self.sessions[(temp, vdd)] = Session(self.corner.folder, name, spice.deck(self.corner, name, text))
         return self.sessions[(temp, vdd)]
@@ -83,7 +85,7 @@ class Bench:
         vctrl = round(float(vctrl), 4)
         key = (band, temp, vdd, vctrl)
         if key not in self.runs:
-            name = f"drift_{len(self.runs):02d}"
+            name = f"{self.prefix}_{len(self.runs):02d}"
             waves = self.waves(band, temp, vdd, vctrl, name)
             self.runs[key] = oscillator.settled_frequency(waves, START_NS * 1e-9)
             print(f"# {name} band {band} {temp:g} C {vdd:g} V {vctrl:.4f} V "

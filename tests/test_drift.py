@@ -171,6 +171,68 @@ def test_residual_moves_a_line_by_its_own_width():
 
 
 # ------------------------------------------------------------------------------
+# Calibration point moving with the supply
+# ------------------------------------------------------------------------------
+
+def zero_pushing_extremes(step_hz, drift_hz, gain=670e6):
+    """Lowest and highest control voltage that the drift judgement reads for an
+    oscillator whose frequency follows vctrl, band and temperature but not the
+    supply, worked through the band search, residual and secant as the drift
+    bench does."""
+    temps = {-40.0: drift_hz / 2, 125.0: -drift_hz / 2}
+    line = lambda band, temp, volts: 7.0e9 + gain * volts + step_hz * band + temps[temp]
+
+    # Band search at each end of temperature and supply
+    calibrations = {}
+    for temp in temps:
+        for vdd in (1.14, 1.26):
+            measure = lambda band: line(band, temp, vmid(vdd))
+            band, seen = nearest_band(measure, 4, 130e6)
+            for near in (band - 1, band + 1):
+                if 0 <= near <= 7 and near not in seen:
+                    seen[near] = measure(near)
+            calibrations[(temp, vdd)] = (band, seen[band], residual(band_step(seen, band)))
+
+    # Each home's frequency less and plus the residual, everywhere
+    lows, highs = {}, {}
+    for home, (band, home_hz, spread) in calibrations.items():
+        for sign, table in ((-1, lows), (1, highs)):
+            for temp in temps:
+                for vdd in (1.14, 1.2, 1.26):
+                    table[(home, temp, vdd)] = secant(lambda volts: line(band, temp, volts), 0.575, gain,
+                                                      home_hz + sign * spread, 2e6)[0]
+    (_, low), _ = extremes(lows)
+    _, (_, high) = extremes(highs)
+    return low, high, spread
+
+
+def test_a_zero_pushing_band_with_the_ss_residual_leaves_the_window():
+    # Half of 165.3 MHz plus one count is 113.9 MHz, 0.17 V at 670 MHz/V,
+    # within the 98 MHz to 116 MHz residual that the drift bench reads
+    low, high, spread = zero_pushing_extremes(165.3e6, 25e6)
+    assert spread / 670e6 == pytest.approx(0.17, abs=1e-6)
+    assert low == pytest.approx(vmid(1.14) - (spread + 25e6) / 670e6, abs=1e-6)
+    assert high == pytest.approx(vmid(1.26) + (spread + 25e6) / 670e6, abs=1e-6)
+    assert low == pytest.approx(0.3389, abs=1e-4)
+    assert high == pytest.approx(0.8111, abs=1e-4)
+    assert low < 0.35 and high > 0.80
+
+
+def test_a_zero_pushing_band_at_130_mhz_a_band_stays_in_the_window():
+    low, high, spread = zero_pushing_extremes(130e6, 25e6)
+    assert spread == pytest.approx(96.25e6)
+    assert low == pytest.approx(0.3653, abs=1e-4)
+    assert high == pytest.approx(0.7847, abs=1e-4)
+    assert 0.35 < low and high < 0.80
+
+
+def test_the_calibration_point_alone_moves_with_the_supply():
+    low, high, spread = zero_pushing_extremes(130e6, 0.0)
+    assert high - low == pytest.approx(vmid(1.26) - vmid(1.14) + 2 * spread / 670e6, abs=1e-6)
+    assert vmid(1.26) - vmid(1.14) == pytest.approx(0.0575)
+
+
+# ------------------------------------------------------------------------------
 # Secant
 # ------------------------------------------------------------------------------
 
