@@ -358,6 +358,6 @@ The varactor's gate at 0.875 of avdd gives about -560 MHz/V and the tail about -
 
 **Changed topology, an NMOS-only core on a centre tap.** The PMOS pair was removed and the coil split into two 0.5 nH halves whose tap takes the tank's common mode, so the tail keeps about 0.25 V and is a current source. On an ideal 0.7 V tap with a 3 mA tail and the varactor gate at 1.05 V the pushing fell to -13/-56, -13/-56 and +7/-36 MHz/V, within the 100 MHz/V of the pushing row. The PMOS pair's 130 fF had gone, so the band sat at 9.48 GHz at tt, the swing fell to 0.52 V to 0.92 V, and the temperature term with the constant-gm tail was -108 MHz to -181 MHz. The tap then came from an NMOS follower on a shunt-regulated 1.05 V node, which held that node at 1.042 V, but the follower's gate-source drop left the tap at 0.547 V and the tail 24 mV, and the core barely oscillated. Fed from the top by a PMOS current source with no tail, the core oscillated weakly at -40 °C (0.07 V to 0.2 V of swing at ss) and its current still rose 7% to 10% with the supply. The topology cuts the supply term, but its tap supply, its swing at ss and -40 °C, its temperature term and the Miller divider's input common mode are not yet designed.
 
-**Result.** No cut landed. Pushing stays near -1000 MHz/V on main (pushing bench), and drift_low and drift_high keep failing. The varactor gate needs a line near 1.05 V that does not follow avdd, which a shunt regulator gives, and the core's current needs a current source with room to leave triode, which only a change of the core's topology gives on a 1.14 V supply. A calibrated band on main moves by about -225 MHz at a fixed control voltage between -40 °C at 1.14 V and 125 °C at 1.26 V (-225.0, -224.0 and -226.8 MHz at tt, ss and ff), so the tracking path of the plan would need ±281 MHz to ±284 MHz with its 25% margin, against the ±50 MHz that the plan's 10 fF buys.
+**Result.** No cut landed. The pushing bench reads 1152.9 MHz/V to 1169.8 MHz/V on main (band 7, tt, ss and ff), and drift_low and drift_high keep failing. The varactor gate needs a line near 1.05 V that does not follow avdd, which a shunt regulator gives, and the core's current needs a current source with room to leave triode, which only a change of the core's topology gives on a 1.14 V supply. A calibrated band on main moves by about -225 MHz at a fixed control voltage between -40 °C at 1.14 V and 125 °C at 1.26 V (-225.0, -224.0 and -226.8 MHz at tt, ss and ff), so the tracking path of the plan would need ±281 MHz to ±284 MHz with its 25% margin, against the ±50 MHz that the plan's 10 fF buys.
 
 **Attempt 7 not rebuilt.** The temperature fix of section 12 lived on a line whose netlists were not kept. Its drift bench still failed the window at every corner (0.296 V to 0.944 V at ss), and the supply term above dominates, so it was not rebuilt on main.

@@ -103,7 +103,7 @@ One bench at one corner while designing:
 | `make budget CORNER=ss` | the noise budget by source at one corner, an estimate (model/budget.py) |
 | `make phasenoise`, `make circuitnoise` | the oscillator's phase noise alone (doc/phasenoise.rst), or the pump, filter and edge noise alone (doc/circuitnoise.rst), at `CORNER` |
 | `make divider CORNER=ss FIN=6.5e9` | the Miller divider bench at one input frequency |
-| `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift` | the oscillator, divider chain, PFD and pump, start-up and drift benches at `CORNER` |
+| `make vco`, `make chain`, `make pfdcp`, `make startup`, `make drift`, `make pushing` | the oscillator, divider chain, PFD and pump, start-up, drift and pushing benches at `CORNER` |
 | `make startup-settling CORNER=ss` | the start-up bench's deck run on for 1 µs, to a tenth of a count, outside CI (doc/startup.rst) |
 | `make crossings` | the block benches at the corner crossings, outside CI, one run at a time, with a summary in build/crossings (doc/crossings.rst) |
 | `make logic` | the logic's closed-loop bench and reset test in Icarus (doc/logic.rst) |
@@ -141,7 +141,7 @@ The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). It
 
 ## Known limits
 
-The oscillator drifts about -95 ppm/°C at a fixed control voltage, and its varactor bias follows vdd. A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms unless the band is searched again. Eight recorded attempts at the source cut the temperature term to at most 0.15 MHz/°C but leave about 1 V/V of supply term, and are not in this release (doc/failures.rst, section 12). A regulated oscillator supply or the plan's digital tracking path is the next step once every part of the specification is built, and neither is built yet.
+The oscillator drifts about -95 ppm/°C at a fixed control voltage and pushes -866 MHz/V to -1170 MHz/V (pushing bench, bands 0 and 7). A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms or its supply moves unless the band is searched again. About -560 MHz/V of the pushing comes from the varactor's gate bias, a fixed share of avdd, and -300 MHz/V to -450 MHz/V from the tail, which sits in triode. A regulated oscillator node, a tail servo through a replica and a wider tail missed on the schematic, and an NMOS-only core on a centre-tapped coil cut the pushing below 100 MHz/V on an ideal tap but is not designed further (doc/failures.rst, section 23). No cut is in this release. The plan's digital tracking path would need about ±284 MHz of range, which is not built.
 
 The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times its static current. The model carries that charge and the loop filter is sized for it, which spreads the bandwidth between the corners more widely than the static current alone would (doc/model.rst, section 2).
 
