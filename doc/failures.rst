@@ -350,6 +350,8 @@ The supply term of the drift was screened on the schematic with the 21 runs of s
 
 The varactor's gate at 0.875 of avdd gives about -560 MHz/V and the tail about -300 to -450 MHz/V. The tank's common mode following avdd costs little, and so do the Miller divider's and the output buffer's loads on the tank. With the tail ideal and the gate fixed the temperature term is -25 MHz over the range, as with attempt 7 of section 12. The tail carries 1.66 mA at 1.14 V and 1.85 mA at 1.26 V at -40 °C (tt), as it has 20 mV to 100 mV across it at the operating point and sits in triode, where its drain sets its current and its gate barely does. The constant-gm reference itself moves 7.3% from 1.14 V to 1.26 V (operating point at tt), because M4's drain follows the supply. An amplifier that holds the drains of M3 and M4 equal cut that to 0.02% in a scratch bias block.
 
+**Varactor gate on a shunt regulator.** The gate line was taken from a node fed from avdd through 10 kΩ and held by an NMOS shunt and an amplifier at 1.89 times the constant-gm line's voltage (0.56 V at tt), with the bias block's amplifier on its drains. The pushing read -304/-763, -297/-810 and -373/-795 MHz/V, and the temperature term rose to -135 MHz to -204 MHz. The line's voltage rises with temperature (0.537 V at -40 °C to 0.638 V at 125 °C, tt), so at 125 °C the node's target passed what 1.14 V can feed and the node followed avdd. A diode at a quarter of that current density falls 43 mV to 51 mV over the range, about what the oscillator's temperature term needs, but it reads 0.304 V, 0.338 V and 0.376 V at ff, tt and ss (27 °C), so a gate line three times its voltage would move the bands by about ±100 MHz between the process corners and would pass 1.14 V at ss and -40 °C. A reference that holds near 1.05 V over process, temperature and supply would be needed, and none was built.
+
 **Regulated node, candidate (a).** The core was put on an ideal 0.99 V node, the dropout of a pass device at ss, 1.14 V and 125 °C, with the rest of the design unchanged. It did not oscillate at ss at -40 °C and 27 °C, its swing at ss and 125 °C was 0.32 V against 0.88 V on avdd, and the temperature term rose to -157 MHz at tt. Its pushing was -88/-52 MHz/V at tt and -56/-44 MHz/V at ff. The complementary core needs about 1.1 V across its two pairs at ss and -40 °C, so a regulated node below 1.0 V leaves it no tail, as the design review foresaw.
 
 **Tail servo, candidate (b).** A replica of the tail, one fortieth of it, carried one fortieth of the reference current with its drain held by an amplifier at the tail's mean drain voltage, and the tail took the replica's gate. With the varactor gate held at 1.05 V the pushing read -425/-571, -413/-574 and -501/-605 MHz/V, and -417/-580 MHz/V at tt with the line filter bypassed. The replica's drain sat within 15 mV of the tail's mean, yet the core's current still rose from 2.00 mA to 2.32 mA (tt, 27 °C), because the tail swings at twice the oscillator's frequency deep in triode and its mean current is not its current at the mean drain voltage. A servo on the measured current instead, through a sense resistor in the core's supply, settles in microseconds, so a 2.5 ns oscillator run would read its operating point and not its steady state, and every oscillator bench would need runs about a hundred times longer. Its amplifier's noise reaches the tail as the noise voltage over the sense resistor, which gives about -87 dBc/Hz at 1 MHz for 50 nV/√Hz over 20 Ω by hand, far above the oscillator's budget.

@@ -141,7 +141,7 @@ The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). It
 
 ## Known limits
 
-The oscillator drifts about -95 ppm/°C at a fixed control voltage and pushes -866 MHz/V to -1170 MHz/V (pushing bench, bands 0 and 7). A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms or its supply moves unless the band is searched again. About -560 MHz/V of the pushing comes from the varactor's gate bias, a fixed share of avdd, and -300 MHz/V to -450 MHz/V from the tail, which sits in triode. A regulated oscillator node, a tail servo through a replica and a wider tail missed on the schematic, and an NMOS-only core on a centre-tapped coil cut the pushing below 100 MHz/V on an ideal tap but is not designed further (doc/failures.rst, section 23). No cut is in this release. The plan's digital tracking path would need about ±284 MHz of range, which is not built.
+The oscillator drifts about -95 ppm/°C at a fixed control voltage and pushes -866 MHz/V to -1170 MHz/V (pushing bench, bands 0 and 7). A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms or its supply moves unless the band is searched again. About -560 MHz/V of the pushing comes from the varactor's gate bias, a fixed share of avdd, and -300 MHz/V to -450 MHz/V from the tail, which sits in triode. A regulated oscillator node, a tail servo through a replica, a wider tail and a varactor gate line on a shunt regulator missed on the schematic, and an NMOS-only core on a centre-tapped coil cut the pushing below 100 MHz/V on an ideal tap but is not designed further (doc/failures.rst, section 23). No cut is in this release. The plan's digital tracking path would need about ±284 MHz of range, which is not built.
 
 The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times its static current. The model carries that charge and the loop filter is sized for it, which spreads the bandwidth between the corners more widely than the static current alone would (doc/model.rst, section 2).
 
