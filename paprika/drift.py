@@ -24,7 +24,7 @@ class OutOfReach(DriftError):
         self.bound, self.frequency, self.target = bound, frequency, target
 
 
-def _number(value, what):
+def real_number(value, what):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise DriftError(f"{what} is {value!r}, not a number")
     value = float(value)
@@ -35,7 +35,7 @@ def _number(value, what):
 
 def vmid(vdd):
     """Control voltage of the band search, a fixed share of the supply."""
-    vdd = _number(vdd, "vdd")
+    vdd = real_number(vdd, "vdd")
     if vdd <= 0:
         raise DriftError(f"vdd {vdd:g} V is not positive")
     return VMID_SHARE * vdd
@@ -44,7 +44,7 @@ def vmid(vdd):
 def count(frequency):
     """Count of one search window at FREQUENCY. A window reads the whole number
     of edges on either side of the exact ratio, and the nearer one is the likelier."""
-    frequency = _number(frequency, "frequency")
+    frequency = real_number(frequency, "frequency")
     if frequency <= 0:
         raise DriftError(f"frequency {frequency:g} Hz is not positive")
     return math.floor(frequency / COUNT_HZ + 0.5)
@@ -66,7 +66,7 @@ def nearest_band(measure, start=4, step_hz=None):
 
     def frequency(band):
         if band not in measured:
-            measured[band] = _number(measure(band), f"frequency of band {band}")
+            measured[band] = real_number(measure(band), f"frequency of band {band}")
             ordered = [measured[b] for b in sorted(measured)]
             if any(b <= a for a, b in zip(ordered, ordered[1:])):
                 raise DriftError(f"frequencies {measured} do not rise with the band")
@@ -77,7 +77,7 @@ def nearest_band(measure, start=4, step_hz=None):
 
     band = start
     if step_hz is not None:
-        step_hz = _number(step_hz, "band step")
+        step_hz = real_number(step_hz, "band step")
         if step_hz <= 0:
             raise DriftError(f"band step {step_hz:g} Hz is not positive")
         band += round((TARGET_HZ - frequency(band)) / step_hz)
@@ -102,8 +102,8 @@ def band_step(measured, band):
     band to frequency (Hz). Both neighbours count where both were measured."""
     if not isinstance(measured, dict) or band not in measured:
         raise DriftError(f"band {band!r} was not measured")
-    centre = _number(measured[band], f"frequency of band {band}")
-    steps = [abs(_number(measured[near], f"frequency of band {near}") - centre)
+    centre = real_number(measured[band], f"frequency of band {band}")
+    steps = [abs(real_number(measured[near], f"frequency of band {near}") - centre)
              for near in (band - 1, band + 1) if near in measured]
     if not steps:
         raise DriftError(f"no neighbour of band {band} was measured")
@@ -116,7 +116,7 @@ def band_step(measured, band):
 def residual(step_hz):
     """Largest distance from the target that the search can leave a band at
     vmid: half a band step, plus one count for the window's rounding."""
-    step_hz = _number(step_hz, "band step")
+    step_hz = real_number(step_hz, "band step")
     if step_hz <= 0:
         raise DriftError(f"band step {step_hz:g} Hz is not positive")
     return step_hz / 2 + COUNT_HZ
@@ -132,28 +132,28 @@ def secant(function, start, slope, target=TARGET_HZ, tolerance=2e6, low=0.1, hig
     A step beyond LOW or HIGH stops at the limit, and a limit that does not
     reach the target raises OutOfReach. Returns the voltage, its frequency and
     the last slope."""
-    start, slope = _number(start, "start"), _number(slope, "slope")
-    target, tolerance = _number(target, "target"), _number(tolerance, "tolerance")
+    start, slope = real_number(start, "start"), real_number(slope, "slope")
+    target, tolerance = real_number(target, "target"), real_number(tolerance, "tolerance")
     if not low <= start <= high:
         raise DriftError(f"start {start:g} V lies outside {low:g} V to {high:g} V")
     if slope == 0 or tolerance <= 0:
         raise DriftError("slope must not be zero and tolerance must be positive")
 
     x = start
-    y = _number(function(x), f"frequency at {x:.4f} V")
+    y = real_number(function(x), f"frequency at {x:.4f} V")
     for _ in range(steps):
         if abs(y - target) <= tolerance:
             return x, y, slope
         step = min(max(x - (y - target) / slope, low), high)
         if step == x:
             raise OutOfReach(x, y, target)
-        next_y = _number(function(step), f"frequency at {step:.4f} V")
+        next_y = real_number(function(step), f"frequency at {step:.4f} V")
         if next_y == y:
             # Flat ground, so look at the limit the step was heading for
             limit = low if step < x else high
             if step == limit:
                 raise OutOfReach(step, next_y, target)
-            x, y = limit, _number(function(limit), f"frequency at {limit:.4f} V")
+            x, y = limit, real_number(function(limit), f"frequency at {limit:.4f} V")
             continue
         slope = (next_y - y) / (step - x)
         x, y = step, next_y
@@ -192,7 +192,7 @@ def predict(solved, case):
 def _cases(cases):
     if not isinstance(cases, dict) or not cases:
         raise DriftError("no cases")
-    return {name: _number(value, f"case {name}") for name, value in cases.items()}
+    return {name: real_number(value, f"case {name}") for name, value in cases.items()}
 
 
 def extremes(cases):
@@ -207,7 +207,7 @@ def near_extreme(cases, margin, lowest):
     """Names of CASES (a dict of name to value) within MARGIN of the lowest
     value, or of the highest when LOWEST is false, the extreme first."""
     table = _cases(cases)
-    margin = _number(margin, "margin")
+    margin = real_number(margin, "margin")
     if margin < 0:
         raise DriftError(f"margin {margin:g} is negative")
     sign = 1 if lowest else -1
@@ -225,8 +225,8 @@ def worst_signed(cases):
 
 def per_degree(cold, hot, cold_temp, hot_temp):
     """Change from COLD to HOT per degree."""
-    cold, hot = _number(cold, "cold value"), _number(hot, "hot value")
-    span = _number(hot_temp, "hot temperature") - _number(cold_temp, "cold temperature")
+    cold, hot = real_number(cold, "cold value"), real_number(hot, "hot value")
+    span = real_number(hot_temp, "hot temperature") - real_number(cold_temp, "cold temperature")
     if span <= 0:
         raise DriftError(f"hot temperature is not above cold ({span:g} C)")
     return (hot - cold) / span

@@ -2,8 +2,7 @@
 # pushing.py: oscillator frequency change per volt of supply
 # ------------------------------------------------------------------------------
 
-import math
-import numbers
+from paprika.drift import DriftError, real_number
 
 SUPPLIES = (1.14, 1.26)
 BANDS    = (0, 7)
@@ -14,12 +13,10 @@ class PushingError(ValueError):
 
 
 def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise PushingError(f"{what} is {value!r}, not a number")
-    value = float(value)
-    if not math.isfinite(value):
-        raise PushingError(f"{what} is {value}")
-    return value
+    try:
+        return real_number(value, what)
+    except DriftError as error:
+        raise PushingError(str(error)) from None
 
 
 def per_volt(frequencies, supplies=SUPPLIES):
