@@ -3,7 +3,7 @@
 paprika-lc: 8.0 GHz integer-N PLL
 =================================
 
-The figures of this datasheet come from the clean-clone run of commit a0ecb74 (.ci/run, CI=true, HOME unset). The verdicts of that run were SIGNOFF OPEN for signoff/paprika.toml and SIGNOFF PASS for signoff/miller.toml. Only SIGNOFF PASS is signed off, and every open item is listed in section 9.
+The figures of this datasheet come from the clean-clone run of commit ee3d86c (.ci/run, CI=true, HOME unset). The verdicts of that run were SIGNOFF OPEN for signoff/paprika.toml and SIGNOFF PASS for signoff/miller.toml. Only SIGNOFF PASS is signed off, and every open item is listed in section 9.
 
 1. Description
 --------------
@@ -85,26 +85,27 @@ flow_violations       ≤ 0              0                                      
 
 The project's own rows, which hold the design's margins and its start-up, are below.
 
-====================  =================  ======  ======  =========================  ====  ================================================  =======
-Row                   Limit              tt      ss      ff                         Unit  Source                                            State
-====================  =================  ======  ======  =========================  ====  ================================================  =======
-drift_low             ≥ 0.35             0.1     0.1309  0.1                        V     drift bench, schematic, divider's extracted wire  pending
-drift_high            ≤ 0.8              1.1     1.1     1.1                        V     drift bench, schematic, divider's extracted wire  pending
-startup_time          ≤ 100              50.39   65.30   51.10                      ns    start-up bench, extracted divider                 met
-startup_divides       ≥ 31.9 and ≤ 32.1  32      32      32                               start-up bench, extracted divider                 met
-divider_margin        ≥ 0                2.484   0.477   2.679                      GHz   divider bench, extracted divider                  met
-divider_headroom      ≥ 100              149.7   135.4   179                        mV    divider bench, extracted divider                  met
-divider_margin_hot    ≥ 0                                1.171 (temp=125 vdd=1.14)  GHz   divider bench, extracted divider                  met
-divider_low_hot       ≤ 6.5                              5.34 (temp=125 vdd=1.14)   GHz   divider bench, extracted divider                  met
-divider_headroom_hot  ≥ 100                              151.6 (temp=125 vdd=1.14)  mV    divider bench, extracted divider                  met
-chain_low             ≥ 1                1       1       1                                chain bench, schematic, divider's extracted wire  met
-chain_high            ≥ 1                1       1       1                                chain bench, schematic, divider's extracted wire  met
-chain_headroom        ≥ 100              215.3   154     300.4                      mV    chain bench, schematic, divider's extracted wire  met
-vco_gain_spread       ≤ 15               4.598   7.832   1.824                      %     vco bench, schematic, divider's extracted wire    met
-outbuf_swing          ≥ 0.5              0.9474  0.9     0.9273                     V     vco bench, schematic, divider's extracted wire    met
-settle_offset         ≥ -20 and ≤ 20     -6.91   -3.407  -1.451                     ps    loop bench, extracted divider and fitted model    met
-loop_margin           ≥ 55               61.00   60.95   60.88                      deg   loop equations fitted to block benches            met
-====================  =================  ======  ======  =========================  ====  ================================================  =======
+====================  =================  ======  ======  =========================  =====  ==================================================  =======
+Row                   Limit              tt      ss      ff                         Unit   Source                                              State
+====================  =================  ======  ======  =========================  =====  ==================================================  =======
+drift_low             ≥ 0.35             0.1     0.1309  0.1                        V      drift bench, schematic, divider's extracted wire    pending
+drift_high            ≤ 0.8              1.1     1.1     1.1                        V      drift bench, schematic, divider's extracted wire    pending
+pushing               ≤ 100              1169.8  1157.1  1152.9                     MHz/V  pushing bench, schematic, divider's extracted wire  pending
+startup_time          ≤ 100              50.39   65.30   51.10                      ns     start-up bench, extracted divider                   met
+startup_divides       ≥ 31.9 and ≤ 32.1  32      32      32                                start-up bench, extracted divider                   met
+divider_margin        ≥ 0                2.484   0.477   2.679                      GHz    divider bench, extracted divider                    met
+divider_headroom      ≥ 100              149.7   135.4   179                        mV     divider bench, extracted divider                    met
+divider_margin_hot    ≥ 0                                1.171 (temp=125 vdd=1.14)  GHz    divider bench, extracted divider                    met
+divider_low_hot       ≤ 6.5                              5.34 (temp=125 vdd=1.14)   GHz    divider bench, extracted divider                    met
+divider_headroom_hot  ≥ 100                              151.6 (temp=125 vdd=1.14)  mV     divider bench, extracted divider                    met
+chain_low             ≥ 1                1       1       1                                 chain bench, schematic, divider's extracted wire    met
+chain_high            ≥ 1                1       1       1                                 chain bench, schematic, divider's extracted wire    met
+chain_headroom        ≥ 100              215.3   154     300.4                      mV     chain bench, schematic, divider's extracted wire    met
+vco_gain_spread       ≤ 15               4.598   7.832   1.824                      %      vco bench, schematic, divider's extracted wire      met
+outbuf_swing          ≥ 0.5              0.9474  0.9     0.9273                     V      vco bench, schematic, divider's extracted wire      met
+settle_offset         ≥ -20 and ≤ 20     -6.91   -3.407  -1.451                     ps     loop bench, extracted divider and fitted model      met
+loop_margin           ≥ 55               61.00   60.95   60.88                      deg    loop equations fitted to block benches              met
+====================  =================  ======  ======  =========================  =====  ==================================================  =======
 
 The drawn Miller divider is judged alone on its extracted netlist (capacitance only) in signoff/miller.toml. Its rows are below.
 
@@ -153,6 +154,16 @@ ss      4     0.581      713           51.5            1.095            1.707   
 ff      6     0.540      712           83.2            1.432            2.200            60.9        21.08
 ======  ====  =========  ============  ==============  ===============  ===============  ==========  ==============
 
+The oscillator's pushing at a fixed control voltage (pushing bench, bands 0 and 7, 1.14 V and 1.26 V) and the sidebands that 1 mV of supply ripple would put beside the carrier are below. The sidebands are an estimate from the pushing and the loop's error transfer with the model's fitted parameters at the corner, not a simulation of ripple.
+
+======  ===============  ==========  =========================  ==========================
+Corner  Pushing (MHz/V)  Worst band  Spur, 1 mV at 1 MHz (dBc)  Spur, 1 mV at 10 MHz (dBc)
+======  ===============  ==========  =========================  ==========================
+tt      1170             7           -6.2                       -24.2
+ss      1157             7           -5.4                       -24.4
+ff      1153             7           -7.1                       -24.2
+======  ===============  ==========  =========================  ==========================
+
 7. Lock
 -------
 
@@ -182,14 +193,15 @@ routing and antenna violations                        0
 
 The items below are on signoff/pending. A row that failed and is listed there is still run and printed.
 
-========================  ==========================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+========================  ==============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
 Key                       Reason
-========================  ==========================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
-paprika:spec:drift_low    with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, and without the residual it needs 0.21 V to 1.09 V, as the oscillator drifts about -95 ppm/C and its varactor bias follows vdd; eight recorded attempts at the source (doc/failures.rst, section 12) cut the temperature term to 0.15 MHz/C but leave about 1 V/V of supply term against the 0.5 V/V that the window allows, and are not in this release
-paprika:spec:drift_high   with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, and without the residual it needs 0.21 V to 1.09 V, as the oscillator drifts about -95 ppm/C and its varactor bias follows vdd; eight recorded attempts at the source (doc/failures.rst, section 12) cut the temperature term to 0.15 MHz/C but leave about 1 V/V of supply term against the 0.5 V/V that the window allows, and are not in this release
+========================  ==============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+paprika:spec:drift_low    with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, as the oscillator drifts about -95 ppm/C and pushes -866 MHz/V to -1170 MHz/V at a fixed control voltage (pushing bench); the split of the supply term (doc/failures.rst, section 23) gives about -560 MHz/V from the varactor gate at 0.875 of avdd and -300 to -450 MHz/V from the tail, which has 20 mV to 100 mV across it and sits in triode; a regulated node (the core did not oscillate at ss on an ideal 0.99 V node), a tail servo through a replica (the current still rose 16%) and a wider tail missed, and an NMOS-only core on a centre tap cut the pushing to -13 to -56 MHz/V on an ideal tap but is not designed further; eight recorded attempts at the source before them (section 12) are not in this release
+paprika:spec:drift_high   with the search residual (half the band step plus one count, 98 MHz to 116 MHz) added, a band calibrated at one end of temperature and supply cannot hold 8.0 GHz within the 0.1 V to 1.1 V search span at the other ends, at every corner, as the oscillator drifts about -95 ppm/C and pushes -866 MHz/V to -1170 MHz/V at a fixed control voltage (pushing bench); the split of the supply term (doc/failures.rst, section 23) gives about -560 MHz/V from the varactor gate at 0.875 of avdd and -300 to -450 MHz/V from the tail, which has 20 mV to 100 mV across it and sits in triode; a regulated node (the core did not oscillate at ss on an ideal 0.99 V node), a tail servo through a replica (the current still rose 16%) and a wider tail missed, and an NMOS-only core on a centre tap cut the pushing to -13 to -56 MHz/V on an ideal tap but is not designed further; eight recorded attempts at the source before them (section 12) are not in this release
+paprika:spec:pushing      the oscillator pushes 1169.8 MHz/V at tt, 1157.1 MHz/V at ss and 1152.9 MHz/V at ff in band 7 (866 MHz/V to 894 MHz/V in band 0) at a fixed control voltage against 100 MHz/V (pushing bench on the schematic with the extracted divider wire, clean-clone run of ee3d86c), from its varactor gate at 0.875 of avdd and its tail in triode; the cuts screened in doc/failures.rst, section 23, missed or are not designed, and none has landed
 crossing_phase_offset     at ss devices and -40 C one of ten mismatch samples of the static phase error reads 21.82 ps against 20 ps (crossings run of 134e04e)
 crossing_vco_gain_spread  at ss devices and -40 C the oscillator's gain departs 19.88% from its mean in band 0 against 15%, and bands 0 to 5 depart more than 15%; at ff devices with wcs passives band 0 departs 15.55% since the 44 fF trim (crossings run of 2358d2d)
-tracking                  the drift rows still fail after eight recorded attempts at the source, which leave about 1 V of vctrl per volt of supply; a regulated oscillator supply or the plan's digital tracking path is the next step, to be chosen with a design review once every part of the specification is built, and neither is built yet
+tracking                  the drift rows still fail after the recorded attempts at the source and at the supply (doc/failures.rst, sections 12 and 23), and no cut has landed; a calibrated band moves about -225 MHz at a fixed control voltage between -40 C at 1.14 V and 125 C at 1.26 V (-225.0, -224.0 and -226.8 MHz at tt, ss and ff, 21-run screen on the schematic), so the plan's tracking path would need about +-281 MHz to +-284 MHz with its 25% margin, against the +-50 MHz that the plan's 10 fF buys and a tank whose top at ff with wcs passives leaves about 6 fF of room; the tracking path is not built
 miller_follower           the Miller divider returns through a CML gain stage, not through the one source follower that the specification describes; two recorded attempts with one follower divided only to 8.32 GHz and 8.38 GHz at ss devices with bcs passives against a 9.07 GHz oscillator top, and a third, one NMOS follower a side on the schematic with the compact drawing's calibrated wire, divided at no trial from 4.0 GHz to 8.5 GHz at ss and from 7.0 GHz to 8.5 GHz at ss devices with -40 C or with bcs passives, where it needed to clear the oscillator's top by 0.3 GHz (doc/failures.rst, sections 5 and 22)
-ci_time                   the whole of .ci/run took 46.6 minutes on a clean clone of a0ecb74 against 30 minutes, once the loop, divider, start-up and model benches simulate the drawn divider's extracted netlist; the loop bench is the longest path at about 21 minutes of wall time a corner (transistor run 6.2 to 7.3 CPU minutes, settling run 14.3 to 15.0); three recorded attempts before the drawn divider entered the loop (the budget beside the runaway run, one parse of each noise file, the loop filter's fault aimed at the loopgain bench) took the run from 32.8 to 28.8 minutes and the fault run from 13.1 to 2.2 minutes, and the benches that only load the tank with the divider take its schematic with the extracted wire
-========================  ==========================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================
+ci_time                   the whole of .ci/run took 46.7 minutes on a clean clone of ee3d86c against 30 minutes, once the loop, divider, start-up and model benches simulate the drawn divider's extracted netlist; the loop bench is the longest path at about 20 minutes of wall time a corner (transistor run 6.3 to 7.1 CPU minutes, settling run 13.8 to 15.3); three recorded attempts before the drawn divider entered the loop (the budget beside the runaway run, one parse of each noise file, the loop filter's fault aimed at the loopgain bench) took the run from 32.8 to 28.8 minutes and the fault run from 13.1 to 2.2 minutes, and the benches that only load the tank with the divider take its schematic with the extracted wire
+========================  ==============================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================================

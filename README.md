@@ -13,7 +13,7 @@ paprika-lc is an 8.0 GHz integer-N charge-pump PLL for the half-rate transmitter
 
 ## Results
 
-The figures below come from the signoff run of .ci/run on a clean clone of commit a0ecb74. Both configurations simulate the drawn Miller divider's extracted netlist (layout of commit d8dc586) where its dynamics set a figure, and its schematic carrying the extracted wire of each net where it only loads the tank (doc/layout.rst, section 4). Every other block is its schematic. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
+The figures below come from the signoff run of .ci/run on a clean clone of commit ee3d86c. Both configurations simulate the drawn Miller divider's extracted netlist (layout of commit d8dc586) where its dynamics set a figure, and its schematic carrying the extracted wire of each net where it only loads the tank (doc/layout.rst, section 4). Every other block is its schematic. Model figures come from the behavioural model fitted at each corner. Rows marked pending are on signoff/pending with their reason.
 
 | Row | Limit | tt | ss | ff | Run | State |
 |---|---|---|---|---|---|---|
@@ -61,27 +61,29 @@ The project's own rows, from the same run, are below.
 | loop_margin (°), loop equations at the block values | ≥ 55 | 61.00 | 60.95 | 60.88 | met |
 | drift_low (V) | ≥ 0.35 | 0.100 | 0.131 | 0.100 | pending |
 | drift_high (V) | ≤ 0.80 | 1.100 | 1.100 | 1.100 | pending |
+| pushing (MHz/V), schematic, divider's extracted wire as a load | ≤ 100 | 1169.8 | 1157.1 | 1152.9 | pending |
 
 Stretch rows: the extracted divider meets 6.0 GHz to 9.0 GHz at every corner (4.957 GHz at worst at ff, 9.141 GHz at ss), and the jitter estimate meets 1.2 ps at every corner. At the corner crossings, outside CI, the extracted divider's top clears the oscillator's by 0.466 GHz at worst (ss devices with bcs passives, doc/crossings.rst).
 
-The minutes of each bench at each corner in the clean-clone run of a0ecb74 are below. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, with up to eight runs sharing the eight cores, so they are wall time and read high against the CPU time of a run alone. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads.
+The minutes of each bench at each corner in the clean-clone run of ee3d86c are below. The loop and model figures are their own CPU time as they print it. The others are the time from the first to the last file written in the run's folder, with up to eight runs sharing the eight cores, so they are wall time and read high against the CPU time of a run alone. The loop bench runs its settling run beside its transistor run, the model bench its start-up run beside the other block runs and its noise budget beside its runaway run, and the flow runs on two threads.
 
 | Bench | tt | ss | ff | Rows |
 |---|---|---|---|---|
-| vco | 3.8 | 3.6 | 3.5 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
-| divider (extracted) | 13.8 | 12.0 | 14.0, and 8.8 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_low_hot, divider_headroom_hot |
-| divider of signoff/miller.toml (extracted) | 8.5 | 7.7 | 8.7 | divider_low, divider_high, divider_margin and the stretch rows |
-| chain | 1.2 | 1.2 | 1.3 | chain_low, chain_high, chain_headroom |
-| pfdcp, and one of its 10 mismatch samples | 1.5 + 0.5 | 1.5 + 0.4 | 1.4 + 0.5 | spur, phase_offset |
-| startup (extracted divider) | 5.3 | 5.4 | 5.2 | startup_time, startup_divides |
-| drift | 8.2 | 6.7 | 5.3 | drift_low, drift_high |
-| loopgain | 1.0 | 1.2 | 1.2 | loop_margin |
-| model, with the noise budget | 15.4 | 16.0 | 15.4 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
-| loop (extracted divider in the transistor run) | 23.4 | 22.2 | 24.0 | lock_typical, lock, model_agreement, power, settle_offset |
+| vco | 4.3 | 4.1 | 3.9 | vco_low, vco_high, vco_overlap, vco_gain_spread, outbuf_swing |
+| divider (extracted) | 14.4 | 12.5 | 14.8, and 8.6 at 125 °C and 1.14 V | divider_low, divider_high, divider_margin, divider_headroom, divider_margin_hot, divider_low_hot, divider_headroom_hot |
+| divider of signoff/miller.toml (extracted) | 8.8 | 7.9 | 9.0 | divider_low, divider_high, divider_margin and the stretch rows |
+| chain | 1.2 | 1.2 | 1.2 | chain_low, chain_high, chain_headroom |
+| pfdcp, and one of its 10 mismatch samples | 1.7 + 0.5 | 1.6 + 0.5 | 1.6 + 0.6 | spur, phase_offset |
+| startup (extracted divider) | 4.8 | 5.0 | 5.0 | startup_time, startup_divides |
+| drift | 7.8 | 6.8 | 4.9 | drift_low, drift_high |
+| pushing | 0.5 | 0.5 | 0.5 | pushing |
+| loopgain | 1.0 | 1.0 | 1.0 | loop_margin |
+| model, with the noise budget | 15.1 | 15.6 | 14.8 | bandwidth, phase_margin, lock_time, jitter, jitter_stretch |
+| loop (extracted divider in the transistor run) | 24.1 | 22.4 | 22.0 | lock_typical, lock, model_agreement, power, settle_offset |
 | logic (no corner) | 0.4 | | | logic_bench, logic_cases, logic_reset |
-| flow (no corner) | 10.6 | | | flow_setup, flow_hold, flow_violations |
+| flow (no corner) | 9.7 | | | flow_setup, flow_hold, flow_violations |
 
-The whole of .ci/run took 46.6 minutes on 8 cores, against the 30 minutes planned for CI, so ci_time stays on signoff/pending. signoff/miller.toml runs first and took about 9 minutes (its spec check 8.7 minutes, its fault 5 s). The spec check of signoff/paprika.toml then took 35.3 minutes and its fault run 2.2 minutes, and the tests (78 s) ran beside the sign-off runs. The loop bench is the longest path, at about 21 minutes of wall time a corner, and its transistor run now simulates the extracted divider. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last lines were SIGNOFF PASS for miller and SIGNOFF OPEN for paprika, with drift_low and drift_high, the two rows that failed, on signoff/pending.
+The whole of .ci/run took 46.7 minutes on 8 cores, against the 30 minutes planned for CI, so ci_time stays on signoff/pending. signoff/miller.toml runs first and took about 9 minutes (its spec check 9.1 minutes, its fault 6 s). The spec check of signoff/paprika.toml then took 35.5 minutes and its fault run 1.8 minutes, and the tests (79 s) ran beside the sign-off runs. The loop bench is the longest path, at about 20 minutes of wall time a corner, and its transistor run simulates the extracted divider. The pushing bench adds about half a minute a corner. Every fault failed its check (faults: 1 of 1 and 3 of 3 passed). The last lines were SIGNOFF PASS for miller and SIGNOFF OPEN for paprika, with drift_low, drift_high and pushing, the three rows that failed, on signoff/pending.
 
 ## Use
 
@@ -141,7 +143,7 @@ The Miller divider is the one drawn block (layout/miller.py, doc/layout.rst). It
 
 ## Known limits
 
-The oscillator drifts about -95 ppm/°C at a fixed control voltage and pushes -866 MHz/V to -1170 MHz/V (pushing bench, bands 0 and 7). A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms or its supply moves unless the band is searched again. About -560 MHz/V of the pushing comes from the varactor's gate bias, a fixed share of avdd, and -300 MHz/V to -450 MHz/V from the tail, which sits in triode. A regulated oscillator node, a tail servo through a replica, a wider tail and a varactor gate line on a shunt regulator missed on the schematic, and an NMOS-only core on a centre-tapped coil cut the pushing below 100 MHz/V on an ideal tap but is not designed further (doc/failures.rst, section 23). No cut is in this release. The plan's digital tracking path would need about ±284 MHz of range, which is not built.
+The oscillator drifts about -95 ppm/°C at a fixed control voltage and pushes -866 MHz/V to -1170 MHz/V (pushing bench, bands 0 and 7). A band calibrated at one end of the temperature and supply range needs 0.21 V to 1.09 V of control voltage to hold 8.0 GHz at the other ends, and with the search residual added some cases leave the 0.1 V to 1.1 V span at every corner (drift bench). Lock would be lost as the chip warms or its supply moves unless the band is searched again. About -560 MHz/V of the pushing comes from the varactor's gate bias, a fixed share of avdd, and -300 MHz/V to -450 MHz/V from the tail, which sits in triode. A regulated oscillator node, a tail servo through a replica, a wider tail and a varactor gate line on a shunt regulator missed on the schematic, and an NMOS-only core on a centre-tapped coil cut the pushing below 100 MHz/V on an ideal tap but is not designed further (doc/failures.rst, section 23). No cut is in this release. By estimate from the pushing and the loop's error transfer, 1 mV of supply ripple would put sidebands near -6 dBc at 1 MHz and -24 dBc at 10 MHz beside the carrier (datasheet, section 6). The plan's digital tracking path would need about ±284 MHz of range, which is not built.
 
 The PFD's reset gate adds about 1.5 fC of charge near zero skew, so the pump's gain at small phase errors is 1.2 to 1.3 times its static current. The model carries that charge and the loop filter is sized for it, which spreads the bandwidth between the corners more widely than the static current alone would (doc/model.rst, section 2).
 
@@ -151,7 +153,7 @@ The crossings of doc/crossings.rst were run again on commits 311e7fb and 2358d2d
 
 Every jitter and phase-noise figure is an estimate from the schematic, made from kicked transients, .noise at held operating points and the fitted loop, and no noiseless transient is read as random jitter. The estimate leaves out supply noise, noise that moves the oscillator's frequency other than by charge into the tank, and the slow common-mode paths after a kick (doc/phasenoise.rst, section 5). The oscillator's white part alone sits 1.4 dB to 2.7 dB above the plan's -112 dBc/Hz at 1 MHz, and the tail line's filter resistor is now the largest baseband source at tt and ff.
 
-The whole signoff run took 46.6 minutes on a clean clone of a0ecb74, against 28.8 to 32.8 minutes while the loop simulated the divider's schematic, so CI misses its 30-minute aim (ci_time on signoff/pending). The loop bench's transistor run and the divider, start-up and model benches simulate the extracted divider, and the loop bench alone takes about 21 minutes of wall time a corner.
+The whole signoff run took 46.7 minutes on a clean clone of ee3d86c, against 28.8 to 32.8 minutes while the loop simulated the divider's schematic, so CI misses its 30-minute aim (ci_time on signoff/pending). The loop bench's transistor run and the divider, start-up and model benches simulate the extracted divider, and the loop bench alone takes about 20 minutes of wall time a corner.
 
 ## Documents
 
