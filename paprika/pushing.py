@@ -2,7 +2,7 @@
 # pushing.py: oscillator frequency change per volt of supply
 # ------------------------------------------------------------------------------
 
-from paprika.drift import DriftError, real_number
+from paprika.drift import DriftError, real_number, worst_signed
 
 SUPPLIES = (1.14, 1.26)
 BANDS    = (0, 7)
@@ -53,6 +53,7 @@ def worst(cases):
     per-volt change, with its sign. The lower band wins a tie."""
     if not isinstance(cases, dict) or not cases:
         raise PushingError("no bands")
-    table = {band: _number(value, f"change of band {band}") for band, value in cases.items()}
-    band = max(sorted(table), key=lambda key: abs(table[key]))
-    return band, table[band]
+    try:
+        return worst_signed(dict(sorted(cases.items())))
+    except DriftError as error:
+        raise PushingError(str(error)) from None
