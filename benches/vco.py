@@ -31,6 +31,13 @@ GAIN    = [1, 2, 3]
 SETTLE_NS  = 1.0
 MEASURE_NS = 1.5
 
+# Once the tank swings, the varactor's gate line takes up the change of the
+# tank's common mode and of the varactor's mean charge through its feeds, with
+# a time constant near 30 ns, and the frequency falls about 11 MHz meanwhile.
+# The short readings above stand for the bands' shape. The top of the range is
+# read apart, 80 ns after the kick.
+TOP_SETTLE_NS = 80.0
+
 
 def main():
     # The divider only loads the tank here, so a drawn divider is simulated as
@@ -58,6 +65,10 @@ def main():
                 supply[band] = float(np.mean(np.abs(waves["i(vosc)"][settled])))
         freqs[band] = np.array(row)
 
+    # Settled top
+    top = oscillator.run(corner, BANDS[-1], WINDOW[1], "top", stop_ns=TOP_SETTLE_NS + MEASURE_NS)
+    settled_top = oscillator.settled_frequency(top, TOP_SETTLE_NS * 1e-9)
+
     # Band figures
     ranges = [(freqs[band][0], freqs[band][-1]) for band in BANDS]
     spreads = [oscillator.gain_spread([POINTS[k] for k in GAIN], freqs[band][GAIN]) for band in BANDS]
@@ -65,7 +76,8 @@ def main():
     window_gain = (freqs[nearest][GAIN[-1]] - freqs[nearest][GAIN[0]]) / (POINTS[GAIN[-1]] - POINTS[GAIN[0]])
 
     spice.report("f_low_ghz", ranges[0][0] / 1e9)
-    spice.report("f_high_ghz", ranges[-1][1] / 1e9)
+    spice.report("f_high_ghz", settled_top / 1e9)
+    spice.report("top_settling_mhz", (ranges[-1][1] - settled_top) / 1e6)
     spice.report("overlap_min", oscillator.band_overlap(ranges))
     spice.report("gain_spread_pct", max(spreads))
     spice.report("kvco_mhz_per_v", window_gain / 1e6)

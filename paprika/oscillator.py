@@ -30,10 +30,36 @@ IBIAS_LOAD   = 50e-6
 
 PROBES = ["tankp", "tankn", "bufp", "bufn", "i(vosc)"]
 
+TOP_LEVEL = spice.ROOT / "spice" / "paprika.sp"
+TANK_NODES = ("tankp", "tankn")
+WIRE_LINE = re.compile(r"^\s*(c\w+)\s+(\S+)\s+(\S+)\s+([0-9.]+[a-z]*)\s*(?:\$.*)?$", re.I)
+
 
 def blocks_of(netlist_text):
     """Names of the subcircuits a netlist defines."""
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.I | re.M)}
+
+
+def tank_wire(text=None):
+    """Deck lines for the top level's wire estimate on each tank node, taken
+    from the capacitors to vss in spice/paprika.sp. A node with none, or more
+    than one, fails."""
+    text = TOP_LEVEL.read_text() if text is None else text
+    found = {}
+    for line in text.splitlines():
+        match = WIRE_LINE.match(line)
+        if not match:
+            continue
+        name, plus, minus, value = match.groups()
+        for node, other in ((plus, minus), (minus, plus)):
+            if node.lower() in TANK_NODES and other.lower() in ("vss", "0"):
+                found.setdefault(node.lower(), []).append(f"{name} {node.lower()} 0 {value}")
+    lines = []
+    for node in TANK_NODES:
+        if len(found.get(node, [])) != 1:
+            raise spice.SimulationError(f"the top level has {len(found.get(node, []))} wire estimates on {node}, one expected")
+        lines += found[node]
+    return lines
 
 
 def band_pins(band):
@@ -79,6 +105,9 @@ def deck(band, vctrl, stop_ns=SETTLE_NS + MEASURE_NS, name="vco", blocks=None, v
         control,
         "xvco   vctrl band0 band1 band2 en ibias_vco tankp tankn vddosc 0 vco",
         "xcoil  tankp tankn coil",
+        "",
+        "* Wire estimate of the top level on the tank",
+        *tank_wire(),
         "",
     ]
 

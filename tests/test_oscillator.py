@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from paprika.measure import MeasureError
-from paprika.oscillator import amplitude, band_overlap, blocks_of, deck, gain_spread, settled_frequency
+from paprika.oscillator import amplitude, band_overlap, blocks_of, deck, gain_spread, settled_frequency, tank_wire
+from paprika.spice import SimulationError
 
 
 # ------------------------------------------------------------------------------
@@ -122,3 +123,32 @@ def test_deck_sets_band_pins_and_uses_stand_ins_for_missing_blocks():
 def test_deck_refuses_a_band_code_out_of_range():
     with pytest.raises(ValueError):
         deck(8, 0.5)
+
+
+TOP = """.subckt paprika avdd vss tankp tankn
+xcoil  tankp tankn coil
+cw_tankn  tankn  vss 9f
+cw_div4p  div4p  vss 5f
+cw_tankp  tankp  vss 8f      $ tank wire
+.ends paprika
+"""
+
+
+def test_tank_wire_takes_each_node_its_own_capacitor():
+    assert tank_wire(TOP) == ["cw_tankp tankp 0 8f", "cw_tankn tankn 0 9f"]
+
+
+def test_deck_carries_the_top_levels_tank_wire():
+    body = deck(7, 0.8)
+    assert body.count("cw_tankp tankp 0 ") == 1 and body.count("cw_tankn tankn 0 ") == 1
+
+
+@pytest.mark.parametrize("text", [
+    TOP.replace("cw_tankn  tankn  vss 9f\n", ""),
+    TOP.replace("cw_tankp  tankp  vss 8f", "cw_tankp  tankp  vss"),
+    TOP + "cw_extra tankp vss 2f\n",
+    "",
+])
+def test_missing_doubled_or_garbled_tank_wire_fails(text):
+    with pytest.raises(SimulationError):
+        tank_wire(text)
