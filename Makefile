@@ -9,7 +9,7 @@ OSDI    := build/osdi/vcodiv.osdi
 GDS     := build/layout/miller.gds
 LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: wire-calibrate divider-wire all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift pushing logic flow rtl-lint crossings startup-settling phasenoise circuitnoise signoff check datasheet clean
+.PHONY: wire-calibrate divider-wire all build setup tables osdi gds layout test loop model loopgain budget divider vco chain pfdcp startup drift pushing logic flow rtl-lint crossings startup-settling vco-settling phasenoise circuitnoise signoff check datasheet clean
 
 all: build
 
@@ -127,6 +127,16 @@ crossings: osdi $(GDS)
 # Start-up to a tenth of a count, about an hour of CPU
 startup-settling: osdi $(GDS)
 	signoff sim design/settling.toml settling --corner $(CORNER)
+
+# The vco bench's top run carried on to 300 ns, about 45 CPU minutes. It judges
+# no row, so signoff sim exits 1 however it went. The run must end cleanly with
+# its figures printed. AT pins temperature and supply, as in AT="temp=125 vdd=1.26".
+vco-settling: osdi $(GDS)
+	@rm -rf build/signoff/settling.sim.vcosettling
+	signoff sim design/settling.toml vcosettling --corner $(CORNER) $(foreach pin,$(AT),--at $(pin)) || true
+	$(PYTHON) design/single_run.py build/signoff/settling.sim.vcosettling/spec/vcosettling \
+	    bench_ghz settled_ghz agreement_mhz short_reading_mhz fine_settled_ghz fine_drift_mhz step_bias_mhz \
+	    --label "at $(CORNER) $(AT)"
 
 # ------------------------------------------------------------------------------
 # Signoff

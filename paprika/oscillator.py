@@ -68,10 +68,12 @@ def band_pins(band):
     return "\n".join(f"vband{bit} band{bit} 0 {{vdd * {(band >> bit) & 1}}}" for bit in range(3))
 
 
-def deck(band, vctrl, stop_ns=SETTLE_NS + MEASURE_NS, name="vco", blocks=None, vctrl_source=None):
+def deck(band, vctrl, stop_ns=SETTLE_NS + MEASURE_NS, name="vco", blocks=None, vctrl_source=None,
+         step_ps=STEP_PS, reltol=None, probes=PROBES):
     """Body of an ngspice deck running the oscillator with its real loads.
     BLOCKS lists the project subcircuits the netlist holds (all of them by default).
-    VCTRL_SOURCE replaces the dc control source line."""
+    VCTRL_SOURCE replaces the dc control source line. RELTOL, when given,
+    replaces ngspice's own."""
     blocks = {"bias", "miller", "outbuf", "cmldiv2"} if blocks is None else set(blocks)
     control = vctrl_source or f"vctrl vctrl 0 {float(vctrl):.6g}"
     lines = [
@@ -129,14 +131,14 @@ def deck(band, vctrl, stop_ns=SETTLE_NS + MEASURE_NS, name="vco", blocks=None, v
         lines += ["* Input of the output buffer, until it exists", "cbufp  tankp 0 40f", "cbufn  tankn 0 40f",
                   "vbufp  bufp 0 0", "vbufn  bufn 0 0", ""]
 
-    step = STEP_PS * 1e-12
+    step = step_ps * 1e-12
     lines += [
         "* Kick and run",
         f".ic v(tankp)={{{CM_SHARE}*vdd+{KICK_V / 2:.3f}}} v(tankn)={{{CM_SHARE}*vdd-{KICK_V / 2:.3f}}}",
-        ".option method=trap",
+        ".option method=trap" + ("" if reltol is None else f" reltol={reltol:g}"),
         ".control",
         f"tran {step:.4g} {stop_ns * 1e-9:.6g} 0 {step:.4g}",
-        f"wrdata {name}.txt " + " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in PROBES),
+        f"wrdata {name}.txt " + " ".join(probe if probe.startswith("i(") else f"v({probe})" for probe in probes),
         ".endc",
     ]
     return "\n".join(lines)

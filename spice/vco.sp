@@ -100,9 +100,10 @@ xi2p  sel2  band2 vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
 xi2n  sel2  band2 vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * Frequency trim
-* 44 fF lowers every top by about 2.5%, toward the Miller divider's reach at ss.
-* More would take the top at ff with wcs passives under vco_high.
-xfix  tankp tankn cap_cmim w=5.4u l=5.4u                          $ 44 fF across the tank
+* 26 fF lowers the top by about 3%, toward the Miller divider's reach at ss.
+* More would take the settled top at ff, 125 C and 1.26 V under 8.2 GHz, and
+* less the bottom at ss with bcs passives toward 7.8 GHz.
+xfix  tankp tankn cap_cmim w=4.15u l=4.15u                        $ 26 fF across the tank
 
 * Wire load estimate
 cwp   tankp vss 5f
