@@ -32,7 +32,7 @@ The benches run are chain, pfdcp, divider, vco and startup. The pfdcp bench runs
 
 The Miller divider is the extracted netlist of the drawing of commit d8dc586 in the divider and startup benches. In the chain, pfdcp and vco benches, which use it only as a load on the tank, it is its schematic carrying the extracted capacitance of each of its nets (paprika/tankload.py). Every other block is its schematic with its estimated wire loads.
 
-The tables hold runs of commits 311e7fb and 2358d2d (a trailing + marks a working tree with uncommitted document edits). The circuits and benches are the same in both, and 2358d2d changed only documents, the loop bench and the edge-noise measurement. The runs were made as two processes side by side, ``python3 design/crossings.py run --crossing ss_cold,ff_hot`` and ``python3 design/crossings.py run --crossing ss_bcs,ff_wcs``, while other simulations shared the machine, so their CPU minutes, given below and counting signoff and every process it started, run high.
+The tables hold runs of commits 311e7fb and 2358d2d, but for the oscillator's tables of section 6 and the ss_bcs column of section 5, which are runs of commit 2ec3712 (a trailing + marks a working tree with uncommitted document edits). The circuits and benches are the same in both, and 2358d2d changed only documents, the loop bench and the edge-noise measurement. The runs were made as two processes side by side, ``python3 design/crossings.py run --crossing ss_cold,ff_hot`` and ``python3 design/crossings.py run --crossing ss_bcs,ff_wcs``, while other simulations shared the machine, so their CPU minutes, given below and counting signoff and every process it started, run high.
 
 ======= ======= ====== ====== ======
 Bench   ss_cold ff_hot ss_bcs ff_wcs
@@ -92,56 +92,57 @@ samples over the limit              1 of 10     0 of 10
 5. Miller divider
 -----------------
 
-The divider is the drawn cell, laid out as a compact core mirrored about its quad (doc/layout.rst). Its mixer and cross-pair tails take a supply-ratio current made in the block, its gain stage and two-stage limiter the constant-gm line, and the gain pair's gates a replica of their own. The bench measures the oscillator's top and bottom in its own run, and drives the divider at the smaller of the two amplitudes. The table below gives its rows on the extracted netlist, with the oscillator's top from the same run (divider_high less divider_margin).
+The divider is the drawn cell, laid out as a compact core mirrored about its quad (doc/layout.rst). Its mixer and cross-pair tails take a supply-ratio current made in the block, its gain stage and two-stage limiter the constant-gm line, and the gain pair's gates a replica of their own. The bench measures the oscillator's top and bottom in its own run, and drives the divider at the smaller of the two amplitudes. The table below gives its rows on the extracted netlist, with the oscillator's top from the same run (divider_high less divider_margin). The ss_bcs column is a run of commit 2ec3712, with the 26 fF trim and the top level's tank wire in the oscillator's deck (``signoff sim design/crossings.toml divider --corner ss_bcs``), and the other columns are runs of the 44 fF trim without that wire, whose oscillator tops sat lower (8.784 GHz at ss_bcs against 8.952 GHz now).
 
 ======================== ====== ======= ====== ====== ======
 Row                      Limit  ss_cold ff_hot ss_bcs ff_wcs
 ======================== ====== ======= ====== ====== ======
 divider_low (GHz)        ≤ 6.5  4.0     5.340  5.012  4.082
-divider_high (GHz)       ≥ 8.4  10.152  9.523  9.250  11.0
-divider_margin (GHz)     ≥ 0    1.378   1.171  0.466  2.720
-divider_headroom (mV)    ≥ 100  142.0   151.6  136.0  190.0
-oscillator top (GHz)            8.774   8.352  8.784  8.280
-drive (V peak)                  0.372   0.465  0.451  0.412
+divider_high (GHz)       ≥ 8.4  10.152  9.523  9.277  11.0
+divider_margin (GHz)     ≥ 0    1.378   1.171  0.325  2.720
+divider_headroom (mV)    ≥ 100  142.0   151.6  135.9  190.0
+oscillator top (GHz)            8.774   8.352  8.952  8.280
+drive (V peak)                  0.372   0.465  0.454  0.412
 divider power (mW)              8.01    10.14  9.14   10.51
 ======================== ====== ======= ====== ====== ======
 
-4.0 GHz and 11.0 GHz are the bounds of the bench's edge search. The least margin is at ss_bcs, where the bcs capacitors shrink the tank against a slow divider. The stretch limit of divider_high (9.0 GHz) is met at every crossing, and the stretch limit of divider_low (6.0 GHz) as well. The one-row drawing's extracted netlist divided only to 6.50 GHz at the locked ss corner (doc/failures.rst, section 20), and the schematic without wire loads, run here on commit 134e04e, reached 9.879 GHz at ss_cold.
+4.0 GHz and 11.0 GHz are the bounds of the bench's edge search. The least margin of the crossings is at ss_bcs, where the bcs capacitors shrink the tank against a slow divider, and at the locked ss corner the margin is 0.296 GHz (commit 2ec3712). The stretch limit of divider_high (9.0 GHz) is met at every crossing, and the stretch limit of divider_low (6.0 GHz) as well. The one-row drawing's extracted netlist divided only to 6.50 GHz at the locked ss corner (doc/failures.rst, section 20), and the schematic without wire loads, run here on commit 134e04e, reached 9.879 GHz at ss_cold.
 
 6. Oscillator
 -------------
 
-The table below gives the vco bench's rows, with the gain at vmid in the band nearest 8.0 GHz and the least tank amplitude. The bank carries the 44 fF trim of doc/failures.rst, section 22, which lowers every top by about 2.5%.
+The table below gives the vco bench's rows, with the gain at vmid in the band nearest 8.0 GHz and the least tank amplitude, on commit 2ec3712 with the 26 fF trim (``signoff sim design/crossings.toml vco --corner ss_cold,ff_wcs,ss_bcs,ff_hot``). The deck carries the top level's tank wire, and vco_high is the top of band 7 read 80 ns after the kick, where the varactor's gate line has settled. The row vco_high_hot pins the bench to 125 °C and 1.26 V, so each crossing also ran there. Only ff_wcs at 125 °C and 1.26 V reaches a case that the locked corners and the crossings above do not, fast devices with wcs passives, heat and a high supply, and it has a column of its own.
 
-=================== ======== ============ ====== ====== ============
-Row                 Limit    ss_cold      ff_hot ss_bcs ff_wcs
-=================== ======== ============ ====== ====== ============
-vco_low (GHz)       ≤ 7.8    7.373        7.261  7.570  7.059
-vco_high (GHz)      ≥ 8.2    8.759        8.338  8.773  8.259
-vco_overlap (band)  ≥ 0.3333 0.468        0.564  0.539  0.497
-vco_gain_spread (%) ≤ 15     19.88 miss   1.44   8.84   15.55 miss
-outbuf_swing (V)    ≥ 0.5    0.681        1.037  0.869  0.861
-gain (MHz/V)                 684          697    637    703
-band of the gain             3            6      2      6
-amplitude (V)                0.746        0.931  0.902  0.823
-=================== ======== ============ ====== ====== ============
+=================== ======== ============ ====== ====== ====== ===================
+Row                 Limit    ss_cold      ff_hot ss_bcs ff_wcs ff_wcs, 125 °C, 1.26 V
+=================== ======== ============ ====== ====== ====== ===================
+vco_low (GHz)       ≤ 7.8    7.502        7.357  7.679  7.169  7.082
+vco_high (GHz)      ≥ 8.2    8.956        8.469  8.913  8.452  8.280
+vco_overlap (band)  ≥ 0.3333 0.462        0.562  0.536  0.493  0.405
+vco_gain_spread (%) ≤ 15     19.11 miss   1.51   8.44   14.70  19.97 miss
+outbuf_swing (V)    ≥ 0.5    0.677        1.033  0.865  0.857  1.181
+top settling (MHz)           13.4         13.3   26.6   -16.4  -2.3
+gain (MHz/V)                 691          699    640    706    626
+band of the gain             2            5      1      5      6
+amplitude (V)                0.763        0.936  0.908  0.833  0.926
+=================== ======== ============ ====== ====== ====== ===================
 
-vco_gain_spread is the largest departure of a band's gain from its mean over vmid ±0.2 V. The table below gives it for each band.
+The top settling is the short reading of band 7 at 0.80 V less the settled one. vco_gain_spread is the largest departure of a band's gain from its mean over vmid ±0.2 V. The table below gives it for each band.
 
-==== ======== ======= ====== ======
-Band ss_cold  ff_hot  ss_bcs ff_wcs
-==== ======== ======= ====== ======
-0    19.88    0.56    8.84   15.55
-1    18.87    0.33    8.44   14.35
-2    17.84    0.01    8.48   12.86
-3    17.13    0.27    8.49   11.70
-4    16.17    0.61    8.39   9.85
-5    15.58    0.90    8.41   8.76
-6    14.90    1.20    8.37   7.24
-7    14.45    1.44    8.28   6.23
-==== ======== ======= ====== ======
+==== ======== ======= ====== ====== ===================
+Band ss_cold  ff_hot  ss_bcs ff_wcs ff_wcs, 125 °C, 1.26 V
+==== ======== ======= ====== ====== ===================
+0    19.11    0.54    8.39   14.70  19.97
+1    18.21    0.31    8.39   13.57  18.88
+2    17.28    0.08    8.44   11.86  17.68
+3    16.58    0.28    8.35   10.88  16.35
+4    15.70    0.70    8.37   9.19   14.93
+5    15.13    0.87    8.32   7.95   13.89
+6    14.51    1.20    8.24   6.69   12.48
+7    14.06    1.51    8.22   5.56   11.49
+==== ======== ======= ====== ====== ===================
 
-The trim raised the spread by about 1 to 2 points in the lowest bands (band 0 from 18.80% to 19.88% at ss_cold and from 13.54% to 15.55% at ff_wcs, against the runs of bf56bd3), as the fixed capacitance dilutes the varactor's share of the tank. vco_high at ff_wcs keeps 0.059 GHz over its 8.2 GHz limit.
+Against the 44 fF trim on the same deck (commit bfd4cce, ``signoff sim design/crossings.toml vco --corner ff_wcs``), band 0's spread read 15.92% at ff_wcs and 20.72% at ff_wcs with 125 °C and 1.26 V, and vco_high 8.235 GHz and 8.068 GHz. The smaller trim leaves the varactor a larger share of the tank, so the spread falls in every band. The top clears 8.2 GHz by 0.080 GHz at ff_wcs with 125 °C and 1.26 V, and the bottom at ss_bcs stays 0.121 GHz under 7.8 GHz.
 
 7. Start-up
 -----------
@@ -167,6 +168,6 @@ Three figures miss at the crossings. None is a row of CI, so each is listed on s
 
 1. **Static phase error at ss_cold.** Sample 1 of the ten mismatch samples reads 21.82 ps against 20 ps, and sample 10 reads 19.61 ps (commit 134e04e). The PFD's reset overlap is longest at ss_cold (0.284 ns), and the pump current least (43.4 µA), so a given up and down mismatch becomes the largest phase error there.
 
-2. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 19.88% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 5 all exceed 15%. The band ends, overlap and output swing hold.
+2. **Oscillator gain spread at ss_cold.** The gain of band 0 departs 19.11% from its mean over vmid ±0.2 V, against 15%, and bands 0 to 5 all exceed 15%. The band ends, overlap and output swing hold.
 
-3. **Oscillator gain spread at ff_wcs.** The gain of band 0 departs 15.55% from its mean, against 15%, since the 44 fF trim. Band 1 reads 14.35%.
+3. **Oscillator gain spread at ff_wcs with 125 °C and 1.26 V.** The gain of band 0 departs 19.97% from its mean, against 15%, and bands 0 to 3 exceed 15%. At ff_wcs and -40 °C band 0 reads 14.70%, within the limit since the 26 fF trim.

@@ -25,6 +25,7 @@ CORNERS   = ("tt", "ss", "ff")
 CONFIGS   = ("paprika", "miller")
 VCO_AT    = [0.35, 0.375, 0.575, 0.775, 0.80]
 SETTLE    = 1.5e-9
+TOP_SETTLE = 80e-9
 SOURCES   = ("oscillator", "pump", "filter", "dividers", "reference", "outbuf")
 SEARCH_GHZ = (7.5, 8.5)
 SEARCH_PAD = (0.5e-6, 0.1e-6)
@@ -256,6 +257,9 @@ def tuning_plot(run, out):
                 waves = spice.read_wrdata(folder / f"vco_b{band}_{index}.txt", oscillator.PROBES)
                 freqs.append(oscillator.settled_frequency(waves, SETTLE) / 1e9)
             axis.plot(VCO_AT, freqs, marker=".", label=f"band {band}")
+        top = spice.read_wrdata(folder / "vco_top.txt", oscillator.PROBES)
+        axis.plot([VCO_AT[-1]], [oscillator.settled_frequency(top, TOP_SETTLE) / 1e9], "kx",
+                  label="band 7, settled")
         axis.axhspan(7.8, 8.2, color="0.9")
         axis.set_title(f"{corner}, schematic")
         axis.set_xlabel("vctrl (V)")
@@ -479,7 +483,9 @@ def write(build, out, run_name):
         "",
         title("6. Tuning", 1),
         "The oscillator's eight bands at each corner are shown below, from the vco bench on the schematic. "
-        "The shaded strip is 7.8 GHz to 8.2 GHz.",
+        "The shaded strip is 7.8 GHz to 8.2 GHz. Each point is read 1.0 ns to 2.5 ns after the kick that "
+        "starts the tank, while the varactor's gate line is still settling, and the cross marks the top of "
+        "band 7 read 80 ns after its kick, which is the figure of vco_high.",
         "",
         ".. image:: tuning.png",
         "",

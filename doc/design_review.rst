@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, a third reviewed the change made for the oscillator's drift, and two more reviewed shorter settling runs for the loop bench. A review of the landed logic and model found the faults of section 6, and the loop change and the Miller divider's rework that mend two of them were reviewed in turn (sections 7 and 8). The redrawn divider and the oscillator's cut from the supply were reviewed last (sections 9 and 10). The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
+The plan was reviewed before design work by reviewers who had no part in it and worked from the specification and the plan alone. A second review of the plan worked five further cases, a third reviewed the change made for the oscillator's drift, and two more reviewed shorter settling runs for the loop bench. A review of the landed logic and model found the faults of section 6, and the loop change and the Miller divider's rework that mend two of them were reviewed in turn (sections 7 and 8). The redrawn divider and the oscillator's cut from the supply were reviewed last (sections 9 and 10), and a case found later in a bench is kept in section 11. The tables below keep every finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet says so.
 
 1. First review
 ---------------
@@ -447,4 +447,17 @@ U5   The regulated node's temperature drift and its        the drift rows   Open
                                                            mismatch         over the supply range, and an amplifier on    node.
                                                                             its drains cut that to 0.02% in a scratch
                                                                             block.
+==== ===================================================== ================ ============================================= ===========================================================
+
+11. Oscillator top at fast devices
+----------------------------------
+
+The case below was found in the vco bench after the reviews.
+
+==== ===================================================== ================ ============================================= ===========================================================
+Case Failing case                                          Severity         Fix                                           Test or run
+==== ===================================================== ================ ============================================= ===========================================================
+V1   ff, 125 °C, 1.26 V: settled top 8.143 GHz; the vco    misses vco_high  Trim 26 fF, tank wire in the deck, top read   Row vco_high_hot; ``make vco-settling``.
+     bench lacked the tank wire and read 1 ns after its                     at 80 ns.
+     kick.
 ==== ===================================================== ================ ============================================= ===========================================================

@@ -363,3 +363,39 @@ The varactor's gate at 0.875 of avdd gives about -560 MHz/V and the tail about -
 **Result.** No cut landed. The pushing bench reads 1152.9 MHz/V to 1169.8 MHz/V on main (band 7, tt, ss and ff), and drift_low and drift_high keep failing. The varactor gate needs a line near 1.05 V that does not follow avdd, which a shunt regulator gives, and the core's current needs a current source with room to leave triode, which only a change of the core's topology gives on a 1.14 V supply. A calibrated band on main moves by about -225 MHz at a fixed control voltage between -40 °C at 1.14 V and 125 °C at 1.26 V (-225.0, -224.0 and -226.8 MHz at tt, ss and ff), so the tracking path of the plan would need ±281 MHz to ±284 MHz with its 25% margin, against the ±50 MHz that the plan's 10 fF buys.
 
 **Attempt 7 not rebuilt.** The temperature fix of section 12 lived on a line whose netlists were not kept. Its drift bench still failed the window at every corner (0.296 V to 0.944 V at ss), and the supply term above dominates, so it was not rebuilt on main.
+
+24. Oscillator top at fast devices and heat
+-------------------------------------------
+
+**Top under 8.2 GHz at ff, 125 °C and 1.26 V.** With ff devices, bcs passives, 125 °C and 1.26 V the top of band 7 at vctrl 0.80 V settled at 8.143 GHz, against 8.2 GHz (vco bench with the top level's tank wire, read 80 ns after the kick, commit bfd4cce). No bench had run that case. The crossings ran fast devices hot only at 1.14 V, where the top is about 0.14 GHz higher because the oscillator pushes about -1.15 GHz/V, and the vco bench's deck left out the top level's tank wire (cw_tankp and cw_tankn, 8 fF a side), which costs about 44 MHz at ff. The deck now takes that wire from spice/paprika.sp, and the row vco_high_hot pins the vco bench to ff at 125 °C and 1.26 V.
+
+**Short readings off the settled top.** The vco bench read every point 1.0 ns to 2.5 ns after its ``.ic`` kick. Once the tank swings, the varactor's gate line takes up the change of the tank's common mode and of the varactor's mean gate charge through its 10 kΩ feeds and the gate divider, with a time constant near 30 ns. At ff, 125 °C and 1.26 V the divider node vgb sat 14 mV under its operating point 2 ns after the kick and the top fell 9.9 MHz by 80 ns. The short reading of the top lies 26.6 MHz above to 16.4 MHz below the settled one over the corners and crossings (top_settling_mhz, section 6 of doc/crossings.rst). A current kick from the operating point, and a ``.ic`` at the tank's oscillating common mode, both left the gate line 10 mV to 26 mV low (scratch runs). The bench now reads the top from a run of its own, 80 ns after the kick, and keeps the short runs for the other points.
+
+**The tail line's climb is numerical.** In long runs the tail line ibias_vco climbed about 17 mV/µs, as if the tail's gate gave out about 24 nA (scratch runs of the top level's wiring with the line held at vdiode, ff, 125 °C, 1.26 V). The tail device alone, its drain swung ±0.15 V at 16 GHz and its gate fed through 1.4 MΩ, climbed 1.6 mV, 5.2 mV and 24 mV in 18 ns at steps of 1 ps, 0.25 ps and 0.1 ps with ngspice's reltol of 1e-3, and 0.01 mV with reltol 1e-6, and its dc gate current is 1.6 nA to 6.7 nA into the gate over the drain's swing. The climb is therefore the solver's tolerance on the tail's large capacitive current, not a drift of the circuit, and the line and its 1.56 MΩ filter are unchanged.
+
+**Step bias.** At 2.5 ps (50 steps a cycle) the trapezoidal rule reads the frequency about 0.13% low. In 10 ns runs of the vco bench's deck at ff, 125 °C and 1.26 V with the 44 fF trim, the top read 8.1525 GHz at the bench's step and tolerance, 8.1617 GHz at a 1 ps step with reltol 1e-4 and 8.1620 GHz at 1 ps with 1e-5 (scratch runs). The bench's figures therefore sit about 10 MHz under a converged run, on the safe side for vco_high.
+
+**Trim.** The trim across the tank was screened on scratch copies of the vco bench's deck (top of band 7 at 0.80 V read at 80 ns, bottom of band 0 at 0.35 V and ss tops read at 1.0 ns to 2.5 ns), as below in GHz. ss_bcs is ss devices with bcs passives at 125 °C and 1.14 V.
+
+============================================ ====== ====== ====== ======
+Case                                         44 fF  26 fF  22 fF  11 fF
+============================================ ====== ====== ====== ======
+top, ff, bcs, 125 °C, 1.26 V                 8.144  8.323  8.367  8.483
+top, ff, wcs, 125 °C, 1.26 V                 8.068  8.280  8.332  8.471
+top, ss, short reading                       8.603  8.860  8.924  9.094
+top, ss_bcs, short reading                   8.721  8.940  8.993  9.136
+bottom, ss_bcs                               7.536  7.679  7.713  7.804
+============================================ ====== ====== ====== ======
+
+11 fF took the bottom at ss_bcs over 7.8 GHz and the top at ss within 0.05 GHz of the Miller divider's 9.141 GHz. 26 fF (cap_cmim of 4.15 µm square) was taken. The top clears 8.2 GHz by 0.080 GHz at ff with wcs passives, 125 °C and 1.26 V, the bottom at ss_bcs stays 0.121 GHz under 7.8 GHz, and the extracted Miller divider clears the oscillator's top by 0.296 GHz at ss and 0.325 GHz at ss_bcs (divider bench, commit 2ec3712). The smaller trim leaves the varactor more of the tank, and band 0's gain spread fell from 15.92% to 14.70% at ff with wcs passives and from 20.72% to 19.97% there at 125 °C and 1.26 V.
+
+**Long run.** ``make vco-settling CORNER=ff AT="temp=125 vdd=1.26"`` on commit 2ec3712 carried the vco bench's top run on to 300 ns, at the bench's step and at a 1 ps step with reltol 1e-4. The table below gives the top in GHz.
+
+====================================== ============ ======= ======= =======
+Run                                    1.0-2.5 ns   80 ns   150 ns  300 ns
+====================================== ============ ======= ======= =======
+bench's step and tolerance             8.3346       8.3229  8.3211  8.3190
+1 ps step, reltol 1e-4                 8.3443       8.3336  8.3327  8.3324
+====================================== ============ ======= ======= =======
+
+The bench's 8.3229 GHz lies 3.9 MHz above its own run at 300 ns, where the tail line has crept 6 mV by the solver's tolerance, and 9.5 MHz under the converged run at 300 ns, which moved 0.25 MHz from 150 ns to 300 ns. The 80 ns reading therefore holds the settled top to within about 1 MHz, and the rest is the step bias above, on the safe side. The run took 14 CPU minutes at the bench's step and 36 at 1 ps.
