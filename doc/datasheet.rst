@@ -52,7 +52,7 @@ Address  Register        Bits  Field                                            
 4. Characteristics
 ------------------
 
-The table below gives every row of the specification at the three corners: tt at 1.2 V and 27 °C, ss at 1.14 V and 125 °C with wcs passives, and ff at 1.26 V and -40 °C with bcs passives. Rows of one corner are judged once. Model rows come from the behavioural loop model fitted to transistor benches at the same corner, and jitter is an estimate.
+The table below gives every row of the specification at the three corners: tt at 1.2 V and 27 °C, ss at 1.14 V and 125 °C with wcs passives, and ff at 1.26 V and -40 °C with bcs passives. Rows of one corner are judged once. Model rows come from the behavioural loop model fitted to transistor benches at the same corner, and jitter is an estimate. The oscillator rows and phase_offset are judged over the control window, vctrl 0.35 V to 0.80 V.
 
 ====================  ===============  ===========================  ===========================  ===========================  ====  ==========================================================  ============
 Row                   Limit            tt                           ss                           ff                           Unit  Source                                                      State

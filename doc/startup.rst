@@ -4,7 +4,7 @@ Start-up
 1. Operation
 ------------
 
-While en is low the bias block, the oscillator and the dividers draw no current, and vmid holds the loop filter. When en rises, the constant-gm core starts and the pump reference comes up, the oscillator's tail takes its current from the core, and the tank starts from noise. The dividers divide once the tank swings. The control voltage is held at vmid throughout, as in the band search.
+While en is low the bias block, the oscillator and the CML, TSPC and CMOS dividers are off, and vmid holds the loop filter. The Miller divider's supply-ratio reference has no enable, so the Miller divider keeps drawing current. When en rises, the constant-gm core starts and the pump reference comes up, the oscillator's tail takes its current from the core, and the tank starts from noise. The dividers divide once the tank swings. The control voltage is held at vmid throughout, as in the band search.
 
 The logic's sequencer waits 500 cfg_clk cycles (4 µs) after en before its first band trial. That wait must cover the settling of the divided clock to a tenth of a count, because a trial counts 256 feedback cycles.
 
