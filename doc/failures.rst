@@ -398,4 +398,4 @@ bench's step and tolerance             8.3346       8.3229  8.3211  8.3190
 1 ps step, reltol 1e-4                 8.3443       8.3336  8.3327  8.3324
 ====================================== ============ ======= ======= =======
 
-The bench's 8.3229 GHz lies 3.9 MHz above its own run at 300 ns, where the tail line has crept 6 mV by the solver's tolerance, and 9.5 MHz under the converged run at 300 ns, which moved 0.25 MHz from 150 ns to 300 ns. The 80 ns reading therefore holds the settled top to within about 1 MHz, and the rest is the step bias above, on the safe side. The run took 14 CPU minutes at the bench's step and 36 at 1 ps.
+The bench's 8.3229 GHz lies 3.9 MHz above its own run at 300 ns, where the tail line has crept 6 mV by the solver's tolerance, and 9.5 MHz under the converged run at 300 ns, which moved 0.25 MHz from 150 ns to 300 ns. The 80 ns reading therefore holds the settled top to within about 1 MHz, and the rest is the step bias above, on the safe side. The run took 14 CPU minutes at the bench's step and 36 at 1 ps. A scratch deck of the top level's own wiring (spice/paprika.sp without the PFD, pump and ota, the extracted divider with the CML, TSPC and CMOS dividers as its load, vctrl held at 0.80 V, a 10 fC kick into tankp, 2 ps step) read 8.3522 GHz from 2 ns to 4 ns and 8.3242 GHz from 144 ns to 146 ns with the 26 fF trim, 1.3 MHz above the bench.
